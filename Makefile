@@ -1,0 +1,29 @@
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES   := esd_in tsw bias buffer_core buffer_out
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIG   := signoff/lucamux.toml
+
+.PHONY: all netlists function check test-tools clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist where HOME has no .xschem
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@test -s $@
+
+function: netlists
+	signoff sim $(CONFIG) function --corner tt
+
+test-tools:
+	tclsh tests/pdcheck.test.tcl
+
+check: netlists test-tools
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
