@@ -1,0 +1,62 @@
+* lucamux power-down supply current, bench reference stopped
+.include ../spice/lucamux.spice
+
+* SUPPLY AND REFERENCE: active until 3 us, then stopped
+vvdd vdd 0 {vdd}
+vdrv vdd_drv 0 {vdd}
+ibias vdd ibias pwl(0 2u 3u 2u 3.001u 0)
+
+* CHANNEL SOURCES: in range until 6 us, at 0 V until 9 us, then at vdd
+vs0 s0 0 pwl(0 0.15 6u 0.15 6.01u 0 9u 0 9.01u {vdd})
+vs1 s1 0 pwl(0 0.2333 6u 0.2333 6.01u 0 9u 0 9.01u {vdd})
+vs2 s2 0 pwl(0 0.3167 6u 0.3167 6.01u 0 9u 0 9.01u {vdd})
+vs3 s3 0 pwl(0 0.40 6u 0.40 6.01u 0 9u 0 9.01u {vdd})
+rs0 s0 in0 10k
+rs1 s1 in1 10k
+rs2 s2 in2 10k
+rs3 s3 in3 10k
+
+* DIGITAL PINS: en falls at 3 us with in0 selected
+ven en_src 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
+vsel0 sel0_src 0 0
+vsel1 sel1_src 0 0
+xben en en_src vdd_drv 0 sg13g2_buf_1
+xbs0 sel0 sel0_src vdd_drv 0 sg13g2_buf_1
+xbs1 sel1 sel1_src vdd_drv 0 sg13g2_buf_1
+
+xdut in0 in1 in2 in3 out ibias en sel1 sel0 vdd 0 lucamux
+cadc out 0 2p
+
+* BUFFER LEAKERS, devices holding the supply while off
+.save i(vvdd) i(vs0) v(out)
+.save @n.xdut.xbuf.xcore.xmpr.nsg13_lv_pmos[ids] @n.xdut.xbuf.xcore.xmpt.nsg13_lv_pmos[ids]
+.save @n.xdut.xbuf.xcore.xmpc1.nsg13_lv_pmos[ids] @n.xdut.xbuf.xcore.xmpc2.nsg13_lv_pmos[ids]
+.save @n.xdut.xbuf.xcore.xmpc3.nsg13_lv_pmos[ids] @n.xdut.xbuf.xcore.xmlink.nsg13_lv_pmos[ids]
+.save @n.xdut.xbuf.xout.xmser.nsg13_lv_nmos[ids]
+
+.tran 5n 12u
+
+* SUPPLY CURRENT IN EACH PIN STATE
+.meas tran i_pd_inrange_na avg par('-i(vvdd)*1e9') from=5u to=6u
+.meas tran i_pd_pins_low_na avg par('-i(vvdd)*1e9') from=8u to=9u
+.meas tran i_pd_pins_high_na avg par('-i(vvdd)*1e9') from=11u to=12u
+.meas tran i_vdd_na param='max(i_pd_inrange_na,max(i_pd_pins_low_na,i_pd_pins_high_na))'
+
+* ENTRY OVERLAP: peak supply current, charge into the selected pin
+.meas tran ipeak_entry_ua max par('-i(vvdd)*1e6') from=3u to=3.2u
+.meas tran qpin_entry_pc integ par('-i(vs0)*1e12') from=3u to=3.05u
+
+* SHARES WITH THE PINS AT 0 V
+.meas tran i_mpr avg @n.xdut.xbuf.xcore.xmpr.nsg13_lv_pmos[ids] from=8u to=9u
+.meas tran i_mpt avg @n.xdut.xbuf.xcore.xmpt.nsg13_lv_pmos[ids] from=8u to=9u
+.meas tran i_mpc1 avg @n.xdut.xbuf.xcore.xmpc1.nsg13_lv_pmos[ids] from=8u to=9u
+.meas tran i_mpc2 avg @n.xdut.xbuf.xcore.xmpc2.nsg13_lv_pmos[ids] from=8u to=9u
+.meas tran i_mpc3 avg @n.xdut.xbuf.xcore.xmpc3.nsg13_lv_pmos[ids] from=8u to=9u
+.meas tran i_mlink avg @n.xdut.xbuf.xcore.xmlink.nsg13_lv_pmos[ids] from=8u to=9u
+.meas tran i_mser avg @n.xdut.xbuf.xout.xmser.nsg13_lv_nmos[ids] from=8u to=9u
+.meas tran share_mpr_na param='abs(i_mpr)*1e9'
+.meas tran share_mpt_na param='abs(i_mpt)*1e9'
+.meas tran share_mpc_na param='abs(i_mpc1+i_mpc2+i_mpc3)*1e9'
+.meas tran share_mlink_na param='abs(i_mlink)*1e9'
+.meas tran share_mser_na param='abs(i_mser)*1e9'
+.end

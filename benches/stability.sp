@@ -1,0 +1,79 @@
+* lucamux buffer loop stability, Middlebrook probe at fb, input at both range ends
+.include ../spice/buffer.spice
+
+* SUPPLY AND REFERENCE
+vvdd vdd 0 {vdd}
+vdrv vdd_drv 0 {vdd}
+ibias vdd ibias 8u
+
+* POWER-DOWN DRIVES
+vpd pd_src 0 0
+vpdb pd_b_src 0 {vdd}
+xbpd pd pd_src vdd_drv 0 sg13g2_buf_1
+xbpdb pd_b pd_b_src vdd_drv 0 sg13g2_buf_1
+
+* BIAS, one leg a copy: four copies of 2 uA from one 8 uA reference
+xbias1 ibias iref1 pd pd_b vdd 0 bias
+xbias2 ibias iref2 pd pd_b vdd 0 bias
+xbias3 ibias iref3 pd pd_b vdd 0 bias
+xbias4 ibias iref4 pd pd_b vdd 0 bias
+
+* LOW END: voltage injection (v) and current injection (i) on equal copies
+vlow srclow 0 0.15
+rlowv srclow inplv 10k
+xlowv inplv fbslv outlv iref1 pd pd_b vdd 0 buffer
+clowv outlv 0 2p
+vzlv fbslv outlv dc 0 ac 1
+rlowi srclow inpli 10k
+xlowi inpli fbsli outli iref2 pd pd_b vdd 0 buffer
+clowi outli 0 2p
+vzli fbsli outli dc 0
+izli 0 fbsli dc 0 ac 1
+
+* HIGH END
+vhigh srchigh 0 0.40
+rhighv srchigh inphv 10k
+xhighv inphv fbshv outhv iref3 pd pd_b vdd 0 buffer
+chighv outhv 0 2p
+vzhv fbshv outhv dc 0 ac 1
+rhighi srchigh inphi 10k
+xhighi inphi fbshi outhi iref4 pd pd_b vdd 0 buffer
+chighi outhi 0 2p
+vzhi fbshi outhi dc 0
+izhi 0 fbshi dc 0 ac 1
+
+.ac dec 40 1k 10g
+
+.control
+run
+* Tv = -v(out)/v(fbs); Ti = i_out/i_in, where i(vz) flows from fbs into out.
+let tvlow = -v(outlv)/v(fbslv)
+let tilow = i(vzli)/(1 - i(vzli))
+let tlow = (tvlow*tilow - 1)/(tvlow + tilow + 2)
+let tvhigh = -v(outhv)/v(fbshv)
+let tihigh = i(vzhi)/(1 - i(vzhi))
+let thigh = (tvhigh*tihigh - 1)/(tvhigh + tihigh + 2)
+let dblow = db(tlow)
+let phlow = 180/pi*cph(tlow)
+let dbhigh = db(thigh)
+let phhigh = 180/pi*cph(thigh)
+
+meas ac fu_low when dblow=0
+meas ac phu_low find phlow at=fu_low
+meas ac f180_low when phlow=-180
+meas ac db180_low find dblow at=f180_low
+meas ac fu_high when dbhigh=0
+meas ac phu_high find phhigh at=fu_high
+meas ac f180_high when phhigh=-180
+meas ac db180_high find dbhigh at=f180_high
+
+let pm_low = 180 + phu_low
+let pm_high = 180 + phu_high
+let pm_deg = min(pm_low, pm_high)
+let gm_db = min(-db180_low, -db180_high)
+let fu_low_mhz = fu_low/1e6
+let fu_high_mhz = fu_high/1e6
+let dc_gain_low_db = dblow[0]
+print pm_low pm_high pm_deg gm_db fu_low_mhz fu_high_mhz dc_gain_low_db
+.endc
+.end
