@@ -34,6 +34,10 @@ cadc out 0 2p
 .save @n.xdut.xbuf.xcore.xmpc3.nsg13_lv_pmos[ids] @n.xdut.xbuf.xcore.xmlink.nsg13_lv_pmos[ids]
 .save @n.xdut.xbuf.xout.xmser.nsg13_lv_nmos[ids]
 
+* PAD AND MUX LEAKERS, channel 0; the other three are alike
+.save @n.xdut.xesd0.xm2.nsg13_hv_pmos[ids] @n.xdut.xesd0.xm4.nsg13_lv_pmos[ids]
+.save @n.xdut.xmux.x0.xm3.nsg13_lv_nmos[ids] @n.xdut.xmux.x0.xm4.nsg13_lv_pmos[ids]
+
 .tran 5n 12u
 
 * SUPPLY CURRENT IN EACH PIN STATE
@@ -54,9 +58,16 @@ cadc out 0 2p
 .meas tran i_mpc3 avg @n.xdut.xbuf.xcore.xmpc3.nsg13_lv_pmos[ids] from=8u to=9u
 .meas tran i_mlink avg @n.xdut.xbuf.xcore.xmlink.nsg13_lv_pmos[ids] from=8u to=9u
 .meas tran i_mser avg @n.xdut.xbuf.xout.xmser.nsg13_lv_nmos[ids] from=8u to=9u
+.meas tran i_esd_hv avg @n.xdut.xesd0.xm2.nsg13_hv_pmos[ids] from=8u to=9u
+.meas tran i_esd_lv avg @n.xdut.xesd0.xm4.nsg13_lv_pmos[ids] from=8u to=9u
+.meas tran i_inner_n avg @n.xdut.xmux.x0.xm3.nsg13_lv_nmos[ids] from=8u to=9u
+.meas tran i_inner_p avg @n.xdut.xmux.x0.xm4.nsg13_lv_pmos[ids] from=8u to=9u
 .meas tran share_mpr_na param='abs(i_mpr)*1e9'
 .meas tran share_mpt_na param='abs(i_mpt)*1e9'
 .meas tran share_mpc_na param='abs(i_mpc1+i_mpc2+i_mpc3)*1e9'
 .meas tran share_mlink_na param='abs(i_mlink)*1e9'
 .meas tran share_mser_na param='abs(i_mser)*1e9'
+.meas tran share_esd_clamps_na param='4*(abs(i_esd_hv)+abs(i_esd_lv))*1e9'
+.meas tran share_mux_inner_na param='4*(abs(i_inner_n)+abs(i_inner_p))*1e9'
+.meas tran share_rest_na param='i_pd_pins_low_na-share_mpr_na-share_mpt_na-share_mpc_na-share_mlink_na-share_mser_na-share_esd_clamps_na-share_mux_inner_na'
 .end

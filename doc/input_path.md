@@ -1,0 +1,110 @@
+# Input path: esd_in, tsw and mux4
+
+Each pin enters through `esd_in`, a two-stage clamp, and then one channel of `mux4`, a T-switch (`tsw`) that
+connects the pad side to the buffer input `inp`. The four channels share `inp` and the buffer output `out`.
+All figures below are from the schematic netlists (`make netlists`), simulated with ngspice as transients.
+
+## esd_in
+
+| Device | Type | W/L (um) | Connection | Reason |
+|---|---|---|---|---|
+| M1 | sg13_hv_nmos, ng=50 | 500/0.45 | pad to vss, gate and source at vss | primary, width left by the leakage budget |
+| M2 | sg13_hv_pmos, ng=36 | 360/0.4 | pad to vdd, gate and source at vdd | primary, width left by the leakage budget |
+| R1 | rppd | 1/5.5 | pad to core | 1.5 kOhm nominal, limits the secondary current |
+| M3 | sg13_lv_nmos | 0.15/0.13 | core to vss, gate grounded | secondary, minimum size behind R1 |
+| M4 | sg13_lv_pmos | 0.15/0.13 | core to vdd, gate tied | secondary, minimum size behind R1 |
+
+The primaries are sized by leakage alone. Their ESD strength has not been verified, because the project has no
+ESD pulse benches yet, and the widths must be reviewed once a pulse model or bench exists.
+
+## tsw
+
+| Device | Type | W/L (um) | Connection | Reason |
+|---|---|---|---|---|
+| M1 | sg13_lv_nmos | 1/0.13 | pin to mid, gate `on` | 7.5 kOhm at ss_cold with 0.40 V in, 1.1 nA off at ff_hot |
+| M2 | sg13_lv_pmos | 0.15/0.5 | pin to mid, gate `on_b` | below threshold over 0.15 to 0.40 V, long for low leakage |
+| M3 | sg13_lv_nmos | 1/0.13 | mid to inp, gate `on` | as M1 |
+| M4 | sg13_lv_pmos | 0.15/0.5 | mid to inp, gate `on_b` | as M2 |
+| M5 | sg13_lv_nmos | 0.15/0.13 | mid to out, gate `on_b` | shunt, carries only the outer leakage |
+
+When a channel is off, M5 ties `mid` to `out`, so the inner switch sees only `inp` minus `out` of the buffer.
+M5 is an NMOS because `out` stays between 0.15 and 0.40 V when active and sits at vss in power-down. When the
+selected pin is at vdd, `out` follows it and M5 is off (its gate and source are both at vdd), so `mid` floats
+at about 1.1 V, set by the outer and shunt leakage. Wire loads are estimates (`cw*`, 2 to 20 fF).
+
+`mux4` (spice/mux4.spice) contains four `tsw` on common `inp` and `out`.
+
+## Leakage at ff_hot
+
+The budget is 5 nA per pin and the design target is 3.5 nA. Device off-currents at ff_hot (mos_ff, 70 C,
+Vds = 1.32 V, Vgs = 0) from a transient of single devices:
+
+| Device | W/L (um) | Off-current (nA) |
+|---|---|---|
+| lv NMOS | 0.15/0.13 | 0.29 |
+| lv NMOS | 1/0.13 | 1.08 |
+| lv NMOS | 2/0.13 | 2.50 |
+| lv NMOS, Vds = 0.1 V | 1/0.13 | 0.27 |
+| lv PMOS | 0.15/0.13 | 0.40 |
+| lv PMOS | 0.15/0.5 | 0.07 |
+| hv NMOS | 10/0.45 | 0.030 |
+| hv PMOS | 10/0.4 | 0.051 |
+
+The per-device pin currents were taken from a deck with four `esd_in` and one `mux4`, where an ammeter was
+placed in series with every device terminal on the pad, core and pin nodes. The pad was driven directly in
+steps of vdd/4 held 4 us, and each current is the average over the last 1.5 us of a step. `out` came from an
+ideal follower of `inp` (or was forced to vss with `inp` at vdd in power-down). Magnitudes in nA:
+
+| Case | Pin | hv PMOS | hv NMOS | lv PMOS | lv NMOS | outer NMOS | outer PMOS | Pin total |
+|---|---|---|---|---|---|---|---|---|
+| unselected, selected pin at 0 V | 0 V | 1.85 | 0 | 0.40 | 0 | 0 | 0 | 2.25 |
+| unselected, selected pin at 0 V | vdd | 0 | 1.52 | 0 | 0.29 | 1.08 | 0.07 | 2.96 |
+| unselected, selected pin at vdd | 0 V | 1.85 | 0 | 0.40 | 0 | 0.94 | 0 | 3.19 |
+| unselected, selected pin at vdd | vdd | 0 | 1.52 | 0 | 0.29 | 0.01 | 0.01 | 1.83 |
+| selected | 0 V | 1.85 | 0 | 0.40 | 0 | 0.56 | 0 | 2.81 |
+| selected | vdd | 0 | 1.52 | 0 | 0.29 | 0 | 0.27 | 2.08 |
+| powered down | 0 V | 1.85 | 0 | 0.40 | 0 | 0 | 0 | 2.25 |
+| powered down | vdd | 0 | 1.52 | 0 | 0.29 | 1.08 | 0.07 | 2.96 |
+
+The hv primaries take 1.85 nA and 1.52 nA, which is what remains of the 3.5 nA target after the switch and
+the secondaries. Some entries need a remark:
+
+- With the selected pin at vdd and an unselected pin at 0 V, the outer NMOS of the unselected channel has
+  1.09 V across it (its `mid` is lifted with `out`) and leaks 0.94 nA. This is the worst case of the table.
+- The 0.56 nA through a selected switch at 0 V is gate current of its two NMOS halves (0.28 nA each at
+  Vgs = 1.32 V). It flows out of the pin and vanishes as the pin rises.
+- With the selected pin at vdd, the selected switch carries 0.23 nA of junction and gate-induced drain
+  leakage of the three unselected inner NMOS halves on `inp`. Shifting `out` 0.2 V below `inp` moved no
+  entry by more than 0.06 nA, so buffer headroom at the rails does not matter here.
+
+## Settling
+
+A channel switch from 0.15 V to 0.40 V at ss_cold, with 10 kOhm sources, the four `esd_in`, `mux4`, 0.3 pF
+on `inp` and an ideal follower for `out`, settles `inp` to 0.25 mV (0.1% of the step) in 65 ns. The switch
+and R1 add about 16 kOhm to the 10 kOhm source at 0.40 V.
+
+## Leakage testbench
+
+`benches/leak.sp` drives the top with every pin through 10 kOhm, the controls through `sg13g2_buf_1`, 2 uA
+into `ibias` while active and 2 pF on `out`. The pins step through 0, vdd/4, vdd/2, 3vdd/4 and vdd, each
+held 10 us, and every pin current is averaged over the last 4 us of each step. The phases are channel 0
+selected with its pin at 0 V, at vdd and swept, the same with channel 3 selected, and power-down with every
+pin swept. Besides `i_pin_max_na`, it prints the largest magnitude for each pin role.
+
+Run `signoff sim signoff/lucamux.toml leak --corner ff_hot` on the schematic (24 s of ngspice):
+
+| Figure | nA |
+|---|---|
+| i_pin_max_na | 3.27 |
+| i_selected_max_na | 3.27 |
+| i_unselected_sel_low_max_na | 2.63 |
+| i_unselected_sel_high_max_na | 3.19 |
+| i_unselected_sel_swept_max_na | 3.19 |
+| i_powerdown_max_na | 2.96 |
+
+The largest current is at a selected pin held at 0 V. It is 0.46 nA above the per-device table because the
+buffer output stays 13 mV above `inp` there, which puts that voltage across the three unselected inner
+switches. The same 13 mV on `out` and on every unselected `mid` is the reason the unselected case with the
+selected pin at 0 V reads 2.63 nA against 2.96 nA in the table: it gives the outer NMOS a Vgs of -13 mV.
+The testbench prints no per-device shares, because device currents inside the top are not probed.
+The per-device split is given by the table above.
