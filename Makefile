@@ -3,7 +3,7 @@ LEAVES   := esd_in tsw bias buffer_core buffer_out
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG   := signoff/lucamux.toml
 
-.PHONY: all netlists function check test-tools clean
+.PHONY: all netlists function check test-tools crossings clean
 
 all: netlists
 
@@ -24,6 +24,14 @@ test-tools:
 
 check: netlists test-tools
 	signoff run $(CONFIG)
+
+# Crossings of the ranges, outside CI; each bench at every crossing corner
+CROSSING_BENCHES := function settle wake stability powerdown leak
+crossings: netlists
+	@mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/crossings.toml $$bench | tee build/crossings/$$bench.log; \
+	done
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
 input leakage of every pin, all modes
+* Written by benches/make_leak_deck.py; change the script, not this deck.
 
 .include ../spice/lucamux.spice
 .include sg13g2_stdcell.spice
@@ -226,4 +227,38 @@ xdut in0 in1 in2 in3 out ibias en sel1 sel0 vdd vss lucamux
 .meas tran i_powerdown_max_na param='1e9*m_pd_powerdown'
 .meas tran i_pin_max_na param='max(max(max(i_selected_max_na,i_unselected_sel_low_max_na),max(i_unselected_sel_high_max_na,i_unselected_sel_swept_max_na)),i_powerdown_max_na)'
 
+* DEVICE SHARES OF PIN 0 AT 0 V, unselected beside a selected pin at vdd and selected
+.save @n.xdut.xesd0.xm2.nsg13_hv_pmos[ids]
+.save @n.xdut.xesd0.xm1.nsg13_hv_nmos[ids]
+.save @n.xdut.xesd0.xm4.nsg13_lv_pmos[ids]
+.save @n.xdut.xesd0.xm3.nsg13_lv_nmos[ids]
+.save @n.xdut.xmux.x0.xm1.nsg13_lv_nmos[ids]
+.save @n.xdut.xmux.x0.xm2.nsg13_lv_pmos[ids]
+.save i(vin0) i(vin1) i(vin2) i(vin3)
+.meas tran d_unselected_hv_pmos avg @n.xdut.xesd0.xm2.nsg13_hv_pmos[ids] from=216u to=220u
+.meas tran share_unselected_hv_pmos_na param='abs(d_unselected_hv_pmos)*1e9'
+.meas tran d_unselected_hv_nmos avg @n.xdut.xesd0.xm1.nsg13_hv_nmos[ids] from=216u to=220u
+.meas tran share_unselected_hv_nmos_na param='abs(d_unselected_hv_nmos)*1e9'
+.meas tran d_unselected_lv_pmos avg @n.xdut.xesd0.xm4.nsg13_lv_pmos[ids] from=216u to=220u
+.meas tran share_unselected_lv_pmos_na param='abs(d_unselected_lv_pmos)*1e9'
+.meas tran d_unselected_lv_nmos avg @n.xdut.xesd0.xm3.nsg13_lv_nmos[ids] from=216u to=220u
+.meas tran share_unselected_lv_nmos_na param='abs(d_unselected_lv_nmos)*1e9'
+.meas tran d_unselected_outer_nmos avg @n.xdut.xmux.x0.xm1.nsg13_lv_nmos[ids] from=216u to=220u
+.meas tran share_unselected_outer_nmos_na param='abs(d_unselected_outer_nmos)*1e9'
+.meas tran d_unselected_outer_pmos avg @n.xdut.xmux.x0.xm2.nsg13_lv_pmos[ids] from=216u to=220u
+.meas tran share_unselected_outer_pmos_na param='abs(d_unselected_outer_pmos)*1e9'
+.meas tran d_selected_hv_pmos avg @n.xdut.xesd0.xm2.nsg13_hv_pmos[ids] from=116u to=120u
+.meas tran share_selected_hv_pmos_na param='abs(d_selected_hv_pmos)*1e9'
+.meas tran d_selected_hv_nmos avg @n.xdut.xesd0.xm1.nsg13_hv_nmos[ids] from=116u to=120u
+.meas tran share_selected_hv_nmos_na param='abs(d_selected_hv_nmos)*1e9'
+.meas tran d_selected_lv_pmos avg @n.xdut.xesd0.xm4.nsg13_lv_pmos[ids] from=116u to=120u
+.meas tran share_selected_lv_pmos_na param='abs(d_selected_lv_pmos)*1e9'
+.meas tran d_selected_lv_nmos avg @n.xdut.xesd0.xm3.nsg13_lv_nmos[ids] from=116u to=120u
+.meas tran share_selected_lv_nmos_na param='abs(d_selected_lv_nmos)*1e9'
+.meas tran d_selected_outer_nmos avg @n.xdut.xmux.x0.xm1.nsg13_lv_nmos[ids] from=116u to=120u
+.meas tran share_selected_outer_nmos_na param='abs(d_selected_outer_nmos)*1e9'
+.meas tran d_selected_outer_pmos avg @n.xdut.xmux.x0.xm2.nsg13_lv_pmos[ids] from=116u to=120u
+.meas tran share_selected_outer_pmos_na param='abs(d_selected_outer_pmos)*1e9'
+
 .end
+

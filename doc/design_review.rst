@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and
+a second review of the plan added R15 and R16. Each line gives the failing case as it was worked, its
+severity, the fix, and the test or run that covers it now. "Schematic" runs are `signoff sim` or
+`signoff run` on the schematic netlists; none of the core is drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An ungated decode closes channel 2 in power-down at sel = 10, and a checker that tries only sel = 00
+       and 11 reports about 1 mV.
+     - serious
+     - The power-down checker runs all four sel codes, 972 cases a corner.
+     - Checker test with an ungated decode, flagged at sel = 10 only.
+   * - R2
+     - Extraction writes drain and source in any order, so a diode unit written ``d=vss g=dA s=dA`` is no
+       longer found and its mirror goes unchecked.
+     - serious
+     - Drain and source are an unordered pair in merging, grouping and comparison; the groups found must
+       equal the list committed with the design.
+     - Checker test with one unit swapped; group-list check in every pdpairs run.
+   * - R3
+     - A planted fault that drops a load-mirror pull-down cannot fail pd_pairs, because the freed drain
+       leaks to within millivolts of vss.
+     - serious
+     - The planted fault drops the ``fb`` pull-up, whose node leaks towards ``out`` at vss against ``inp``
+       at vdd. The checker's own asymmetric test is built the same way.
+     - ``[[fault]]`` drop_fb_pullup (fails spec:pd_pairs); checker test of an asymmetric pull-down.
+   * - R4
+     - With the pair's n-well on its common source, 0.15 V in at ff_hot leaves the pair 2.2 Ut of Vsd, and
+       a 12 mV gap at the CS gate uses the whole function row.
+     - serious
+     - Pair n-well at vdd, pair L = 1 um for a high \|Vtp\|, load mirror at low overdrive. The pair keeps
+       0.35 V of Vsd at ff_hot with 0.15 V in.
+     - Function row at every corner, which prints the pair's Vsd at each slot.
+   * - R5
+     - One minimum lv device leaks more than the 5 nA pin budget at ff_hot.
+     - serious
+     - Per-device leakage table, rppd of 1.5 kOhm so the lv secondaries stay at 0.15 um, hv primaries
+       sized from what is left. ESD strength is not verified yet.
+     - Leak row at ff_hot; per-device table in the input path note.
+   * - R6
+     - A selected pin at vdd puts the full supply across three unselected inner switches whose middle nodes
+       are shunted to vss.
+     - serious
+     - Unselected middle nodes are shunted to ``out`` (bootstrapped T-switch).
+     - Leak bench, selected pin swept to vdd.
+   * - R7
+     - Dummies tied to the common source read vss on their gates in power-down and would be grouped with
+       the pair.
+     - minor
+     - Devices with shorted diffusions are dropped before grouping.
+     - Checker test with common-source dummies; the pair's two end dummies in ``buffer_core``.
+   * - R8
+     - The mode-change overlap is not bounded by the 10 kOhm source: vdd reaches ``out`` through the pull-up,
+       an inner gate and a shunt for about a gate delay.
+     - minor
+     - None to the circuit. The wake and powerdown benches print the peak supply current and the charge
+       into the selected pin at each change.
+     - Wake and powerdown benches: 0.2 to 0.6 mA peak over the corners and under 0.1 pC.
+   * - R9
+     - Slew and settling were budgeted too optimistically; at 1 MHz and 50 deg settling reaches about
+       2.05 us.
+     - minor
+     - Targets of 1.5 MHz and 60 deg at every corner. The first cut has 1.8 to 2.1 MHz and 72 to 80 deg.
+     - Settle rows at every corner.
+   * - R10
+     - The load-mirror pole was left out of the phase budget.
+     - minor
+     - CS pole placed at 3 times the unity-gain frequency or more.
+     - Stability rows with the whole buffer, mirror pole included.
+   * - R11
+     - An NMOS link switch in the PMOS reference diode is off at ss_cold, and the bias rings for about 10 us
+       after wake-up.
+     - minor
+     - A 1/2 um PMOS link switch.
+     - Wake row at ss_cold.
+   * - R12
+     - The power-down shares of the ESD clamps and ``ctrl`` were too small.
+     - minor
+     - Per-device power-down table; ``ctrl`` is twelve kit cells.
+     - Powerdown row at ff_hot, which prints the shares.
+   * - R13
+     - Headroom was checked at one end of the input range only.
+     - minor
+     - As R4.
+     - As R4.
+   * - R14
+     - CI time depended on whether signoff runs benches in parallel.
+     - minor
+     - One timed run of the whole CI, recorded in the README.
+     - The README's CI time.
+   * - R15
+     - The 0.15 V headroom was budgeted at ff_hot, while slow NMOS, fast PMOS, 1.08 V and 70 C is worse, and
+       no locked corner shows it.
+     - serious
+     - The pair was sized against that crossing. It keeps 0.29 V of Vsd there, and the function error is
+       0.13 mV.
+     - Crossing corner sf_hot_low in ``crossings/crossings.toml`` (``make crossings``), function row.
+   * - R16
+     - An unselected pin's leakage depends on the selected pin: with the selected pin at vdd, ``out`` and the
+       unselected middle node follow it, and the outer gate of a pin at 0 V holds most of the supply.
+     - minor
+     - The leak bench sweeps every unselected pin with the selected pin at 0 V and at vdd; the input path
+       note lists the outer gate's share (0.94 nA at ff_hot).
+     - Leak row at ff_hot, figures ``i_unselected_sel_low_max_na`` and ``i_unselected_sel_high_max_na``.

@@ -1,0 +1,1232 @@
+#!/usr/bin/env tclsh
+package require Tcl 8.6
+
+# SETTINGS
+set mos_models {sg13_lv_nmos n sg13_lv_pmos p sg13_hv_nmos n sg13_hv_pmos p}
+set passive_models {rppd rsil rhigh cap_cmim cap_rfcmim dantenna dpantenna}
+set logic_outputs {x y q q_n qn gclk}
+set bench_pins {in0 in1 in2 in3 out ibias en sel1 sel0 vdd vss}
+set tied_pins {in0 in1 in2 in3 ibias}
+set tie_ohms 1
+set float_ohms 1e9
+set on_margin 0.3   ;# gate drive past the diffusion that counts as a closed switch
+set source_tolerance 1e-3
+
+proc fail {message} {
+    puts stderr "pdcheck: $message"
+    exit 1
+}
+
+proc usage {} {
+    puts stderr "usage: tclsh tools/pdcheck.tcl \[run|groups|analyse\] --top CELL --include FILE --groups FILE \[options\]
+  --header FILE --netlist FILE --dir DIR --vdd VOLTS --corner NAME   (default: the SIGNOFF_* environment)
+  --stdcells FILE --controls NETS --select CODES --states STATES --bias-current AMPS --ngspice PATH
+  analyse only: --active RAWFILE --cases FILE \[--log FILE\]"
+    exit 2
+}
+
+# OPTIONS
+proc parse_options {arguments} {
+    global env
+    set options [dict create command run top lucamux include {} netlist {} groups "" header "" dir "" vdd "" \
+        corner "" stdcells "" controls {on0 on1 on2 on3 on_b0 on_b1 on_b2 on_b3 pd pd_b} select {00 01 10 11} \
+        states {vss vdd float} bias_current 2u active_level 0.3 ngspice ngspice active "" cases "" log ""]
+    if {[llength $arguments] > 0 && [string index [lindex $arguments 0] 0] ne "-"} {
+        set arguments [lassign $arguments command]
+        if {$command ni {run groups analyse}} {
+            usage
+        }
+        dict set options command $command
+    }
+    set netlists {}
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments flag]
+        if {[llength $arguments] == 0} {
+            usage
+        }
+        set arguments [lassign $arguments value]
+        switch -- $flag {
+            --include { dict lappend options include $value }
+            --netlist { lappend netlists $value }
+            --controls - --select - --states {
+                dict set options [string range $flag 2 end] [split [string map {, " "} $value]]
+            }
+            --bias-current { dict set options bias_current $value }
+            --active-level { dict set options active_level $value }
+            --top - --groups - --header - --dir - --vdd - --corner - --stdcells - --ngspice - --active - --cases - --log {
+                dict set options [string range $flag 2 end] $value
+            }
+            default { usage }
+        }
+    }
+
+    # environment defaults
+    foreach {key name} {header SIGNOFF_HEADER dir SIGNOFF_DIR vdd SIGNOFF_VDD corner SIGNOFF_CORNER} {
+        if {[dict get $options $key] eq "" && [info exists env($name)]} {
+            dict set options $key $env($name)
+        }
+    }
+    if {[llength $netlists] == 0 && [info exists env(SIGNOFF_NETLIST)]} {
+        set netlists [list $env(SIGNOFF_NETLIST)]
+    }
+    dict set options netlist $netlists
+    if {[dict get $options stdcells] eq "" && [info exists env(PDK_ROOT)]} {
+        dict set options stdcells $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+    }
+
+    if {[llength $netlists] == 0} {
+        fail "no leaf netlist: give --netlist or set SIGNOFF_NETLIST"
+    }
+    if {[dict get $options stdcells] eq ""} {
+        fail "no standard-cell netlist: give --stdcells or set PDK_ROOT"
+    }
+    foreach code [dict get $options select] {
+        if {$code ni {00 01 10 11}} {
+            fail "select code '$code' is not one of 00 01 10 11"
+        }
+    }
+    foreach state [dict get $options states] {
+        if {$state ni {vss vdd float}} {
+            fail "pin state '$state' is not one of vss vdd float"
+        }
+    }
+    if {[dict get $options command] ne "groups" && [dict get $options groups] eq ""} {
+        fail "no group list: give --groups"
+    }
+    if {[dict get $options command] eq "analyse"} {
+        foreach key {active cases} {
+            if {[dict get $options $key] eq ""} {
+                fail "analyse needs --$key"
+            }
+        }
+    } elseif {[dict get $options command] eq "run" || [dict get $options active] eq ""} {
+        if {[dict get $options header] eq ""} {
+            fail "no model header: give --header or set SIGNOFF_HEADER"
+        }
+        if {[dict get $options dir] eq ""} {
+            fail "no work folder: give --dir or set SIGNOFF_DIR"
+        }
+    }
+    return $options
+}
+
+# NUMBERS AND EXPRESSIONS
+proc spice_number {text} {
+    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpfa])?[a-z]*$} $text -> mantissa suffix]} {
+        return ""
+    }
+    set value [expr {double($mantissa)}]
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scale [string tolower $suffix]]}]
+    }
+    return $value
+}
+
+proc evaluate {text scope where} {
+    set text [string trim $text]
+    if {[regexp {^\{(.*)\}$} $text -> inner] || [regexp {^'(.*)'$} $text -> inner]} {
+        set text $inner
+    }
+    set number [spice_number $text]
+    if {$number ne ""} {
+        return $number
+    }
+    set result ""
+    set position 0
+    set pattern {[A-Za-z_][A-Za-z0-9_]*|(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?[A-Za-z]*|\*\*|\S}
+    foreach token [regexp -all -inline $pattern $text] {
+        if {[string is alpha [string index $token 0]] || [string index $token 0] eq "_"} {
+            set name [string tolower $token]
+            if {[dict exists $scope $name]} {
+                append result "([dict get $scope $name])"
+            } elseif {$name in {sqrt exp log abs min max pow sin cos tan}} {
+                append result $name
+            } else {
+                fail "$where: unknown parameter '$token' in '$text'"
+            }
+        } elseif {[string is digit [string index $token 0]] || [string index $token 0] eq "."} {
+            set number [spice_number $token]
+            if {$number eq ""} {
+                fail "$where: cannot read the number '$token'"
+            }
+            append result $number
+        } else {
+            append result $token
+        }
+    }
+    if {[catch {expr $result} value] || ![string is double -strict $value]} {
+        fail "$where: cannot evaluate '$text'"
+    }
+    return $value
+}
+
+# NETLIST READING
+proc split_words {text} {
+    regsub -all {\s*=\s*} $text = text
+    set words {}
+    set word ""
+    set depth 0
+    set quoted 0
+    foreach char [split $text ""] {
+        if {$char eq "\{"} {
+            incr depth
+        } elseif {$char eq "\}"} {
+            incr depth -1
+        } elseif {$char eq "'"} {
+            set quoted [expr {!$quoted}]
+        }
+        if {[string is space $char] && $depth <= 0 && !$quoted} {
+            if {$word ne ""} {
+                lappend words $word
+                set word ""
+            }
+        } else {
+            append word $char
+        }
+    }
+    if {$word ne ""} {
+        lappend words $word
+    }
+    return $words
+}
+
+proc logical_lines {path} {
+    if {![file readable $path]} {
+        fail "cannot read the netlist $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    set number 0
+    foreach raw [split $text \n] {
+        incr number
+        set line [string trim [string map {\r ""} $raw]]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {![regexp -nocase {^\.inc} $line]} {
+            regsub {\s\$\s.*$} $line "" line
+            regsub {;.*$} $line "" line
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                fail "$path:$number: continuation line with nothing to continue"
+            }
+            lset lines end 0 "[lindex $lines end 0] [string range $line 1 end]"
+            continue
+        }
+        lappend lines [list $line $path $number]
+    }
+    return $lines
+}
+
+proc resolve_path {name folder} {
+    global env
+    set name [string trim $name {"'}]
+    regsub -all {\$\{?([A-Za-z_][A-Za-z0-9_]*)\}?} $name {[expand_variable \1]} name
+    set name [subst -nobackslashes -novariables $name]
+    if {[file pathtype $name] ne "absolute" && [file exists [file join $folder $name]]} {
+        return [file normalize [file join $folder $name]]
+    }
+    return [file normalize $name]
+}
+
+proc expand_variable {name} {
+    global env
+    if {![info exists env($name)]} {
+        fail "the environment variable $name, used in an include path, is not set"
+    }
+    return $env($name)
+}
+
+proc load_netlist {path origin} {
+    global subckts global_params global_nets loaded
+    set path [file normalize $path]
+    if {[info exists loaded($path)]} {
+        return
+    }
+    set loaded($path) 1
+    set current ""
+    foreach entry [logical_lines $path] {
+        lassign $entry line file number
+        set where "$file:$number"
+        if {$origin eq "stdcell" && [string index $line 0] ne "."} {
+            continue
+        }
+        set words [split_words [string tolower $line]]
+        set first [lindex $words 0]
+        switch -glob -- $first {
+            .inc - .include {
+                set original [lindex [regexp -inline {^\S+\s+(.*)$} $line] 1]
+                load_netlist [resolve_path [string trim $original] [file dirname $file]] $origin
+            }
+            .subckt {
+                if {$current ne ""} {
+                    fail "$where: nested .subckt definitions are not supported"
+                }
+                set name [lindex $words 1]
+                set ports {}
+                set defaults {}
+                foreach word [lrange $words 2 end] {
+                    if {$word eq "params:"} {
+                        continue
+                    }
+                    if {[string first = $word] >= 0} {
+                        lappend defaults {*}[split_parameter $word]
+                    } else {
+                        lappend ports $word
+                    }
+                }
+                # ngspice keeps the first definition of a subcircuit, so a later one is skipped
+                if {[dict exists $subckts $name]} {
+                    set current "-skip-"
+                    continue
+                }
+                set current $name
+                dict set subckts $name [dict create ports $ports defaults $defaults elements {} origin $origin where $where]
+            }
+            .ends {
+                set current ""
+            }
+            .param {
+                foreach word [lrange $words 1 end] {
+                    set pair [split_parameter $word]
+                    if {$current eq ""} {
+                        dict set global_params {*}$pair
+                    } elseif {$current ne "-skip-"} {
+                        dict set subckts $current defaults [dict merge [dict get $subckts $current defaults] [dict create {*}$pair]]
+                    }
+                }
+            }
+            .global {
+                lappend global_nets {*}[lrange $words 1 end]
+            }
+            .end {
+                break
+            }
+            .* {
+            }
+            default {
+                if {$current ne "" && $current ne "-skip-"} {
+                    set elements [dict get $subckts $current elements]
+                    lappend elements [list $words $where]
+                    dict set subckts $current elements $elements
+                }
+            }
+        }
+    }
+}
+
+proc split_parameter {word} {
+    set index [string first = $word]
+    return [list [string range $word 0 $index-1] [string range $word $index+1 end]]
+}
+
+# FLATTENING
+proc flatten {top} {
+    global subckts global_params devices logic_cells net_names rails
+    if {![dict exists $subckts $top]} {
+        fail "the top cell $top is defined in none of the netlists read"
+    }
+    set ports [dict get $subckts $top ports]
+    if {[llength $ports] != 11} {
+        fail "the top cell $top has [llength $ports] ports, and the bench connects 11 (in0 in1 in2 in3 out ibias en sel1 sel0 vdd vss)"
+    }
+    set scope {}
+    dict for {name text} $global_params {
+        dict set scope $name [evaluate $text $scope "global parameter $name"]
+    }
+    set map {}
+    foreach port $ports {
+        dict set map $port $port
+    }
+    set rails [list [lindex $ports 9] [lindex $ports 10]]
+    set devices {}
+    set logic_cells {}
+    expand $top "" $map $scope {} [list $top]
+}
+
+proc net_of {name prefix map} {
+    global rails global_nets
+    if {$name in {0 gnd!}} {
+        return [lindex $rails 1]
+    }
+    if {[dict exists $map $name]} {
+        return [dict get $map $name]
+    }
+    if {$name in $global_nets} {
+        return $name
+    }
+    return $prefix$name
+}
+
+proc expand {cell prefix map scope overrides stack} {
+    global subckts mos_models passive_models devices logic_cells
+    set definition [dict get $subckts $cell]
+    set local $scope
+    dict for {name text} [dict get $definition defaults] {
+        dict set local $name [evaluate $text $local "[dict get $definition where] parameter $name"]
+    }
+    dict for {name value} $overrides {
+        dict set local $name $value
+    }
+    foreach element [dict get $definition elements] {
+        lassign $element words where
+        set name [lindex $words 0]
+        set path $prefix$name
+        set nodes {}
+        set parameters {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} {
+                lappend parameters {*}[split_parameter $word]
+            } elseif {$word ne "params:"} {
+                lappend nodes $word
+            }
+        }
+        set letter [string index $name 0]
+        switch -- $letter {
+            x - m {
+                set model [lindex $nodes end]
+                set nodes [lrange $nodes 0 end-1]
+                if {[dict exists $mos_models $model]} {
+                    if {[llength $nodes] != 4} {
+                        fail "$where: $name has [llength $nodes] nodes, and $model takes d g s b"
+                    }
+                    set values [dict create w "" l "" m 1 ng 1]
+                    foreach {key text} $parameters {
+                        if {$key in {w l m ng}} {
+                            dict set values $key [evaluate $text $local "$where $name $key"]
+                        }
+                    }
+                    if {[dict get $values w] eq "" || [dict get $values l] eq ""} {
+                        fail "$where: $name has no w or no l"
+                    }
+                    set terminals {}
+                    foreach terminal {d g s b} node $nodes {
+                        lappend terminals $terminal [net_of $node $prefix $map]
+                    }
+                    lappend devices [dict create path $path model $model polarity [dict get $mos_models $model] \
+                        {*}$terminals w [expr {[dict get $values w] * [dict get $values m]}] l [dict get $values l]]
+                } elseif {$letter eq "x" && [dict exists $subckts $model] && [dict get $subckts $model origin] eq "stdcell"} {
+                    set ports [dict get $subckts $model ports]
+                    if {[llength $ports] != [llength $nodes]} {
+                        fail "$where: $name connects [llength $nodes] nodes to $model, which has [llength $ports] ports"
+                    }
+                    set pins {}
+                    foreach port $ports node $nodes {
+                        dict set pins $port [net_of $node $prefix $map]
+                    }
+                    lappend logic_cells [dict create path $path cell $model pins $pins]
+                } elseif {$letter eq "x" && [dict exists $subckts $model]} {
+                    if {$model in $stack} {
+                        fail "$where: $model instantiates itself"
+                    }
+                    set ports [dict get $subckts $model ports]
+                    if {[llength $ports] != [llength $nodes]} {
+                        fail "$where: $name connects [llength $nodes] nodes to $model, which has [llength $ports] ports"
+                    }
+                    set child {}
+                    foreach port $ports node $nodes {
+                        dict set child $port [net_of $node $prefix $map]
+                    }
+                    set given {}
+                    foreach {key text} $parameters {
+                        dict set given $key [evaluate $text $local "$where $name $key"]
+                    }
+                    expand $model $path. $child $scope $given [linsert $stack end $model]
+                } elseif {$letter eq "x" && $model in $passive_models} {
+                    continue
+                } else {
+                    fail "$where: $name uses '$model', which is neither a kit device nor a subcircuit read"
+                }
+            }
+            r - c - l - d - v {
+                continue
+            }
+            default {
+                fail "$where: cannot read the element line '$name ...' (only X, M, R, C, L, D and V are supported)"
+            }
+        }
+    }
+}
+
+# NGSPICE NAMES
+proc spice_net {net} {
+    global top_ports bench_pins
+    set index [lsearch -exact $top_ports $net]
+    if {$index >= 0} {
+        return [lindex $bench_pins $index]
+    }
+    return xdut.$net
+}
+
+# OPERATING POINTS
+proc read_raw {path} {
+    if {![file exists $path]} {
+        fail "the active operating-point file $path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {[string trim $text] eq ""} {
+        fail "the active operating-point file $path is empty"
+    }
+    if {![regexp -line {^No\. Variables:\s*([0-9]+)\s*$} $text -> count]
+        || ![regexp -line {^No\. Points:\s*1\s*$} $text]
+        || ![regexp {\nVariables:\s*\n(.*)\nValues:\s*\n(.*)$} $text -> names numbers]} {
+        fail "the active operating-point file $path is garbled (no single-point ascii raw header)"
+    }
+    set variables {}
+    foreach line [split [string trim $names] \n] {
+        if {![regexp {^\s*[0-9]+\s+(\S+)\s+\S+\s*$} $line -> name]} {
+            fail "the active operating-point file $path is garbled at '$line'"
+        }
+        lappend variables [string tolower $name]
+    }
+    set values [regexp -all -inline {\S+} $numbers]
+    if {[llength $variables] != $count || [llength $values] != $count + 1 || [lindex $values 0] ne "0"} {
+        fail "the active operating-point file $path is truncated or garbled ([llength $variables] names and [expr {[llength $values] - 1}] values for $count)"
+    }
+    set voltages {}
+    foreach name $variables value [lrange $values 1 end] {
+        if {![string is double -strict $value] || [string match *nan* [string tolower $value]] || [string match *inf* [string tolower $value]]} {
+            fail "the active operating-point file $path has the value '$value' for $name"
+        }
+        if {[regexp {^v\((.*)\)$} $name -> node]} {
+            dict set voltages $node $value
+        } elseif {![regexp {^i\(} $name] && [string first # $name] < 0} {
+            dict set voltages $name $value
+        }
+    }
+    return $voltages
+}
+
+proc active_voltage {voltages net} {
+    set name [spice_net $net]
+    if {![dict exists $voltages $name]} {
+        fail "the active operating point has no voltage for the node $name"
+    }
+    return [dict get $voltages $name]
+}
+
+# POWER-UP TRANSFORMATION
+proc find {net} {
+    global parent
+    while {[info exists parent($net)] && $parent($net) ne $net} {
+        set net $parent($net)
+    }
+    return $net
+}
+
+proc union {first second} {
+    global parent
+    set first [find $first]
+    set second [find $second]
+    if {$first ne $second} {
+        set parent($second) $first
+    }
+}
+
+proc power_up {voltages controls} {
+    global devices logic_cells logic_outputs rails on_margin parent switches
+    array unset parent
+    set control_nets $controls
+    foreach cell $logic_cells {
+        dict for {port net} [dict get $cell pins] {
+            if {$port in $logic_outputs} {
+                lappend control_nets $net
+            }
+        }
+    }
+
+    # switches: closed ones merge their diffusions, open ones go
+    # A switch is closed when its gate is on_margin past its lower (NMOS) or higher (PMOS) diffusion in the active
+    # point. The margin lies below every kit threshold, so a switch that conducts only weakly still counts as closed.
+    set switches {}
+    set kept {}
+    foreach device $devices {
+        set g [dict get $device g]
+        set d [dict get $device d]
+        set s [dict get $device s]
+        if {$g ni $control_nets && $g ni $rails} {
+            lappend kept $device
+            continue
+        }
+        set gate [active_voltage $voltages $g]
+        set drain [active_voltage $voltages $d]
+        set source [active_voltage $voltages $s]
+        if {[dict get $device polarity] eq "n"} {
+            set drive [expr {$gate - min($drain, $source)}]
+        } else {
+            set drive [expr {max($drain, $source) - $gate}]
+        }
+        if {$drive > $on_margin} {
+            union $d $s
+            lappend switches [list [dict get $device path] closed $drive]
+        } else {
+            lappend switches [list [dict get $device path] open $drive]
+        }
+    }
+    if {[find [lindex $rails 0]] eq [find [lindex $rails 1]]} {
+        fail "the closed switches of the active operating point join vdd and vss"
+    }
+
+    # dummies and parallel units
+    # A gate tied to one diffusion makes a diode, not a dummy: only a device whose two diffusions share a net goes.
+    set units {}
+    set order {}
+    foreach device $kept {
+        set drain [find [dict get $device d]]
+        set source [find [dict get $device s]]
+        if {$drain eq $source} {
+            continue
+        }
+        set gate [find [dict get $device g]]
+        set diffusions [lsort [list $drain $source]]
+        set key [list [dict get $device model] [format %.6g [dict get $device l]] $gate $diffusions]
+        if {![dict exists $units $key]} {
+            lappend order $key
+            dict set units $key [dict create model [dict get $device model] polarity [dict get $device polarity] \
+                l [dict get $device l] w 0.0 g $gate diffusions $diffusions members {} \
+                diode [expr {$gate eq $drain || $gate eq $source}]]
+        }
+        set unit [dict get $units $key]
+        dict set unit w [expr {[dict get $unit w] + [dict get $device w]}]
+        dict lappend unit members $device
+        dict set units $key $unit
+    }
+    set result {}
+    foreach key $order {
+        set unit [dict get $units $key]
+        set paths [lsort [lmap device [dict get $unit members] {dict get $device path}]]
+        dict set unit name [join $paths +]
+        lappend result $unit
+    }
+    return $result
+}
+
+# GROUP RECOGNITION
+proc source_nets {unit voltages} {
+    global source_tolerance
+    set device [lindex [dict get $unit members] 0]
+    set drain [active_voltage $voltages [dict get $device d]]
+    set source [active_voltage $voltages [dict get $device s]]
+    if {abs($drain - $source) < $source_tolerance} {
+        return [dict get $unit diffusions]
+    }
+    set lower [expr {$drain < $source ? [dict get $device d] : [dict get $device s]}]
+    set higher [expr {$drain < $source ? [dict get $device s] : [dict get $device d]}]
+    return [list [find [expr {[dict get $unit polarity] eq "n" ? $lower : $higher}]]]
+}
+
+# A pair shares its source, which the active point tells (lower diffusion of an NMOS, higher of a PMOS), so two
+# equal devices stacked in series are no pair.
+proc recognise {units voltages} {
+    global rails
+    set supplies [lmap rail $rails {find $rail}]
+    set mirrors {}
+    set pairs {}
+    foreach unit $units {
+        foreach net [dict get $unit diffusions] {
+            if {$net in $supplies} {
+                dict lappend mirrors [list [dict get $unit model] [format %.6g [dict get $unit l]] [dict get $unit g] $net] $unit
+            }
+        }
+        foreach net [source_nets $unit $voltages] {
+            if {$net ni $supplies} {
+                dict lappend pairs [list [dict get $unit model] [format %.6g [dict get $unit w]] [format %.6g [dict get $unit l]] $net] $unit
+            }
+        }
+    }
+    set groups {}
+    dict for {key members} $mirrors {
+        set diodes [llength [lsearch -all -exact [lmap unit $members {dict get $unit diode}] 1]]
+        if {[llength $members] >= 2 && $diodes > 0} {
+            lappend groups [dict create kind mirror units $members]
+        }
+    }
+    dict for {key members} $pairs {
+        set gates [lsort -unique [lmap unit $members {dict get $unit g}]]
+        if {[llength $members] >= 2 && [llength $gates] >= 2} {
+            lappend groups [dict create kind pair units $members]
+        }
+    }
+    return $groups
+}
+
+proc group_key {kind members} {
+    set canonical [lsort [lmap member $members {join [lsort [split [string tolower $member] +]] +}]]
+    return [list $kind {*}$canonical]
+}
+
+proc group_lines {groups} {
+    set lines {}
+    set counts {}
+    foreach group $groups {
+        set kind [dict get $group kind]
+        dict incr counts $kind
+        set names [lsort [lmap unit [dict get $group units] {dict get $unit name}]]
+        lappend lines [format "%-14s %-7s %s" ${kind}_[dict get $counts $kind] $kind [join $names " "]]
+    }
+    return $lines
+}
+
+# GROUP LIST
+proc read_groups {path} {
+    if {![file readable $path]} {
+        fail "cannot read the group list $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set groups {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        regsub {#.*$} $line "" line
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[llength $words] == 0} {
+            continue
+        }
+        lassign $words name kind
+        if {$kind ni {pair mirror} || [llength $words] < 4} {
+            fail "$path:$number: a group line is 'name pair|mirror member member ...', not '[string trim $line]'"
+        }
+        if {[dict exists $groups $name]} {
+            fail "$path:$number: the group $name is listed twice"
+        }
+        dict set groups $name [group_key $kind [lrange $words 2 end]]
+    }
+    if {[dict size $groups] == 0} {
+        fail "the group list $path holds no group"
+    }
+    return $groups
+}
+
+proc match_groups {found listed path} {
+    set named {}
+    set extra {}
+    set keys {}
+    foreach group $found {
+        set key [group_key [dict get $group kind] [lmap unit [dict get $group units] {dict get $unit name}]]
+        set name ""
+        dict for {listed_name listed_key} $listed {
+            if {$listed_key eq $key} {
+                set name $listed_name
+            }
+        }
+        if {$name eq ""} {
+            lappend extra $group
+        } else {
+            dict set group name $name
+            lappend named $group
+            lappend keys $key
+        }
+    }
+    set missing {}
+    dict for {name key} $listed {
+        if {$key ni $keys} {
+            lappend missing "$name ([lindex $key 0]: [join [lrange $key 1 end] " "])"
+        }
+    }
+    if {[llength $missing] > 0 || [llength $extra] > 0} {
+        set message "the groups found differ from $path"
+        foreach item $missing {
+            append message "\n  missing: $item"
+        }
+        foreach line [group_lines $extra] {
+            append message "\n  extra:   $line"
+        }
+        append message "\n  every group found:"
+        foreach line [group_lines $found] {
+            append message "\n    $line"
+        }
+        fail $message
+    }
+    return [lsort -command {apply {{a b} {string compare [dict get $a name] [dict get $b name]}}} $named]
+}
+
+# CASES
+proc case_list {select states} {
+    global tied_pins
+    set cases {}
+    set index 0
+    set combinations {{}}
+    foreach pin $tied_pins {
+        set next {}
+        foreach combination $combinations {
+            foreach state $states {
+                lappend next [concat $combination [list $pin $state]]
+            }
+        }
+        set combinations $next
+    }
+    foreach code $select {
+        foreach combination $combinations {
+            incr index
+            lappend cases [dict create index $index sel $code pins $combination]
+        }
+    }
+    return $cases
+}
+
+proc case_text {case} {
+    set words [list sel [dict get $case sel]]
+    dict for {pin state} [dict get $case pins] {
+        lappend words $pin $state
+    }
+    return [join $words " "]
+}
+
+# DECKS
+proc bench_lines {options mode} {
+    global bench_pins tied_pins tie_ohms float_ohms
+    set lines [list "vsupply vdd 0 {vdd}" "vground vss 0 0" \
+        "xdut [join $bench_pins " "] [dict get $options top]" "cload out vss 2p"]
+    set en [expr {$mode eq "active" ? "{vdd}" : 0}]
+    foreach pin {en sel1 sel0} level [list $en 0 0] {
+        lappend lines "v$pin ${pin}_drive vss dc $level" "xbuffer_$pin $pin ${pin}_drive vdd vss sg13g2_buf_1"
+    }
+    foreach pin $tied_pins {
+        if {$mode eq "active" && $pin eq "ibias"} {
+            lappend lines "vtie_$pin tie_$pin vss dc 0" "rtie_$pin tie_$pin $pin $float_ohms" \
+                "iactive vdd ibias dc [dict get $options bias_current]"
+        } elseif {$mode eq "active"} {
+            lappend lines "vtie_$pin tie_$pin vss dc [dict get $options active_level]" "rtie_$pin tie_$pin $pin $tie_ohms"
+        } else {
+            lappend lines "vtie_$pin tie_$pin vss dc 0" "rtie_$pin tie_$pin $pin $tie_ohms"
+        }
+    }
+    return $lines
+}
+
+proc deck_head {options title} {
+    set lines [list "* $title" ".include \"[file normalize [dict get $options header]]\""]
+    foreach path [dict get $options netlist] {
+        lappend lines ".include \"[file normalize $path]\""
+    }
+    lappend lines ".include \"[file normalize [dict get $options stdcells]]\""
+    foreach path [dict get $options include] {
+        lappend lines ".include \"[file normalize $path]\""
+    }
+    return $lines
+}
+
+proc write_file {path lines} {
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+proc spice_environment {options} {
+    global env
+    if {[info exists env(SPICE_USERINIT_DIR)]} {
+        return
+    }
+    set env(PDK) ihp-sg13g2
+    if {![info exists env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set, so ngspice cannot find the kit's start-up file"
+    }
+    set folder [file join [dict get $options dir] spiceinit]
+    file mkdir $folder
+    set kit $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+    if {![file readable $kit]} {
+        fail "cannot read the kit's ngspice start-up file $kit"
+    }
+    file copy -force $kit [file join $folder .spiceinit]
+    set env(SPICE_USERINIT_DIR) $folder
+}
+
+proc run_ngspice {options deck log} {
+    set folder [dict get $options dir]
+    set program [dict get $options ngspice]
+    if {[auto_execok $program] eq ""} {
+        fail "ngspice ('$program') is not on this machine"
+    }
+    # Line buffering keeps the case markers on stdout in step with the convergence notes on stderr.
+    set command [list $program -b $deck]
+    if {[auto_execok stdbuf] ne ""} {
+        set command [list stdbuf -oL {*}$command]
+    }
+    set here [pwd]
+    cd $folder
+    set status [catch {exec {*}$command >& $log} message details]
+    cd $here
+    if {$status && [lindex [dict get $details -errorcode] 0] ne "CHILDSTATUS"} {
+        fail "ngspice could not run: $message"
+    }
+    if {$status} {
+        fail "ngspice failed on [file join $folder $deck] (exit [lindex [dict get $details -errorcode] 2]); see [file join $folder $log]"
+    }
+}
+
+# A case whose operating point needed the transient fallback (or whose stepping all failed) is rejected.
+# Dynamic gmin stepping that fails before a converged source stepping is accepted, since that point is a true one.
+proc log_problems {text} {
+    set patterns {
+        {transient op} {reached only by the transient fallback}
+        {source stepping failed} {source stepping failed}
+        {aborted} {aborted}
+        {singular matrix} {singular matrix}
+        {timestep too small} {timestep too small}
+        {iteration limit reached} {iteration limit reached}
+        {no such vector} {a node was not found}
+        {^\s*error} {ngspice error}
+        {^\s*fatal} {ngspice error}
+    }
+    set found {}
+    foreach line [split $text \n] {
+        foreach {pattern reason} $patterns {
+            if {[regexp -nocase $pattern $line]} {
+                lappend found "$reason: [string trim $line]"
+                break
+            }
+        }
+    }
+    return $found
+}
+
+proc check_active_log {path} {
+    if {![file readable $path]} {
+        fail "the ngspice log $path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set problems [log_problems $text]
+    if {[llength $problems] > 0} {
+        fail "the active operating point failed: [lindex $problems 0]; see $path"
+    }
+}
+
+proc check_cases_log {path cases} {
+    if {![file readable $path]} {
+        fail "the ngspice log $path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set by_index {}
+    foreach case $cases {
+        dict set by_index [dict get $case index] $case
+    }
+    set current 0
+    set section {}
+    set sections {}
+    foreach line [split $text \n] {
+        if {[regexp {^pdcheck case ([0-9]+)\s*$} $line -> index]} {
+            dict set sections $current [join $section \n]
+            set current $index
+            set section {}
+        } else {
+            lappend section $line
+        }
+    }
+    dict set sections $current [join $section \n]
+    dict for {index body} $sections {
+        set problems [log_problems $body]
+        if {[llength $problems] == 0} {
+            continue
+        }
+        if {$index == 0} {
+            fail "ngspice failed before the first case: [lindex $problems 0]; see $path"
+        }
+        set where "case $index"
+        if {[dict exists $by_index $index]} {
+            append where " ([case_text [dict get $by_index $index]])"
+        }
+        fail "$where has no valid operating point, [lindex $problems 0]; see $path"
+    }
+}
+
+proc cases_deck {options cases nets vdd} {
+    global tied_pins tie_ohms float_ohms
+    set lines [deck_head $options "pdcheck power-down cases of [dict get $options top]"]
+    # Plain Newton from zero fails on nearly every power-down case, so each one starts with gmin stepping.
+    lappend lines {*}[bench_lines $options powerdown] ".option noopiter" ".control" "set num_threads=1" "set numdgt=10"
+    set vectors [lmap net $nets {format v(%s) [spice_net $net]}]
+    set previous {}
+    foreach case $cases {
+        set index [dict get $case index]
+        set wanted {}
+        lassign [split [dict get $case sel] ""] high low
+        dict set wanted "vsel1 dc" [expr {$high ? $vdd : 0}]
+        dict set wanted "vsel0 dc" [expr {$low ? $vdd : 0}]
+        dict for {pin state} [dict get $case pins] {
+            dict set wanted "vtie_$pin dc" [expr {$state eq "vdd" ? $vdd : 0}]
+            dict set wanted "rtie_$pin" [expr {$state eq "float" ? $float_ohms : $tie_ohms}]
+        }
+        dict for {target value} $wanted {
+            if {![dict exists $previous $target] || [dict get $previous $target] != $value} {
+                lappend lines "alter $target = $value"
+            }
+        }
+        set previous $wanted
+        lappend lines "destroy all" "echo pdcheck case $index" "op" \
+            "echo pdcheck case $index [case_text $case] >> pdcases.txt"
+        for {set first 0} {$first < [llength $vectors]} {incr first 8} {
+            lappend lines "print [join [lrange $vectors $first $first+7] " "] >> pdcases.txt"
+        }
+        lappend lines "echo pdcheck end $index >> pdcases.txt"
+    }
+    lappend lines "echo pdcheck done [llength $cases] >> pdcases.txt" ".endc" ".end"
+    return $lines
+}
+
+# CASE FILE
+proc read_cases {path cases nets} {
+    if {![file exists $path]} {
+        fail "the power-down operating-point file $path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {[string trim $text] eq ""} {
+        fail "the power-down operating-point file $path is empty"
+    }
+    set expected {}
+    foreach case $cases {
+        dict set expected [dict get $case index] [case_text $case]
+    }
+    set names [lmap net $nets {spice_net $net}]
+    set results {}
+    set current ""
+    set done ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        set where "$path:$number"
+        if {$done ne ""} {
+            fail "$where: the power-down operating-point file is garbled (text after its last line)"
+        }
+        if {[regexp {^pdcheck case ([0-9]+) (.*)$} $line -> index description]} {
+            if {$current ne ""} {
+                fail "$where: case $current has no end, so the file is truncated or garbled"
+            }
+            if {![dict exists $expected $index] || [dict get $expected $index] ne $description} {
+                fail "$where: case $index ($description) is not one that this run asked for"
+            }
+            if {[dict exists $results $index]} {
+                fail "$where: case $index appears twice"
+            }
+            set current $index
+            set values {}
+        } elseif {[regexp {^pdcheck end ([0-9]+)$} $line -> index]} {
+            if {$index ne $current} {
+                fail "$where: an end for case $index where case '$current' is open: the file is garbled"
+            }
+            foreach name $names {
+                if {![dict exists $values $name]} {
+                    fail "case $index ([dict get $expected $index]) has no voltage for $name in $path: its operating point failed"
+                }
+            }
+            dict set results $index $values
+            set current ""
+        } elseif {[regexp {^pdcheck done ([0-9]+)$} $line -> done]} {
+            if {$current ne ""} {
+                fail "$where: case $current has no end, so the file is truncated or garbled"
+            }
+        } elseif {[regexp {^v\(([^)]+)\)\s*=\s*(\S+)$} [string tolower $line] -> name value]} {
+            if {$current eq ""} {
+                fail "$where: a voltage outside any case: the file is garbled"
+            }
+            if {![string is double -strict $value] || [regexp {nan|inf} $value]} {
+                fail "$where: case $current has the value '$value' for $name"
+            }
+            dict set values $name $value
+        } else {
+            fail "$where: the power-down operating-point file is garbled at '[string range $line 0 60]'"
+        }
+    }
+    if {$current ne "" || $done eq ""} {
+        fail "the power-down operating-point file $path is truncated (no closing line)"
+    }
+    set missing {}
+    dict for {index description} $expected {
+        if {![dict exists $results $index]} {
+            lappend missing "$index ($description)"
+        }
+    }
+    if {[llength $missing] > 0} {
+        fail "[llength $missing] of [dict size $expected] cases are missing from $path, first: [lindex $missing 0]"
+    }
+    if {$done != [dict size $expected]} {
+        fail "$path closes with $done cases, and this run asked for [dict size $expected]"
+    }
+    return $results
+}
+
+# MEASUREMENT
+# Drain and source are an unordered pair, so the diffusions are compared in the pairing that matches best.
+proc compare_devices {first second values} {
+    foreach device [list $first $second] prefix {a b} {
+        foreach terminal {g d s b} {
+            set ${prefix}_$terminal [dict get $values [spice_net [dict get $device $terminal]]]
+        }
+    }
+    set straight [expr {max(abs($a_d - $b_d), abs($a_s - $b_s))}]
+    set crossed [expr {max(abs($a_d - $b_s), abs($a_s - $b_d))}]
+    if {$crossed < $straight} {
+        set diffusions [list [list drain source [expr {abs($a_d - $b_s)}]] [list source drain [expr {abs($a_s - $b_d)}]]]
+    } else {
+        set diffusions [list [list drain drain [expr {abs($a_d - $b_d)}]] [list source source [expr {abs($a_s - $b_s)}]]]
+    }
+    set worst [list gate gate [expr {abs($a_g - $b_g)}]]
+    foreach candidate [concat $diffusions [list [list bulk bulk [expr {abs($a_b - $b_b)}]]]] {
+        if {[lindex $candidate 2] > [lindex $worst 2]} {
+            set worst $candidate
+        }
+    }
+    return $worst
+}
+
+proc group_devices {group} {
+    set result {}
+    foreach unit [dict get $group units] {
+        lappend result {*}[dict get $unit members]
+    }
+    return $result
+}
+
+proc measure {groups cases results} {
+    set report {}
+    foreach group $groups {
+        set members [group_devices $group]
+        set worst [dict create dv -1.0]
+        foreach case $cases {
+            set values [dict get $results [dict get $case index]]
+            for {set i 0} {$i < [llength $members]} {incr i} {
+                for {set j [expr {$i + 1}]} {$j < [llength $members]} {incr j} {
+                    set first [lindex $members $i]
+                    set second [lindex $members $j]
+                    lassign [compare_devices $first $second $values] first_terminal second_terminal dv
+                    if {$dv > [dict get $worst dv]} {
+                        set worst [dict create dv $dv case $case \
+                            terminal "[dict get $first path] $first_terminal against [dict get $second path] $second_terminal"]
+                    }
+                }
+            }
+        }
+        dict set report [dict get $group name] $worst
+    }
+    return $report
+}
+
+proc print_report {options groups cases report} {
+    set corner [dict get $options corner]
+    puts "pdcheck [dict get $options top][expr {$corner eq "" ? "" : " at corner $corner"}]: [llength $cases] power-down cases, [llength $groups] groups"
+    set worst_name ""
+    foreach group $groups {
+        set name [dict get $group name]
+        set entry [dict get $report $name]
+        puts [format "group %s (%s): worst %.4f mV, %s, at %s" $name [dict get $group kind] \
+            [expr {[dict get $entry dv] * 1e3}] [dict get $entry terminal] [case_text [dict get $entry case]]]
+        if {$worst_name eq "" || [dict get $entry dv] > [dict get $report $worst_name dv]} {
+            set worst_name $name
+        }
+    }
+    set entry [dict get $report $worst_name]
+    puts [format "worst: group %s, %s, at case %d (%s)" $worst_name [dict get $entry terminal] \
+        [dict get $entry case index] [case_text [dict get $entry case]]]
+    puts [format "dv_max_mv = %.6g" [expr {[dict get $entry dv] * 1e3}]]
+}
+
+# MAIN
+proc main {arguments} {
+    global subckts global_params global_nets top_ports
+    set options [parse_options $arguments]
+    set subckts {}
+    set global_params {}
+    set global_nets {}
+
+    # netlists
+    foreach path [dict get $options netlist] {
+        load_netlist $path design
+    }
+    load_netlist [dict get $options stdcells] stdcell
+    foreach path [dict get $options include] {
+        load_netlist $path design
+    }
+    flatten [dict get $options top]
+    set top_ports [dict get $subckts [dict get $options top] ports]
+    global devices
+    if {[llength $devices] == 0} {
+        fail "the top cell [dict get $options top] holds no transistor"
+    }
+
+    # active operating point
+    set command [dict get $options command]
+    if {[dict get $options active] ne ""} {
+        set voltages [read_raw [dict get $options active]]
+    } else {
+        set folder [dict get $options dir]
+        file mkdir $folder
+        spice_environment $options
+        file delete [file join $folder active.raw]
+        set lines [deck_head $options "pdcheck active operating point of [dict get $options top]"]
+        lappend lines {*}[bench_lines $options active] ".control" "set num_threads=1" "op" \
+            "set filetype=ascii" "write active.raw" ".endc" ".end"
+        write_file [file join $folder active.sp] $lines
+        run_ngspice $options active.sp active.log
+        check_active_log [file join $folder active.log]
+        set voltages [read_raw [file join $folder active.raw]]
+    }
+    set vdd [dict get $options vdd]
+    set measured [active_voltage $voltages [lindex $top_ports 9]]
+    if {$vdd eq ""} {
+        set vdd $measured
+    } elseif {abs($vdd - $measured) > 1e-3} {
+        fail "the supply is $measured V in the active operating point, and $vdd V was given"
+    }
+
+    # groups
+    set units [power_up $voltages [dict get $options controls]]
+    set found [recognise $units $voltages]
+    if {$command eq "groups"} {
+        global switches
+        foreach switch $switches {
+            lassign $switch path state drive
+            puts [format "# switch %s %s in the active operating point (gate drive %.3f V)" $path $state $drive]
+        }
+        puts "# group kind members (a member joins its parallel devices with +)"
+        foreach line [group_lines $found] {
+            puts $line
+        }
+        return
+    }
+    set groups [match_groups $found [read_groups [dict get $options groups]] [dict get $options groups]]
+
+    # power-down cases
+    set cases [case_list [dict get $options select] [dict get $options states]]
+    set nets {}
+    foreach group $groups {
+        foreach device [group_devices $group] {
+            foreach terminal {g d s b} {
+                lappend nets [dict get $device $terminal]
+            }
+        }
+    }
+    set nets [lsort -unique $nets]
+    if {$command eq "analyse"} {
+        if {[dict get $options log] ne ""} {
+            check_cases_log [dict get $options log] $cases
+        }
+        set results [read_cases [dict get $options cases] $cases $nets]
+    } else {
+        set folder [dict get $options dir]
+        file delete [file join $folder pdcases.txt]
+        write_file [file join $folder cases.sp] [cases_deck $options $cases $nets $vdd]
+        run_ngspice $options cases.sp cases.log
+        check_cases_log [file join $folder cases.log] $cases
+        set results [read_cases [file join $folder pdcases.txt] $cases $nets]
+    }
+    print_report $options $groups $cases [measure $groups $cases $results]
+}
+
+main $argv
