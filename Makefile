@@ -3,7 +3,7 @@ LEAVES   := esd_in tsw bias buffer_core buffer_out
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG   := signoff/lucamux.toml
 
-.PHONY: all netlists function check test-tools crossings clean
+.PHONY: all netlists function check test-tools crossings leak-deck clean
 
 all: netlists
 
@@ -24,6 +24,10 @@ test-tools:
 
 check: netlists test-tools
 	signoff run $(CONFIG)
+
+# The leak deck is written by a script; the deck is committed with it
+leak-deck:
+	python3 benches/make_leak_deck.py benches/leak.sp
 
 # Crossings of the ranges, outside CI; each bench at every crossing corner
 CROSSING_BENCHES := function settle wake stability powerdown leak

@@ -57,7 +57,7 @@ no ESD pulse bench exists yet.
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice,
 xschem, tclsh, make and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is
 signed off. Today `make check` ends in SIGNOFF OPEN, because the items of `signoff/pending` are not done.
-One timed run of the whole CI (`.ci/run` on a clean clone, 8 cores) took CI_TIME.
+One timed run of the whole CI (`.ci/run` on a clean clone, 8 cores) took 210 s, within the 30 minutes that CI aims at. No run on a 2-core machine has been timed.
 
 ## Ports
 

@@ -53,7 +53,8 @@ Vds = 1.32 V, Vgs = 0) from a transient of single devices:
 The per-device pin currents were taken from a deck with four `esd_in` and one `mux4`, where an ammeter was
 placed in series with every device terminal on the pad, core and pin nodes. The pad was driven directly in
 steps of vdd/4 held 4 us, and each current is the average over the last 1.5 us of a step. `out` came from an
-ideal follower of `inp` (or was forced to vss with `inp` at vdd in power-down). Magnitudes in nA:
+ideal follower of `inp` (or was forced to vss with `inp` at vdd in power-down). That deck is not kept in the
+repository. Magnitudes in nA:
 
 | Case | Pin | hv PMOS | hv NMOS | lv PMOS | lv NMOS | outer NMOS | outer PMOS | Pin total |
 |---|---|---|---|---|---|---|---|---|
@@ -85,7 +86,7 @@ and R1 add about 16 kOhm to the 10 kOhm source at 0.40 V.
 
 ## Leakage testbench
 
-`benches/leak.sp` drives the top with every pin through 10 kOhm, the controls through `sg13g2_buf_1`, 2 uA
+`benches/leak.sp`, written by `benches/make_leak_deck.py`, drives the top with every pin through 10 kOhm, the controls through `sg13g2_buf_1`, 2 uA
 into `ibias` while active and 2 pF on `out`. The pins step through 0, vdd/4, vdd/2, 3vdd/4 and vdd, each
 held 10 us, and every pin current is averaged over the last 4 us of each step. The phases are channel 0
 selected with its pin at 0 V, at vdd and swept, the same with channel 3 selected, and power-down with every
@@ -106,5 +107,6 @@ The largest current is at a selected pin held at 0 V. It is 0.46 nA above the pe
 buffer output stays 13 mV above `inp` there, which puts that voltage across the three unselected inner
 switches. The same 13 mV on `out` and on every unselected `mid` is the reason the unselected case with the
 selected pin at 0 V reads 2.63 nA against 2.96 nA in the table: it gives the outer NMOS a Vgs of -13 mV.
-The testbench prints no per-device shares, because device currents inside the top are not probed.
-The per-device split is given by the table above.
+The testbench also prints the share of each pad and outer-switch device of pin 0 at 0 V, once unselected
+beside a selected pin at vdd and once selected (`share_unselected_*_na`, `share_selected_*_na`). The
+full per-device split over every case is the table above.
