@@ -17,6 +17,16 @@ proc fail {message} {
     exit 1
 }
 
+proc read_text {path what} {
+    if {![file readable $path]} {
+        fail "the $what $path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc usage {} {
     puts stderr "usage: tclsh tools/pdcheck.tcl \[run|groups|analyse\] --top CELL --include FILE --groups FILE \[options\]
   --header FILE --netlist FILE --dir DIR --vdd VOLTS --corner NAME   (default: the SIGNOFF_* environment)
@@ -192,12 +202,7 @@ proc split_words {text} {
 }
 
 proc logical_lines {path} {
-    if {![file readable $path]} {
-        fail "cannot read the netlist $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path netlist]
     set lines {}
     set number 0
     foreach raw [split $text \n] {
@@ -464,12 +469,7 @@ proc spice_net {net} {
 
 # OPERATING POINTS
 proc read_raw {path} {
-    if {![file exists $path]} {
-        fail "the active operating-point file $path is missing"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path "active operating-point file"]
     if {[string trim $text] eq ""} {
         fail "the active operating-point file $path is empty"
     }
@@ -675,12 +675,7 @@ proc group_lines {groups} {
 
 # GROUP LIST
 proc read_groups {path} {
-    if {![file readable $path]} {
-        fail "cannot read the group list $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path "group list"]
     set groups {}
     set number 0
     foreach line [split $text \n] {
@@ -889,12 +884,7 @@ proc log_problems {text} {
 }
 
 proc check_active_log {path} {
-    if {![file readable $path]} {
-        fail "the ngspice log $path is missing"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path "ngspice log"]
     set problems [log_problems $text]
     if {[llength $problems] > 0} {
         fail "the active operating point failed: [lindex $problems 0]; see $path"
@@ -902,12 +892,7 @@ proc check_active_log {path} {
 }
 
 proc check_cases_log {path cases} {
-    if {![file readable $path]} {
-        fail "the ngspice log $path is missing"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path "ngspice log"]
     set by_index {}
     foreach case $cases {
         dict set by_index [dict get $case index] $case
@@ -977,12 +962,7 @@ proc cases_deck {options cases nets vdd} {
 
 # CASE FILE
 proc read_cases {path cases nets} {
-    if {![file exists $path]} {
-        fail "the power-down operating-point file $path is missing"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path "power-down operating-point file"]
     if {[string trim $text] eq ""} {
         fail "the power-down operating-point file $path is empty"
     }
