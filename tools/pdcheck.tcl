@@ -367,6 +367,18 @@ proc net_of {name prefix map} {
     return $prefix$name
 }
 
+# A subcircuit instance's ports, each on the flat net of its node
+proc port_nets {where name model ports nodes prefix map} {
+    if {[llength $ports] != [llength $nodes]} {
+        fail "$where: $name connects [llength $nodes] nodes to $model, which has [llength $ports] ports"
+    }
+    set nets {}
+    foreach port $ports node $nodes {
+        dict set nets $port [net_of $node $prefix $map]
+    }
+    return $nets
+}
+
 proc expand {cell prefix map scope overrides stack} {
     global subckts mos_models passive_models devices logic_cells
     set definition [dict get $subckts $cell]
@@ -415,27 +427,13 @@ proc expand {cell prefix map scope overrides stack} {
                     lappend devices [dict create path $path model $model polarity [dict get $mos_models $model] \
                         {*}$terminals w [expr {[dict get $values w] * [dict get $values m]}] l [dict get $values l]]
                 } elseif {$letter eq "x" && [dict exists $subckts $model] && [dict get $subckts $model origin] eq "stdcell"} {
-                    set ports [dict get $subckts $model ports]
-                    if {[llength $ports] != [llength $nodes]} {
-                        fail "$where: $name connects [llength $nodes] nodes to $model, which has [llength $ports] ports"
-                    }
-                    set pins {}
-                    foreach port $ports node $nodes {
-                        dict set pins $port [net_of $node $prefix $map]
-                    }
+                    set pins [port_nets $where $name $model [dict get $subckts $model ports] $nodes $prefix $map]
                     lappend logic_cells [dict create path $path cell $model pins $pins]
                 } elseif {$letter eq "x" && [dict exists $subckts $model]} {
                     if {$model in $stack} {
                         fail "$where: $model instantiates itself"
                     }
-                    set ports [dict get $subckts $model ports]
-                    if {[llength $ports] != [llength $nodes]} {
-                        fail "$where: $name connects [llength $nodes] nodes to $model, which has [llength $ports] ports"
-                    }
-                    set child {}
-                    foreach port $ports node $nodes {
-                        dict set child $port [net_of $node $prefix $map]
-                    }
+                    set child [port_nets $where $name $model [dict get $subckts $model ports] $nodes $prefix $map]
                     set given {}
                     foreach {key text} $parameters {
                         dict set given $key [evaluate $text $local "$where $name $key"]
