@@ -2,10 +2,15 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES   := esd_in tsw bias buffer_core buffer_out
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG   := signoff/lucamux.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON   ?= $(or $(PYTHON_EXE),python3)
+DRAWN    := buffer_core
+GDS      := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all netlists function check test-tools crossings leak-deck clean
+.PHONY: all netlists layout layout-picture layout-rules function check test-tools crossings shares leak-deck clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -16,14 +21,33 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@
 
+# LAYOUT
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@
+
+# The picture is committed; its generator is tools/layout_picture.py
+layout-picture: $(GDS)
+	$(PYTHON) tools/layout_picture.py build/gds/buffer_core.gds doc/buffer_core_layout.png
+
+layout-rules: $(GDS)
+	@for gds in $(GDS); do echo "layout rules on $$gds"; $(PYTHON) tools/layout_rules.py $$gds || exit 1; done
+
 function: netlists
 	signoff sim $(CONFIG) function --corner tt
 
 test-tools:
 	tclsh tests/pdcheck.test.tcl
+	$(PYTHON) tests/layout_rules.test.py
 
-check: netlists test-tools
-	signoff run $(CONFIG)
+# Every configuration runs, and any failure fails the target
+check: netlists layout test-tools layout-rules
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 # The leak deck is written by a script; the deck is committed with it
 leak-deck:
@@ -35,6 +59,13 @@ crossings: netlists
 	@mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim crossings/crossings.toml $$bench | tee build/crossings/$$bench.log; \
+	done
+
+# Device shares of the power-down current, schematic only, outside CI
+shares: netlists
+	@mkdir -p build/shares
+	for corner in tt ff_hot; do \
+	  signoff sim benches/shares.toml shares --corner $$corner --schematic | tee build/shares/$$corner.log; \
 	done
 
 clean:

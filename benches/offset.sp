@@ -1,5 +1,7 @@
 * lucamux buffer offset: buffer and bias in unity gain at mid-range
 .include ../spice/buffer.spice
+.include ../build/xschem/buffer_out.spice
+.include ../build/xschem/bias.spice
 
 .param vin=0.275
 

@@ -14,12 +14,12 @@ C {iopin.sym} -400 -120 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -90 0 0 {name=p8 lab=vss}
 T {COMMON-SOURCE STAGE} -100 -300 0 0 0.4 0.4 {}
 T {weak inversion, so Vdsat stays under 0.1 V with out at 0.15 V; W puts its Vgs within a few mV of the mirror diode at every corner} -100 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -150 0 0 {name=MCS1 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -150 0 0 {name=MCS1 l=1u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -120 -150 0 0 {name=l1 lab=o1}
 C {lab_pin.sym} -80 -180 0 1 {name=l2 lab=out}
 C {lab_pin.sym} -80 -120 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} -80 -150 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -150 0 0 {name=MCS2 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -150 0 0 {name=MCS2 l=1u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 -150 0 0 {name=l5 lab=o1}
 C {lab_pin.sym} 120 -180 0 1 {name=l6 lab=out}
 C {lab_pin.sym} 120 -120 0 1 {name=l7 lab=vss}
