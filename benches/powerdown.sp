@@ -27,16 +27,7 @@ xbs1 sel1 sel1_src vdd_drv 0 sg13g2_buf_1
 xdut in0 in1 in2 in3 out ibias en sel1 sel0 vdd 0 lucamux
 cadc out 0 2p
 
-* BUFFER LEAKERS, devices holding the supply while off
 .save i(vvdd) i(vs0) v(out)
-.save @n.xdut.xbuf.xcore.xmpr.nsg13_lv_pmos[ids] @n.xdut.xbuf.xcore.xmpt.nsg13_lv_pmos[ids]
-.save @n.xdut.xbuf.xcore.xmpc1.nsg13_lv_pmos[ids] @n.xdut.xbuf.xcore.xmpc2.nsg13_lv_pmos[ids]
-.save @n.xdut.xbuf.xcore.xmpc3.nsg13_lv_pmos[ids] @n.xdut.xbuf.xcore.xmlink.nsg13_lv_pmos[ids]
-.save @n.xdut.xbuf.xout.xmser.nsg13_lv_nmos[ids]
-
-* PAD AND MUX LEAKERS, channel 0; the other three are alike
-.save @n.xdut.xesd0.xm2.nsg13_hv_pmos[ids] @n.xdut.xesd0.xm4.nsg13_lv_pmos[ids]
-.save @n.xdut.xmux.x0.xm3.nsg13_lv_nmos[ids] @n.xdut.xmux.x0.xm4.nsg13_lv_pmos[ids]
 
 .tran 5n 12u
 
@@ -49,25 +40,4 @@ cadc out 0 2p
 * ENTRY OVERLAP: peak supply current, charge into the selected pin
 .meas tran ipeak_entry_ua max par('-i(vvdd)*1e6') from=3u to=3.2u
 .meas tran qpin_entry_pc integ par('-i(vs0)*1e12') from=3u to=3.05u
-
-* SHARES WITH THE PINS AT 0 V
-.meas tran i_mpr avg @n.xdut.xbuf.xcore.xmpr.nsg13_lv_pmos[ids] from=8u to=9u
-.meas tran i_mpt avg @n.xdut.xbuf.xcore.xmpt.nsg13_lv_pmos[ids] from=8u to=9u
-.meas tran i_mpc1 avg @n.xdut.xbuf.xcore.xmpc1.nsg13_lv_pmos[ids] from=8u to=9u
-.meas tran i_mpc2 avg @n.xdut.xbuf.xcore.xmpc2.nsg13_lv_pmos[ids] from=8u to=9u
-.meas tran i_mpc3 avg @n.xdut.xbuf.xcore.xmpc3.nsg13_lv_pmos[ids] from=8u to=9u
-.meas tran i_mlink avg @n.xdut.xbuf.xcore.xmlink.nsg13_lv_pmos[ids] from=8u to=9u
-.meas tran i_mser avg @n.xdut.xbuf.xout.xmser.nsg13_lv_nmos[ids] from=8u to=9u
-.meas tran i_esd_hv avg @n.xdut.xesd0.xm2.nsg13_hv_pmos[ids] from=8u to=9u
-.meas tran i_esd_lv avg @n.xdut.xesd0.xm4.nsg13_lv_pmos[ids] from=8u to=9u
-.meas tran i_inner_n avg @n.xdut.xmux.x0.xm3.nsg13_lv_nmos[ids] from=8u to=9u
-.meas tran i_inner_p avg @n.xdut.xmux.x0.xm4.nsg13_lv_pmos[ids] from=8u to=9u
-.meas tran share_mpr_na param='abs(i_mpr)*1e9'
-.meas tran share_mpt_na param='abs(i_mpt)*1e9'
-.meas tran share_mpc_na param='abs(i_mpc1+i_mpc2+i_mpc3)*1e9'
-.meas tran share_mlink_na param='abs(i_mlink)*1e9'
-.meas tran share_mser_na param='abs(i_mser)*1e9'
-.meas tran share_esd_clamps_na param='4*(abs(i_esd_hv)+abs(i_esd_lv))*1e9'
-.meas tran share_mux_inner_na param='4*(abs(i_inner_n)+abs(i_inner_p))*1e9'
-.meas tran share_rest_na param='i_pd_pins_low_na-share_mpr_na-share_mpt_na-share_mpc_na-share_mlink_na-share_mser_na-share_esd_clamps_na-share_mux_inner_na'
 .end

@@ -4,7 +4,9 @@ Crossings of the ranges
 The locked corners pair slow with cold and fast with hot. Before the corners count as closed, each block's
 shortest bench was run once at the crossings that the ranges allow, with ``make crossings``, which runs the
 benches of ``crossings/crossings.toml`` on the schematic. The limits there are the specification's. The
-figures below come from that run, on the schematic netlists of the first cut.
+figures below come from one ``make crossings`` run after the pair and load mirror were resized for the
+offset budget (pair 4 x 8/1 um, load mirror 2 x 3/9 um a side), on the schematic netlists with the
+estimated wire loads of the undrawn core.
 
 .. list-table::
    :header-rows: 1
@@ -18,75 +20,111 @@ figures below come from that run, on the schematic netlists of the first cut.
      - Phase margin (deg)
      - Gain margin (dB)
      - Power-down (nA)
+     - Pin leakage (nA)
    * - ss_hot_low
      - ss, 1.08 V, 70 C, wcs
-     - 0.19
-     - 0.33
+     - 0.22
+     - 0.26
      - 0.68
-     - 0.67
-     - 76.9
-     - 17.6
-     - 1.2
+     - 0.69
+     - 70.8
+     - 28.0
+     - 1.4
+     - 0.25
    * - ff_hot_low
      - ff, 1.08 V, 70 C, bcs
-     - 0.29
-     - 0.32
-     - 0.49
-     - 0.44
-     - 71.9
-     - 25.6
-     - 27.5
+     - 0.38
+     - 0.26
+     - 0.54
+     - 0.60
+     - 65.1
+     - 27.8
+     - 27.8
+     - 2.93
    * - ff_cold_high
      - ff, 1.32 V, 0 C, bcs
-     - 0.19
-     - 0.35
-     - 0.38
-     - 0.38
-     - 75.9
-     - 29.1
-     - 3.7
+     - 0.17
+     - 0.29
+     - 0.45
+     - 0.51
+     - 68.7
+     - 49.2
+     - 3.9
+     - 0.48
    * - sf_hot_low
      - sf, 1.08 V, 70 C, typ
-     - 0.13
-     - 0.29
-     - 0.53
-     - 0.51
-     - 74.7
-     - 24.7
-     - 8.5
+     - 0.11
+     - 0.22
+     - 0.62
+     - 0.59
+     - 68.3
+     - 26.8
+     - 8.6
+     - 1.12
    * - fs_cold_low
      - fs, 1.08 V, 0 C, typ
-     - 0.13
-     - 0.37
-     - 0.54
-     - 0.52
-     - 77.5
-     - 17.7
+     - 0.07
+     - 0.31
+     - 0.55
+     - 0.53
+     - 70.8
+     - 19.5
      - 0.5
+     - 0.14
    * - ss_passives_fast
      - ss, 1.08 V, 0 C, bcs
-     - 0.20
-     - 0.33
-     - 0.42
-     - 0.49
-     - 72.6
-     - 14.9
+     - 0.36
+     - 0.27
+     - 0.53
+     - 0.73
+     - 65.4
+     - 19.5
      - 0.1
+     - 0.01
    * - ff_passives_slow
      - ff, 1.32 V, 70 C, wcs
-     - 0.29
-     - 0.35
-     - 0.61
-     - 0.61
-     - 79.5
-     - 30.8
-     - 33.1
+     - 0.39
+     - 0.28
+     - 0.59
+     - 0.58
+     - 73.2
+     - 48.4
+     - 33.6
+     - 3.38
 
-Every row holds at every crossing. The pin leakage peaks at 3.27 nA at ff_passives_slow, the same as at
-ff_hot.
+Every row holds at every crossing. The pin leakage peaks at 3.38 nA at ff_passives_slow, against 5 nA.
 
 We chose sf at 1.08 V and 70 C because slow NMOS, fast PMOS, low supply and heat leave the least headroom
-for the pair at 0.15 V in. There the pair keeps 0.29 V of Vsd, about 10 Ut, and the function error is
-0.13 mV against the 2 mV row. We ran fs at 1.08 V and 0 C
-because the slow PMOS pair needs the most Vsg there, which leaves the tail least room at 0.40 V in. The crossings are not part of CI, and settle down, which stays within
-0.09 us of settle up at every crossing, is left out of the table.
+for the pair at 0.15 V in. There the pair keeps 0.22 V of Vsd, about 8 Ut, and the function error is
+0.11 mV against the 2 mV row. We ran fs at 1.08 V and 0 C because the slow PMOS pair needs the most Vsg
+there, which leaves the tail least room at 0.40 V in. The crossings are not part of CI. Settle down stays
+within 0.09 us of settle up at every crossing and is left out of the table.
+
+Offset at the locked extremes
+-----------------------------
+
+The offset row is judged at tt in CI. With the same sizing, the offset bench was run once at each
+extreme with 30 samples on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - Sigma (mV)
+     - Range (mV)
+   * - tt
+     - ``signoff sim signoff/lucamux.toml offset --corner tt --samples 30``
+     - 0.820
+     - -1.49 to 2.04
+   * - ss_cold
+     - ``signoff sim signoff/lucamux.toml offset --corner ss_cold --samples 30``
+     - 0.823
+     - -1.22 to 2.31
+   * - ff_hot
+     - ``signoff sim signoff/lucamux.toml offset --corner ff_hot --samples 30``
+     - 0.815
+     - -1.83 to 1.71
+
+The sigma moves by less than 1% over the corners, because both the pair and the load mirror shares are
+set by threshold mismatch. The extracted core is judged at tt by ``signoff/buffer_core.toml``.

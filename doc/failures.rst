@@ -31,3 +31,42 @@ Bench buffers in the supply current
 The first powerdown bench fed its own kit buffers (the digital pin drivers) from the measured supply,
 which added about 10 nA at ff_hot. The bench drivers now have a supply of their own (``vdd_drv``) in every
 bench.
+
+Offset sigma above the stretch row
+----------------------------------
+The first cut (pair of four 5/1 um units a side, load mirror of two 4/5 um units a side) had an offset
+sigma of 1.13 mV over the 30 samples at tt, against the 1 mV stretch row. A 30-sample sigma has a
+standard error of about 13%, so we sized for 0.8 mV. Three sizings were tried on the schematic, each
+with `signoff sim signoff/lucamux.toml offset --samples 30` at tt, ss_cold and ff_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Pair, a side
+     - Load mirror, a side
+     - CS stage
+     - Sigma tt / ss_cold / ff_hot (mV)
+   * - first cut
+     - 4 x 5/1 um
+     - 2 x 4/5 um
+     - 2 x 10/2 um
+     - 1.13 / not run / not run
+   * - 1
+     - 4 x 8/1 um
+     - 2 x 2.2/9 um
+     - 2 x 4/1 um
+     - 0.833 / 0.837 / 0.828
+   * - 2
+     - 4 x 8/1 um
+     - 2 x 3/9 um
+     - 2 x 4.5/1 um
+     - 0.820 / 0.823 / 0.815
+
+The pair went from 20 to 32 um2 a side at the same current, which takes its share from 0.7 to 0.55 mV.
+The load mirror went longer at a lower W/L, so its gm_n/gm_p fell from 0.76 to 0.54 a side (tt, unity
+gain at 0.275 V, schematic) while its area grew from 40 to 54 um2. The CS stage had to follow the mirror,
+because its gate must sit within a few mV of the mirror diode to keep the systematic offset small. With
+two 4.5/1 um units the gap is 0.07 mV at tt. The second attempt is kept. The phase margin fell from 77
+to 71 deg at tt and to 65.7 deg at ff_hot, which still leaves 15 deg to the row. The scratch
+sizing runs are not kept; the kept sizing is covered by the offset, stability and function rows.

@@ -110,3 +110,26 @@ selected pin at 0 V reads 2.63 nA against 2.96 nA in the table: it gives the out
 The testbench also prints the share of each pad and outer-switch device of pin 0 at 0 V, once unselected
 beside a selected pin at vdd and once selected (`share_unselected_*_na`, `share_selected_*_na`). The
 full per-device split over every case is the table above.
+
+## Power-down current by device
+
+The powerdown testbench measures only the supply and pin currents, so it runs unchanged on the extracted
+core. The split by device comes from `benches/powerdown_shares.sp`, the same testbench with device probes,
+which `make shares` runs on the schematic (`signoff sim benches/shares.toml shares --schematic`) at tt and
+ff_hot. The shares are taken with every pin at 0 V (8 to 9 us). Currents in nA, for the whole path
+(four pads and four switches):
+
+| Share | tt | ff_hot |
+|---|---|---|
+| PMOS reference `MPR` | 0.008 | 0.31 |
+| tail `MPT` | 0.008 | 0.31 |
+| CS-stage source, three units | 0.024 | 0.92 |
+| link switch `MLINK` | 0.001 | 0.05 |
+| feedback series switch `MSER` | 0.025 | 1.08 |
+| ESD clamps, lv and hv PMOS of four pads | 0.087 | 8.94 |
+| inner mux switches of four channels | 0.10 | 4.57 |
+| rest: `ctrl`, the bias cell and every device not listed | 0.90 | 17.5 |
+| total supply current | 1.15 | 33.7 |
+
+At ff_hot the pad clamps and the devices not split out carry most of the current. The buffer's PMOS
+mirror takes 1.6 nA, since `pg` is pulled to vdd and every device on it has zero Vsg.
