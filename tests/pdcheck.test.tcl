@@ -47,19 +47,50 @@ proc tool {arguments} {
     return [list $status $output $message]
 }
 
-proc figure {output} {
-    if {[regexp -line {^dv_max_mv = (\S+)$} $output -> value] && [string is double -strict $value]} {
+proc figure {output {name dv_max_mv}} {
+    if {[regexp -line "^$name = (\\S+)\$" $output -> value] && [string is double -strict $value]} {
         return $value
     }
     return ""
 }
 
-proc simulate {name netlist arguments} {
+# The measured worst of one group, from its report line
+proc group_worst {output group} {
+    if {[regexp -line "^group $group \\(\\w+\\): worst (\\S+) mV" $output -> value]} {
+        return $value
+    }
+    return ""
+}
+
+# A run that needs ngspice can start early and be judged when it finishes.
+proc start {name arguments} {
+    global tool work running
+    set errors [file join $work $name.stderr.txt]
+    dict set running $name [list [open |[list tclsh $tool {*}$arguments 2> $errors] r] $errors]
+}
+
+proc finish {name} {
+    global running
+    lassign [dict get $running $name] channel errors
+    set output [string trimright [read $channel] \n]
+    set status [catch {close $channel}]
+    return [list $status $output [read_text $errors]]
+}
+
+proc simulation {name netlist arguments {groups pdcheck_groups.txt}} {
     global cases work
-    set folder [file join $work $name]
-    file mkdir $folder
-    return [tool [list --top lucamux --include $cases/pdcheck_top.spice --netlist $cases/$netlist \
-        --header $cases/pdcheck_header.spice --groups $cases/pdcheck_groups.txt --dir $folder {*}$arguments]]
+    return [list --top lucamux --include $cases/pdcheck_top.spice --netlist $cases/$netlist \
+        --header $cases/pdcheck_header.spice --groups $cases/$groups --dir [file join $work $name] {*}$arguments]
+}
+
+proc simulate {name netlist arguments {groups pdcheck_groups.txt}} {
+    return [tool [simulation $name $netlist $arguments $groups]]
+}
+
+# The schematic view takes the amplifier leaf of its own file
+proc views {name netlist schematic} {
+    global cases
+    return [simulation $name $netlist [list --schematic $cases/$schematic --select 00 --states vss]]
 }
 
 proc write_lines {path lines} {
@@ -77,20 +108,41 @@ proc read_text {path} {
 
 # MEASUREMENT INPUTS
 # The hand-made top has two cases (sel 00 and 01, every pin at vss). Each case starts from the quiet values below.
+# Its own nets are pushed in this order, each moving 0.1 mV unless a test says otherwise.
 set quiet {vdd 1.2 vss 0 xdut.da 0 xdut.db 0 xdut.ga 1.2 xdut.gb 1.2 xdut.cs 0 xdut.nb 0 xdut.nx 0}
+set pushed {xdut.da xdut.db xdut.ga xdut.gb xdut.nx}
 set measure_options [list --netlist $cases/pdcheck_measure.spice --groups $cases/pdcheck_measure_groups.txt \
     --active $cases/pdcheck_measure_active.txt --select 00,01 --states vss]
 
-proc case_file {name changes} {
+proc case_lines {index description values moves} {
+    global pushed
+    set count [llength $pushed]
+    set lines [list "pdcheck case $index $description" "points = [expr {2 * $count + 1}]"]
+    dict for {node value} $values {
+        lappend lines [format "v(%s)\[0\] = %.10e" $node $value]
+    }
+    set point 0
+    foreach node $pushed {
+        incr point
+        foreach direction {into out} offset [list 0 $count] sign {1 -1} {
+            set move [expr {$sign * 1e-4}]
+            if {[dict exists $moves "$node $direction"]} {
+                set move [dict get $moves "$node $direction"]
+            }
+            lappend lines [format "v(%s)\[%d\] = %.10e" $node [expr {$point + $offset}] [expr {[dict get $values $node] + $move}]]
+        }
+    }
+    lappend lines "pdcheck end $index"
+    return $lines
+}
+
+proc case_file {name changes {moves {}}} {
     global quiet work
     set lines {}
     foreach index {1 2} code {00 01} {
-        lappend lines "pdcheck case $index sel $code in0 vss in1 vss in2 vss in3 vss ibias vss"
-        set values [dict merge $quiet [dict get $changes $index]]
-        dict for {node value} $values {
-            lappend lines [format "v(%s) = %.10e" $node $value]
-        }
-        lappend lines "pdcheck end $index"
+        set case_moves [expr {[dict exists $moves $index] ? [dict get $moves $index] : {}}]
+        lappend lines {*}[case_lines $index "sel $code in0 vss in1 vss in2 vss in3 vss ibias vss" \
+            [dict merge $quiet [dict get $changes $index]] $case_moves]
     }
     lappend lines "pdcheck done 2"
     set path [file join $work $name.txt]
@@ -132,7 +184,30 @@ set path [case_file symmetric {1 {xdut.nb 0.2 xdut.nx 0.2} 2 {}}]
 lassign [analyse $path] status output message
 set value [figure $output]
 check symmetric_is_zero [expr {!$status && $value ne "" && $value < 1e-6}] "figure '$value', want 0 ($message)"
-check report_lines_carry_no_figure [expr {[llength [regexp -all -line -inline {^\s*[A-Za-z_]\w*\s*=} $output]] == 1}] $output
+check report_lines_carry_no_figure [expr {[regexp -all -line -inline {^\s*[A-Za-z_]\w*\s*=.*$} $output]
+    eq {{floating_terminals = 0} {dv_max_mv = 0}}}] $output
+
+# FLOATING NETS
+# A push moves xdut.nx (the source of xnb, a net of its own) by more than 200 mV in one case: it floats.
+set path [case_file floating {1 {} 2 {}} {1 {{xdut.nx into} 0.25} 2 {{xdut.nx out} -0.4}}]
+lassign [analyse $path] status output message
+check floating_known_answer [expr {!$status && [figure $output floating_terminals] == 1 && [figure $output] == 1200
+    && [regexp -line {^floating: group mirror, nx \(source of xnb\) moves 400\.0 mV as 100 nA is forced out of it, at sel 01 } $output]}] \
+    "$output $message"
+
+set path [case_file floating_first {1 {} 2 {}} {1 {{xdut.nx into} 0.5} 2 {{xdut.nx into} 0.3}}]
+lassign [analyse $path] status output message
+check floating_worst_first_case [expr {!$status && [regexp -line {^floating: .* moves 500\.0 mV .* at sel 00 } $output]}] "$output $message"
+
+set path [case_file floating_second {1 {} 2 {}} {1 {{xdut.nx into} 0.3} 2 {{xdut.nx into} 0.5}}]
+lassign [analyse $path] status output message
+check floating_worst_second_case [expr {!$status && [regexp -line {^floating: .* moves 500\.0 mV .* at sel 01 } $output]}] "$output $message"
+
+set path [case_file held {1 {} 2 {}} {1 {{xdut.nx into} 0.19 {xdut.da out} -0.19} 2 {{xdut.gb into} 0.19}}]
+lassign [analyse $path] status output message
+set value [figure $output]
+check held_below_threshold [expr {!$status && [figure $output floating_terminals] == 0 && $value ne "" && $value < 1e-6
+    && [regexp -line {^floating: none$} $output]}] "$output $message"
 
 # DEFAULT CASE COUNT
 set lines {}
@@ -144,11 +219,7 @@ foreach code {00 01 10 11} {
                 foreach in3 {vss vdd float} {
                     foreach ibias {vss vdd float} {
                         incr index
-                        lappend lines "pdcheck case $index sel $code in0 $in0 in1 $in1 in2 $in2 in3 $in3 ibias $ibias"
-                        dict for {node value} $quiet {
-                            lappend lines "v($node) = $value"
-                        }
-                        lappend lines "pdcheck end $index"
+                        lappend lines {*}[case_lines $index "sel $code in0 $in0 in1 $in1 in2 $in2 in3 $in3 ibias $ibias" $quiet {}]
                     }
                 }
             }
@@ -159,7 +230,7 @@ lappend lines "pdcheck done $index"
 write_lines [file join $work every.txt] $lines
 lassign [tool [list analyse --netlist $cases/pdcheck_measure.spice --groups $cases/pdcheck_measure_groups.txt \
     --active $cases/pdcheck_measure_active.txt --cases [file join $work every.txt]]] status output message
-check every_case_by_default [expr {!$status && [regexp {: 972 power-down cases, 2 groups} $output]}] "$output $message"
+check every_case_by_default [expr {!$status && [regexp {: 972 power-down cases, 2 groups, 5 nets pushed} $output]}] "$output $message"
 
 # BROKEN OPERATING POINTS
 set good [case_file good {1 {} 2 {}}]
@@ -172,7 +243,7 @@ write_lines [file join $work empty.txt] {}
 lassign [analyse [file join $work empty.txt]] status output message
 check empty_op_file [expr {$status && [regexp {empty} $message]}] "status $status: $message"
 
-write_lines [file join $work garbled.txt] [list [string map {"v(xdut.ga) = " "v(xdut.ga) ~ #"} $text]]
+write_lines [file join $work garbled.txt] [list [string map {"v(xdut.ga)\[0\] = " "v(xdut.ga)\[0\] ~ #"} $text]]
 lassign [analyse [file join $work garbled.txt]] status output message
 check garbled_op_file [expr {$status && [regexp {garbled} $message] && [figure $output] eq ""}] "status $status: $message"
 
@@ -185,12 +256,21 @@ write_lines [file join $work one_case.txt] [list "${first_case}pdcheck done 2"]
 lassign [analyse [file join $work one_case.txt]] status output message
 check case_missing [expr {$status && [regexp {missing} $message]}] "status $status: $message"
 
-write_lines [file join $work no_value.txt] [list [regsub {v\(xdut.nx\) = \S+\n(pdcheck end 2)} $text {\1}]]
+set second_case [regsub {v\(xdut.nx\)\[0\] = \S+\n} [string range $text [string length $first_case] end] ""]
+write_lines [file join $work no_value.txt] [list $first_case$second_case]
 lassign [analyse [file join $work no_value.txt]] status output message
-check case_without_value [expr {$status && [regexp {case 2 .*no voltage} $message]}] "status $status: $message"
+check case_without_value [expr {$status && [regexp {case 2 .*no voltage for xdut.nx\[0\]} $message]}] "status $status: $message"
+
+write_lines [file join $work no_push.txt] [list [regsub {v\(xdut.nx\)\[10\] = \S+\n(pdcheck end 2)} $text {\1}]]
+lassign [analyse [file join $work no_push.txt]] status output message
+check case_without_pushed_value [expr {$status && [regexp {case 2 .*no voltage for xdut.nx\[10\]} $message]}] "status $status: $message"
+
+write_lines [file join $work short_sweep.txt] [list [regsub {(pdcheck case 2 [^\n]*\n)points = 11} $text {\1points = 6}]]
+lassign [analyse [file join $work short_sweep.txt]] status output message
+check sweep_stopped_early [expr {$status && [regexp {case 2 .*'6' points} $message] && [figure $output] eq ""}] "status $status: $message"
 
 write_lines [file join $work transient.log] {
-    "pdcheck case 1" "No. of Data Rows : 1"
+    "pdcheck case 1" "No. of Data Rows : 11"
     "pdcheck case 2" "Warning: Dynamic gmin stepping failed" "Warning: source stepping failed"
     "Note: Transient op started" "Note: Transient op finished successfully"
 }
@@ -204,19 +284,56 @@ write_lines [file join $work stepped.log] {
 lassign [analyse $good [list --log [file join $work stepped.log]]] status output message
 check source_stepping_accepted [expr {!$status && [figure $output] ne ""}] "status $status: $message"
 
+write_lines [file join $work replaced.log] {
+    "pdcheck case 1" "Warning: singular matrix:  check node xdut.nz" "Note: Starting dynamic gmin stepping"
+    "Note: Dynamic gmin stepping completed" "pdcheck case 2"
+}
+lassign [analyse $good [list --log [file join $work replaced.log]]] status output message
+check replaced_newton_attempt_accepted [expr {!$status && [figure $output] ne ""}] "status $status: $message"
+
+write_lines [file join $work singular.log] {
+    "pdcheck case 1" "Note: Starting dynamic gmin stepping" "Note: Dynamic gmin stepping completed"
+    "pdcheck case 2" "Note: Starting dynamic gmin stepping" "Note: Dynamic gmin stepping completed"
+    "Warning: singular matrix:  check node xdut.nz"
+}
+lassign [analyse $good [list --log [file join $work singular.log]]] status output message
+check singular_matrix_rejected [expr {$status && [regexp {case 2 .*singular matrix} $message]}] "status $status: $message"
+
 set raw [read_text $cases/pdcheck_measure_active.txt]
 write_lines [file join $work active_garbled.txt] [list [string range $raw 0 [expr {[string length $raw] - 12}]]]
 lassign [tool [list analyse {*}[lreplace $measure_options 5 5 [file join $work active_garbled.txt]] --cases $good]] status output message
 check garbled_active_file [expr {$status && [regexp {active operating-point file .* (truncated|garbled)} $message]}] "status $status: $message"
 
 # GROUP LIST
-write_lines [file join $work groups_more.txt] {"pair pair xma xmb" "mirror mirror xna xnb" "ghost mirror xna xma"}
-lassign [tool [list analyse {*}[lreplace $measure_options 3 3 [file join $work groups_more.txt]] --cases $good]] status output message
-check group_missing [expr {$status && [regexp {missing: ghost} $message]}] "status $status: $message"
+proc group_list {name lines} {
+    global work measure_options good
+    set path [file join $work $name.txt]
+    write_lines $path $lines
+    return [tool [list analyse {*}[lreplace $measure_options 3 3 $path] --cases $good]]
+}
 
-write_lines [file join $work groups_less.txt] {"pair pair xma xmb"}
-lassign [tool [list analyse {*}[lreplace $measure_options 3 3 [file join $work groups_less.txt]] --cases $good]] status output message
-check group_extra [expr {$status && [regexp {extra: +mirror_1 +mirror +xna xnb} $message]}] "status $status: $message"
+lassign [group_list groups_more {"pair pair gates ga gb source cs units 1 1" "mirror mirror gate nb rail vss units 1 1"
+    "ghost mirror gate ga rail vdd units 1 1"}] status output message
+check group_missing [expr {$status && [regexp {missing: ghost mirror gate ga rail vdd units 1 1} $message]}] "status $status: $message"
+
+lassign [group_list groups_less {"pair pair gates ga gb source cs units 1 1"}] status output message
+check group_extra [expr {$status && [regexp {extra: +mirror_1 +mirror +gate nb rail vss units 1 1} $message]}] "status $status: $message"
+
+lassign [group_list groups_units {"pair pair gates ga gb source cs units 2 1" "mirror mirror gate nb rail vss units 1 1"}] status output message
+check group_unit_count_differs [expr {$status && [regexp {missing: pair pair gates ga gb source cs units 2 1} $message]
+    && [regexp {extra: +pair_1 +pair +gates ga gb source cs units 1 1} $message]}] "status $status: $message"
+
+lassign [group_list groups_unknown {"pair pair gates ga gx source cs units 1 1" "mirror mirror gate nb rail vss units 1 1"}] status output message
+check group_list_unknown_net [expr {$status && [regexp {the net gx is in none} $message]}] "status $status: $message"
+
+lassign [group_list groups_devices {"pair pair xma xmb" "mirror mirror xna xnb"}] status output message
+check group_list_device_names [expr {$status && [regexp {groups_devices.txt:1: 'xma' stands before any field} $message]}] "status $status: $message"
+
+lassign [group_list groups_count {"pair pair gates ga gb source cs units 1" "mirror mirror gate nb rail vss units 1 1"}] status output message
+check group_list_garbled [expr {$status && [regexp {groups_count.txt:1: a pair has two or more gates} $message]}] "status $status: $message"
+
+lassign [tool [list analyse {*}[lreplace $measure_options 3 3 [file join $work absent_groups.txt]] --cases $good]] status output message
+check group_list_missing [expr {$status && [regexp {group list .* is missing} $message]}] "status $status: $message"
 
 # NETLIST READING
 write_lines [file join $work unreadable.spice] [list [string map {"xnb vss nb nx vss" "q1 nx nb vss npn\nxnb vss nb nx vss"} [read_text $cases/pdcheck_measure.spice]]]
@@ -233,23 +350,51 @@ lassign [tool [list --top lucamux --include $cases/pdcheck_top.spice --netlist $
 check ngspice_failing [expr {$status && [regexp {ngspice failed} $message] && [figure $output] eq ""}] "status $status: $message"
 
 # SIMULATED CIRCUITS
-# Pins take vss or float here (128 cases), which keeps the file short and still shows each effect.
-lassign [simulate clean pdcheck_clean.spice {--states vss,float}] status output message
+# Every run below is independent of the others, so they all start here.
+# Pins take vss or float in most of them (128 cases), which keeps the file short and still shows each effect.
+start clean [simulation clean pdcheck_clean.spice {--states vss,float}]
+start asymmetric [simulation asymmetric pdcheck_asym.spice {--states vss,float}]
+start dummies [simulation dummies pdcheck_dummies.spice {--states vss,float --select 00,10}]
+start ungated_some [list --top lucamux_ungated --include $cases/pdcheck_top.spice --netlist $cases/pdcheck_clean.spice \
+    --header $cases/pdcheck_header.spice --groups $cases/pdcheck_groups.txt --dir [file join $work ungated_some] \
+    --states vss,float --select 00,01,11]
+start ungated_all [list --top lucamux_ungated --include $cases/pdcheck_top.spice --netlist $cases/pdcheck_clean.spice \
+    --header $cases/pdcheck_header.spice --groups $cases/pdcheck_groups.txt --dir [file join $work ungated_all] \
+    --states vss,float]
+start floating_drain [simulation floating_drain pdcheck_float_drain.spice {--select 00 --states vss,float} pdcheck_float_drain_groups.txt]
+start floating_source [simulation floating_source pdcheck_float_source.spice {--select 00 --states vss,float} pdcheck_float_source_groups.txt]
+start cascode [list groups --top lucamux --include $cases/pdcheck_top.spice --netlist $cases/pdcheck_cascode.spice \
+    --header $cases/pdcheck_header.spice --dir [file join $work cascode]]
+start kit_pads [simulation kit_pads pdcheck_pads.spice {--select 00 --states vss,float}]
+start relative [list --top lucamux --include tests/cases/pdcheck_top.spice --netlist tests/cases/pdcheck_clean.spice \
+    --header tests/cases/pdcheck_header.spice --groups tests/cases/pdcheck_groups.txt --dir build/pdcheck-tests/relative \
+    --select 00 --states vss]
+start views_extracted_worse [views views_extracted_worse pdcheck_asym.spice pdcheck_clean.spice]
+start views_schematic_worse [views views_schematic_worse pdcheck_clean.spice pdcheck_asym.spice]
+start view_fails_schematic [views view_fails_schematic pdcheck_clean.spice pdcheck_cascode.spice]
+start view_fails_extracted [views view_fails_extracted pdcheck_cascode.spice pdcheck_clean.spice]
+start replaces_nothing [views replaces_nothing pdcheck_clean.spice pdcheck_mux.spice]
+start schematic_absent [views schematic_absent pdcheck_clean.spice pdcheck_absent.spice]
+
+lassign [finish clean] status output message
 set value [figure $output]
-check clean_passes [expr {!$status && $value ne "" && $value < 1.0}] "figure '$value' ($message)"
-set clean_folder [file join $work clean]
+check clean_passes [expr {!$status && $value ne "" && $value < 1.0 && [figure $output floating_terminals] == 0}] "figure '$value' ($message)"
+set clean_figure $value
+set clean_folder [file join $work clean extracted]
 
-lassign [simulate asymmetric pdcheck_asym.spice {--states vss,float}] status output message
-set asymmetric [figure $output]
-check asymmetric_flagged [expr {!$status && $asymmetric ne "" && $asymmetric > 600 && [regexp -line {^worst: group input_pair, \S+ gate against \S+ gate} $output]}] \
-    "figure '$asymmetric' ($output $message)"
+# Without its pull-up, inp is held by leakage alone, so it floats as well.
+lassign [finish asymmetric] status output message
+set asymmetric [group_worst $output input_pair]
+check asymmetric_flagged [expr {!$status && $asymmetric ne "" && $asymmetric > 600 && [figure $output] > 600
+    && [regexp -line {^worst: group input_pair, \S+ gate against \S+ gate} $output]}] "figure '$asymmetric' ($output $message)"
+check asymmetric_gate_floats [regexp -line {^floating: group input_pair, inp \(gate of xamp.xm1\)} $output] $output
 
-set folder [file join $work asymmetric]
+set folder [file join $work asymmetric extracted]
 lassign [tool [list analyse --top lucamux --include $cases/pdcheck_top.spice --netlist $cases/pdcheck_asym_swapped.spice \
     --groups $cases/pdcheck_groups.txt --active $folder/active.raw --cases $folder/pdcases.txt --log $folder/cases.log \
     --states vss,float]] status output message
-set swapped [figure $output]
-check swapped_order_same_verdict [expr {!$status && $swapped ne "" && $asymmetric ne "" && abs($swapped - $asymmetric) < 1e-6
+set swapped [group_worst $output input_pair]
+check swapped_order_same_verdict [expr {!$status && $swapped ne "" && $asymmetric ne "" && abs($swapped - $asymmetric) < 1e-3
     && [regexp -line {^worst: group input_pair, \S+ gate against \S+ gate} $output]}] "figure '$swapped' against '$asymmetric' ($message)"
 
 lassign [tool [list groups --top lucamux --include $cases/pdcheck_top.spice --netlist $cases/pdcheck_clean.spice --active $clean_folder/active.raw]] status reference
@@ -258,28 +403,105 @@ set reference [lsearch -all -inline -not [split $reference \n] #*]
 set flipped_groups [lsearch -all -inline -not [split $flipped \n] #*]
 check drain_source_swap_same_groups [expr {!$status && $flipped_groups eq $reference && [llength $reference] == 4}] "$flipped\n$message"
 
-lassign [simulate dummies pdcheck_dummies.spice {--states vss,float --select 00,10}] status output message
+# Extraction renames every device and writes them in its own order.
+set renumbered {}
+set elements {}
+foreach line [split [read_text $cases/pdcheck_clean.spice] \n] {
+    if {[regexp {^[xc]} $line]} {
+        lappend elements $line
+    } elseif {[string index $line 0] eq "+"} {
+        lset elements end "[lindex $elements end]\n$line"
+    } else {
+        if {[string match .ends* $line]} {
+            set number 0
+            foreach element [lreverse $elements] {
+                regsub {^(x|c)\S*} $element "\\1[incr number]" element
+                lappend renumbered $element
+            }
+        }
+        lappend renumbered $line
+    }
+}
+write_lines [file join $work renumbered.spice] $renumbered
+lassign [tool [list groups --top lucamux --include $cases/pdcheck_top.spice --netlist [file join $work renumbered.spice] \
+    --active $clean_folder/active.raw]] status output message
+set renumbered_groups [lsearch -all -inline -not [split $output \n] #*]
+lassign [tool [list analyse --top lucamux --include $cases/pdcheck_top.spice --netlist [file join $work renumbered.spice] \
+    --groups $cases/pdcheck_groups.txt --active $clean_folder/active.raw --cases $clean_folder/pdcases.txt \
+    --log $clean_folder/cases.log --states vss,float]] status output more
+set value [figure $output]
+check renumbered_devices [expr {!$status && $renumbered_groups eq $reference && ![regexp {xm1} [read_text [file join $work renumbered.spice]]]
+    && $value ne "" && $clean_figure ne "" && abs($value - $clean_figure) < 1e-9}] "$renumbered_groups\n$output\n$message$more"
+
+lassign [finish dummies] status output message
 set value [figure $output]
 check dummies_raise_nothing [expr {!$status && $value ne "" && $value < 1.0}] "figure '$value' ($message)"
 
-lassign [tool [list --top lucamux_ungated --include $cases/pdcheck_top.spice --netlist $cases/pdcheck_clean.spice \
-    --header $cases/pdcheck_header.spice --groups $cases/pdcheck_groups.txt --dir [file join $work ungated_some] \
-    --states vss,float --select 00,01,11]] status output message
+lassign [finish ungated_some] status output message
 set value [figure $output]
 check ungated_decode_hidden_without_sel_10 [expr {!$status && $value ne "" && $value < 1.0}] "figure '$value' ($message)"
 
-lassign [tool [list --top lucamux_ungated --include $cases/pdcheck_top.spice --netlist $cases/pdcheck_clean.spice \
-    --header $cases/pdcheck_header.spice --groups $cases/pdcheck_groups.txt --dir [file join $work ungated_all] \
-    --states vss,float]] status output message
+lassign [finish ungated_all] status output message
 set value [figure $output]
 check ungated_decode_flagged_at_sel_10 [expr {!$status && $value ne "" && $value > 500 && [regexp -line {^worst: .*\(sel 10 } $output]}] \
     "figure '$value' ($output $message)"
 
-set folder [file join $work cascode]
-file mkdir $folder
-lassign [tool [list groups --top lucamux --include $cases/pdcheck_top.spice --netlist $cases/pdcheck_cascode.spice \
-    --header $cases/pdcheck_header.spice --dir $folder]] status cascode message
-check cascode_mirror_grouped [expr {!$status && [regexp -line {^\S+\s+\S+\s+.*xamp\.xm3c.*xamp\.xm4c|^\S+\s+\S+\s+.*xamp\.xm4c.*xamp\.xm3c} $cascode]}] "$cascode\n$message"
+# The spare mirror's output drain has no switch and sits at vss by leakage, as its diode drain does.
+lassign [finish floating_drain] status output message
+set equal [group_worst $output spare_mirror]
+check floating_mirror_drain [expr {!$status && $equal ne "" && $equal < 0.01 && [figure $output floating_terminals] == 1
+    && [regexp -line {^floating: group spare_mirror, xamp.nd \(drain of xamp.xm14\) moves} $output] && [figure $output] >= 1200}] \
+    "spare mirror worst '$equal' ($output $message)"
+
+lassign [finish floating_source] status output message
+set value [figure $output]
+check floating_shared_source [expr {!$status && [figure $output floating_terminals] == 0 && $value ne "" && $value < 1.0
+    && [regexp -line {^floating: none$} $output]}] "figure '$value' ($output $message)"
+
+lassign [finish cascode] status cascode message
+check cascode_mirror_grouped [expr {!$status && [regexp -line {^\S+\s+mirror\s+gate xamp.o1n } $cascode]}] "$cascode\n$message"
+
+# OUTSIDE NETLISTS
+# The test header reads no diode corner, so the pad diodes come from the kit's ESD library alone.
+lassign [finish kit_pads] status output message
+set value [figure $output]
+check kit_pad_diode [expr {!$status && $value ne "" && $value < 1.0 && [figure $output floating_terminals] == 0}] "figure '$value' ($message)"
+
+lassign [finish relative] status output message
+set value [figure $output]
+check relative_folder [expr {!$status && $value ne "" && $value < 1.0
+    && [file exists [file join $work relative extracted pdcases.txt]]}] "figure '$value' ($message)"
+
+# VIEWS
+lassign [finish views_extracted_worse] status output message
+set schematic [figure $output dv_schematic_mv]
+set extracted [figure $output dv_extracted_mv]
+check worst_view_extracted [expr {!$status && $schematic ne "" && $extracted ne "" && $schematic < 1.0 && $extracted > 600
+    && [figure $output] == $extracted && [figure $output floating_terminals] >= 1}] "$output $message"
+
+lassign [finish views_schematic_worse] status output message
+set schematic [figure $output dv_schematic_mv]
+set extracted [figure $output dv_extracted_mv]
+check worst_view_schematic [expr {!$status && $schematic ne "" && $extracted ne "" && $extracted < 1.0 && $schematic > 600
+    && [figure $output] == $schematic && [figure $output floating_terminals] >= 1}] "$output $message"
+check views_own_folders [expr {[file exists [file join $work views_schematic_worse schematic pdcases.txt]]
+    && [file exists [file join $work views_schematic_worse extracted pdcases.txt]]
+    && [regexp {subckt amp} [read_text [file join $work views_schematic_worse schematic schematic.spice]]] == 0}] \
+    "no pdcases.txt or a schematic.spice with its own amp in each view folder"
+
+lassign [finish view_fails_schematic] status output message
+check failing_schematic_view [expr {$status && [regexp {schematic view: the groups found differ} $message] && [figure $output] eq ""}] \
+    "status $status: $message"
+
+lassign [finish view_fails_extracted] status output message
+check failing_extracted_view [expr {$status && [regexp {extracted view: the groups found differ} $message] && [figure $output] eq ""}] \
+    "status $status: $message"
+
+lassign [finish replaces_nothing] status output message
+check schematic_replaces_nothing [expr {$status && [regexp {subcircuit mux .* replaces none} $message]}] "status $status: $message"
+
+lassign [finish schematic_absent] status output message
+check schematic_missing [expr {$status && [regexp {pdcheck_absent.spice is missing} $message]}] "status $status: $message"
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

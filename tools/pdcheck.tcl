@@ -11,14 +11,23 @@ set tie_ohms 1
 set float_ohms 1e9
 set on_margin 0.3   ;# gate drive past the diffusion that counts as a closed switch
 set source_tolerance 1e-3
+set push_amps 100e-9   ;# forced into and then out of each own net of a matched terminal
+set float_volts 0.2    ;# movement under push_amps that marks a net as floating (2 MOhm)
+set push_reach 0.5     ;# the forced current fades out this far beyond either rail
+set view_names {schematic extracted}
+set view ""
 
 proc fail {message} {
+    global view
+    if {$view ne ""} {
+        set message "$view view: $message"
+    }
     puts stderr "pdcheck: $message"
     exit 1
 }
 
 proc read_text {path what} {
-    if {![file readable $path]} {
+    if {![file readable $path] || [file isdirectory $path]} {
         fail "the $what $path is missing"
     }
     set handle [open $path r]
@@ -28,19 +37,32 @@ proc read_text {path what} {
 }
 
 proc usage {} {
+    global push_amps float_volts
     puts stderr "usage: tclsh tools/pdcheck.tcl \[run|groups|analyse\] --top CELL --include FILE --groups FILE \[options\]
   --header FILE --netlist FILE --dir DIR --vdd VOLTS --corner NAME   (default: the SIGNOFF_* environment)
-  --stdcells FILE --controls NETS --select CODES --states STATES --bias-current AMPS --ngspice PATH
-  analyse only: --active RAWFILE --cases FILE \[--log FILE\]"
+  --schematic FILE   (run, repeatable) its subcircuits replace those of the same name in the schematic view
+  --stdcells FILE --esd FILE --controls NETS --select CODES --states STATES --bias-current AMPS --ngspice PATH
+  analyse only: --active RAWFILE --cases FILE \[--log FILE\]
+
+run checks two views, each in its own folder under DIR: extracted, the netlist as given, and schematic, the
+same netlist with the --schematic subcircuits in place. Each view prints its worst terminal difference of any
+matched pair as dv_schematic_mv and dv_extracted_mv, and dv_max_mv is the worse of the two.
+
+A matched terminal on a net that the other member does not share floats when the net moves more than
+[format %.0f [expr {$float_volts * 1e3}]] mV as [format %.0f [expr {$push_amps * 1e9}]] nA is forced into it or out of it in power-down. A closed switch or a tied pin holds
+its net to within a few mV, and leakage does not. Floating terminals are listed and counted in
+floating_terminals, and any of them sets its view's figure to the supply in mV, since leakage alone can
+hold such a node anywhere between the rails."
     exit 2
 }
 
 # OPTIONS
 proc parse_options {arguments} {
     global env
-    set options [dict create command run top lucamux include {} netlist {} groups "" header "" dir "" vdd "" \
-        corner "" stdcells "" controls {on0 on1 on2 on3 on_b0 on_b1 on_b2 on_b3 pd pd_b} select {00 01 10 11} \
-        states {vss vdd float} bias_current 2u active_level 0.3 ngspice ngspice active "" cases "" log ""]
+    set options [dict create command run top lucamux include {} netlist {} schematic {} groups "" header "" dir "" \
+        vdd "" corner "" stdcells "" esd "" controls {on0 on1 on2 on3 on_b0 on_b1 on_b2 on_b3 pd pd_b} \
+        select {00 01 10 11} states {vss vdd float} bias_current 2u active_level 0.3 ngspice ngspice active "" \
+        cases "" log ""]
     if {[llength $arguments] > 0 && [string index [lindex $arguments 0] 0] ne "-"} {
         set arguments [lassign $arguments command]
         if {$command ni {run groups analyse}} {
@@ -56,14 +78,14 @@ proc parse_options {arguments} {
         }
         set arguments [lassign $arguments value]
         switch -- $flag {
-            --include { dict lappend options include $value }
+            --include - --schematic { dict lappend options [string range $flag 2 end] $value }
             --netlist { lappend netlists $value }
             --controls - --select - --states {
                 dict set options [string range $flag 2 end] [split [string map {, " "} $value]]
             }
             --bias-current { dict set options bias_current $value }
             --active-level { dict set options active_level $value }
-            --top - --groups - --header - --dir - --vdd - --corner - --stdcells - --ngspice - --active - --cases - --log {
+            --top - --groups - --header - --dir - --vdd - --corner - --stdcells - --esd - --ngspice - --active - --cases - --log {
                 dict set options [string range $flag 2 end] $value
             }
             default { usage }
@@ -80,8 +102,24 @@ proc parse_options {arguments} {
         set netlists [list $env(SIGNOFF_NETLIST)]
     }
     dict set options netlist $netlists
-    if {[dict get $options stdcells] eq "" && [info exists env(PDK_ROOT)]} {
-        dict set options stdcells $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+    if {[info exists env(PDK_ROOT)]} {
+        set kit $env(PDK_ROOT)/ihp-sg13g2
+        foreach {key path} [list stdcells $kit/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
+                esd $kit/libs.tech/ngspice/models/sg13g2_esd.lib] {
+            if {[dict get $options $key] eq ""} {
+                dict set options $key $path
+            }
+        }
+    }
+
+    # ngspice runs in the work folder, so every path it is given must be absolute
+    foreach key {groups header dir stdcells esd active cases log} {
+        if {[dict get $options $key] ne ""} {
+            dict set options $key [file normalize [dict get $options $key]]
+        }
+    }
+    foreach key {include netlist schematic} {
+        dict set options $key [lmap path [dict get $options $key] {file normalize $path}]
     }
 
     if {[llength $netlists] == 0} {
@@ -89,6 +127,9 @@ proc parse_options {arguments} {
     }
     if {[dict get $options stdcells] eq ""} {
         fail "no standard-cell netlist: give --stdcells or set PDK_ROOT"
+    }
+    if {[dict get $options esd] eq ""} {
+        fail "no ESD library: give --esd or set PDK_ROOT"
     }
     foreach code [dict get $options select] {
         if {$code ni {00 01 10 11}} {
@@ -99,6 +140,9 @@ proc parse_options {arguments} {
         if {$state ni {vss vdd float}} {
             fail "pin state '$state' is not one of vss vdd float"
         }
+    }
+    if {[dict get $options command] ne "run" && [llength [dict get $options schematic]] > 0} {
+        fail "--schematic applies to run only"
     }
     if {[dict get $options command] ne "groups" && [dict get $options groups] eq ""} {
         fail "no group list: give --groups"
@@ -642,31 +686,80 @@ proc recognise {units voltages} {
     dict for {key members} $mirrors {
         set diodes [llength [lsearch -all -exact [lmap unit $members {dict get $unit diode}] 1]]
         if {[llength $members] >= 2 && $diodes > 0} {
-            lappend groups [dict create kind mirror units $members]
+            lappend groups [dict create kind mirror units $members gate [lindex $key 2] rail [lindex $key 3]]
         }
     }
     dict for {key members} $pairs {
         set gates [lsort -unique [lmap unit $members {dict get $unit g}]]
         if {[llength $members] >= 2 && [llength $gates] >= 2} {
-            lappend groups [dict create kind pair units $members]
+            lappend groups [dict create kind pair units $members source [lindex $key 3]]
         }
     }
     return $groups
 }
 
-proc group_key {kind members} {
-    set canonical [lsort [lmap member $members {join [lsort [split [string tolower $member] +]] +}]]
-    return [list $kind {*}$canonical]
+# GROUP NAMES
+# A group is named by the nets of its role and by the devices merged into each member, never by device names,
+# which extraction renumbers. Nets are compared after the power-up transformation, so a listed net may be any
+# net that a closed switch joins to the one found.
+proc unit_count {unit} {
+    return [llength [dict get $unit members]]
+}
+
+proc found_key {group} {
+    set units [dict get $group units]
+    if {[dict get $group kind] eq "pair"} {
+        return [list pair [dict get $group source] [lsort [lmap unit $units {format %s:%d [dict get $unit g] [unit_count $unit]}]]]
+    }
+    return [list mirror [dict get $group gate] [dict get $group rail] [lsort -integer -decreasing [lmap unit $units {unit_count $unit}]]]
+}
+
+# The shortest flat name of a node: the fewest levels, then the fewest characters
+proc best_name {nets} {
+    set ranked [lmap net [lsort -unique $nets] {list [regexp -all {\.} $net] [string length $net] $net}]
+    return [lindex [lsort -index 0 -integer [lsort -index 1 -integer [lsort -index 2 $ranked]]] 0 2]
+}
+
+proc diffusion_names {unit representative} {
+    set names {}
+    foreach device [dict get $unit members] {
+        foreach terminal {d s} {
+            if {[find [dict get $device $terminal]] eq $representative} {
+                lappend names [dict get $device $terminal]
+            }
+        }
+    }
+    return $names
+}
+
+proc group_text {group} {
+    set units [dict get $group units]
+    if {[dict get $group kind] eq "pair"} {
+        set members [lsort -index 0 [lmap unit $units {
+            list [best_name [lmap device [dict get $unit members] {dict get $device g}]] [unit_count $unit]
+        }]]
+        set sources {}
+        foreach unit $units {
+            lappend sources {*}[diffusion_names $unit [dict get $group source]]
+        }
+        return "gates [join [lmap member $members {lindex $member 0}]] source [best_name $sources] units [join [lmap member $members {lindex $member 1}]]"
+    }
+    set gates {}
+    set rails {}
+    foreach unit $units {
+        lappend gates {*}[lmap device [dict get $unit members] {dict get $device g}]
+        lappend rails {*}[diffusion_names $unit [dict get $group rail]]
+    }
+    return "gate [best_name $gates] rail [best_name $rails] units [join [lsort -integer -decreasing [lmap unit $units {unit_count $unit}]]]"
 }
 
 proc group_lines {groups} {
     set lines {}
     set counts {}
-    foreach group $groups {
-        set kind [dict get $group kind]
+    foreach entry [lsort -index 0 [lsort -index 1 [lmap group $groups {list [dict get $group kind] [group_text $group]}]]] {
+        lassign $entry kind text
         dict incr counts $kind
-        set names [lsort [lmap unit [dict get $group units] {dict get $unit name}]]
-        lappend lines [format "%-14s %-7s %s" ${kind}_[dict get $counts $kind] $kind [join $names " "]]
+        lappend lines [format "%-14s %-7s %s" ${kind}_[dict get $counts $kind] $kind $text]
     }
     return $lines
 }
@@ -676,21 +769,60 @@ proc read_groups {path} {
     set text [read_text $path "group list"]
     set groups {}
     set number 0
+    set form "a group line is 'NAME pair gates NET NET... source NET units N N...' or 'NAME mirror gate NET rail NET units N N...'"
     foreach line [split $text \n] {
         incr number
         regsub {#.*$} $line "" line
+        set line [string trim $line]
         set words [regexp -all -inline {\S+} [string tolower $line]]
         if {[llength $words] == 0} {
             continue
         }
+        set where "$path:$number"
         lassign $words name kind
-        if {$kind ni {pair mirror} || [llength $words] < 4} {
-            fail "$path:$number: a group line is 'name pair|mirror member member ...', not '[string trim $line]'"
+        set fields [dict create pair {gates source units} mirror {gate rail units}]
+        if {![dict exists $fields $kind]} {
+            fail "$where: '$kind' is no group kind in '$line'; $form"
+        }
+        set keywords [dict get $fields $kind]
+        set values {}
+        set field ""
+        foreach word [lrange $words 2 end] {
+            if {$word in $keywords} {
+                if {[dict exists $values $word]} {
+                    fail "$where: '$word' appears twice in '$line'; $form"
+                }
+                set field $word
+                dict set values $field {}
+            } elseif {$field eq ""} {
+                fail "$where: '$word' stands before any field in '$line'; $form"
+            } else {
+                dict lappend values $field $word
+            }
+        }
+        foreach keyword $keywords {
+            if {![dict exists $values $keyword] || [llength [dict get $values $keyword]] == 0} {
+                fail "$where: '$keyword' is missing or empty in '$line'; $form"
+            }
+        }
+        foreach count [dict get $values units] {
+            if {![string is integer -strict $count] || $count < 1} {
+                fail "$where: the unit count '$count' is no positive whole number in '$line'"
+            }
+        }
+        if {$kind eq "pair"} {
+            if {[llength [dict get $values gates]] < 2 || [llength [dict get $values source]] != 1
+                    || [llength [dict get $values units]] != [llength [dict get $values gates]]} {
+                fail "$where: a pair has two or more gates, one source and a unit count for each gate, not '$line'"
+            }
+        } elseif {[llength [dict get $values gate]] != 1 || [llength [dict get $values rail]] != 1
+                || [llength [dict get $values units]] < 2} {
+            fail "$where: a mirror has one gate, one rail and two or more unit counts, not '$line'"
         }
         if {[dict exists $groups $name]} {
-            fail "$path:$number: the group $name is listed twice"
+            fail "$where: the group $name is listed twice"
         }
-        dict set groups $name [group_key $kind [lrange $words 2 end]]
+        dict set groups $name [dict merge $values [dict create kind $kind line $line where $where]]
     }
     if {[dict size $groups] == 0} {
         fail "the group list $path holds no group"
@@ -698,16 +830,41 @@ proc read_groups {path} {
     return $groups
 }
 
+proc listed_key {entry} {
+    global known_nets
+    set nets {}
+    foreach field {gates source gate rail} {
+        if {[dict exists $entry $field]} {
+            lappend nets {*}[dict get $entry $field]
+        }
+    }
+    foreach net $nets {
+        if {![dict exists $known_nets $net]} {
+            fail "[dict get $entry where]: the net $net is in none of the devices read"
+        }
+    }
+    if {[dict get $entry kind] eq "pair"} {
+        set members [lmap gate [dict get $entry gates] count [dict get $entry units] {format %s:%d [find $gate] $count}]
+        return [list pair [find [dict get $entry source]] [lsort $members]]
+    }
+    return [list mirror [find [dict get $entry gate]] [find [dict get $entry rail]] [lsort -integer -decreasing [dict get $entry units]]]
+}
+
 proc match_groups {found listed path} {
+    set keys {}
+    dict for {name entry} $listed {
+        dict set keys $name [listed_key $entry]
+    }
     set named {}
     set extra {}
-    set keys {}
+    set matched {}
     foreach group $found {
-        set key [group_key [dict get $group kind] [lmap unit [dict get $group units] {dict get $unit name}]]
+        set key [found_key $group]
         set name ""
-        dict for {listed_name listed_key} $listed {
-            if {$listed_key eq $key} {
+        dict for {listed_name listed_key} $keys {
+            if {$listed_key eq $key && $listed_name ni $matched} {
                 set name $listed_name
+                break
             }
         }
         if {$name eq ""} {
@@ -715,13 +872,13 @@ proc match_groups {found listed path} {
         } else {
             dict set group name $name
             lappend named $group
-            lappend keys $key
+            lappend matched $name
         }
     }
     set missing {}
-    dict for {name key} $listed {
-        if {$key ni $keys} {
-            lappend missing "$name ([lindex $key 0]: [join [lrange $key 1 end] " "])"
+    dict for {name entry} $listed {
+        if {$name ni $matched} {
+            lappend missing "[dict get $entry line] ([dict get $entry where])"
         }
     }
     if {[llength $missing] > 0 || [llength $extra] > 0} {
@@ -739,6 +896,53 @@ proc match_groups {found listed path} {
         fail $message
     }
     return [lsort -command {apply {{a b} {string compare [dict get $a name] [dict get $b name]}}} $named]
+}
+
+# FLOATING CANDIDATES
+# A terminal's net is its own unless every member of the group has it, so a common source or a shared gate
+# is never pushed. Rails are held by the bench.
+proc own_terminals {group} {
+    global rails
+    set unit_nets {}
+    foreach unit [dict get $group units] {
+        set nets {}
+        foreach device [dict get $unit members] {
+            foreach terminal {g d s b} {
+                lappend nets [dict get $device $terminal]
+            }
+        }
+        lappend unit_nets [lsort -unique $nets]
+    }
+    set terminals {}
+    foreach unit [dict get $group units] nets $unit_nets {
+        foreach net $nets {
+            if {$net in $rails} {
+                continue
+            }
+            set shared 1
+            foreach other $unit_nets {
+                if {$net ni $other} {
+                    set shared 0
+                }
+            }
+            if {!$shared} {
+                lappend terminals [dict create unit [dict get $unit name] net $net role [terminal_role $unit $net]]
+            }
+        }
+    }
+    return $terminals
+}
+
+proc terminal_role {unit net} {
+    set roles {}
+    foreach device [dict get $unit members] {
+        foreach terminal {g d s b} name {gate drain source bulk} {
+            if {[dict get $device $terminal] eq $net} {
+                lappend roles $name
+            }
+        }
+    }
+    return [join [lsort -unique $roles] /]
 }
 
 # CASES
@@ -795,14 +999,11 @@ proc bench_lines {options mode} {
     return $lines
 }
 
-proc deck_head {options title} {
-    set lines [list "* $title" ".include \"[file normalize [dict get $options header]]\""]
-    foreach path [dict get $options netlist] {
-        lappend lines ".include \"[file normalize $path]\""
-    }
-    lappend lines ".include \"[file normalize [dict get $options stdcells]]\""
-    foreach path [dict get $options include] {
-        lappend lines ".include \"[file normalize $path]\""
+# The same order as the netlist reading, since both keep the first definition of a subcircuit
+proc deck_head {options netlists title} {
+    set lines [list "* $title" ".include \"[dict get $options header]\""]
+    foreach path [concat $netlists [list [dict get $options stdcells] [dict get $options esd]] [dict get $options include]] {
+        lappend lines ".include \"$path\""
     }
     return $lines
 }
@@ -813,9 +1014,147 @@ proc write_file {path lines} {
     close $handle
 }
 
+# Each case is a sweep of vpush. Point 0 is the power-down operating point, point k forces push_amps into the
+# k-th candidate net and point count+k pulls it out, each continuing from the point before. The current fades
+# out push_reach beyond a rail, so a floating node stops there instead of running away.
+proc push_lines {candidates vdd} {
+    global push_amps push_reach
+    set count [llength $candidates]
+    set lines [list "vpush pdcheck_push 0 dc 0"]
+    set index 0
+    foreach net $candidates {
+        incr index
+        set node [spice_net $net]
+        set into "(abs(v(pdcheck_push) - $index) < 0.5 ? $push_amps : 0) * 0.5 * (1 - tanh((v($node) - [expr {$vdd + $push_reach}]) / 0.05))"
+        set out "(abs(v(pdcheck_push) - [expr {$index + $count}]) < 0.5 ? $push_amps : 0) * 0.5 * (1 + tanh((v($node) + $push_reach) / 0.05))"
+        lappend lines "bpush$index 0 $node i = $into - $out"
+    }
+    return $lines
+}
+
+proc cases_deck {options netlists cases nets candidates vdd} {
+    global float_ohms tie_ohms
+    set lines [deck_head $options $netlists "pdcheck power-down cases of [dict get $options top]"]
+    # A sweep always tries plain Newton at its first point, which fails on nearly every power-down case and costs
+    # about as much as the gmin stepping after it. noopiter keeps the fallback from trying it a second time.
+    lappend lines {*}[bench_lines $options powerdown] {*}[push_lines $candidates $vdd] \
+        ".option noopiter" ".control" "set num_threads=1" "set numdgt=10"
+    set count [llength $candidates]
+    set vectors [lmap net $nets {format v(%s)\[0\] [spice_net $net]}]
+    set index 0
+    foreach net $candidates {
+        incr index
+        lappend vectors [format v(%s)\[%d\] [spice_net $net] $index] [format v(%s)\[%d\] [spice_net $net] [expr {$index + $count}]]
+    }
+    set previous {}
+    foreach case $cases {
+        set index [dict get $case index]
+        set wanted {}
+        lassign [split [dict get $case sel] ""] high low
+        dict set wanted "vsel1 dc" [expr {$high ? $vdd : 0}]
+        dict set wanted "vsel0 dc" [expr {$low ? $vdd : 0}]
+        dict for {pin state} [dict get $case pins] {
+            dict set wanted "vtie_$pin dc" [expr {$state eq "vdd" ? $vdd : 0}]
+            dict set wanted "rtie_$pin" [expr {$state eq "float" ? $float_ohms : $tie_ohms}]
+        }
+        dict for {target value} $wanted {
+            if {![dict exists $previous $target] || [dict get $previous $target] != $value} {
+                lappend lines "alter $target = $value"
+            }
+        }
+        set previous $wanted
+        lappend lines "destroy all" "echo pdcheck case $index" "dc vpush 0 [expr {2 * $count}] 1" \
+            "echo pdcheck case $index [case_text $case] >> pdcases.txt" \
+            "let points = length(v(pdcheck_push))" "print points >> pdcases.txt"
+        for {set first 0} {$first < [llength $vectors]} {incr first 8} {
+            lappend lines "print [join [lrange $vectors $first $first+7] " "] >> pdcases.txt"
+        }
+        lappend lines "echo pdcheck end $index >> pdcases.txt"
+    }
+    lappend lines "echo pdcheck done [llength $cases] >> pdcases.txt" ".endc" ".end"
+    return $lines
+}
+
+proc active_deck {options netlists} {
+    set lines [deck_head $options $netlists "pdcheck active operating point of [dict get $options top]"]
+    lappend lines {*}[bench_lines $options active] ".control" "set num_threads=1" "op" \
+        "set filetype=ascii" "write active.raw" ".endc" ".end"
+    return $lines
+}
+
+# SCHEMATIC VIEW
+proc subckt_names {path} {
+    set names {}
+    foreach entry [logical_lines $path] {
+        set words [split_words [string tolower [lindex $entry 0]]]
+        if {[lindex $words 0] eq ".subckt"} {
+            lappend names [lindex $words 1]
+        }
+    }
+    return $names
+}
+
+# The netlist as given, less every subcircuit that a schematic netlist defines, which is included instead.
+# Include and library paths are made absolute, since the copy lives in another folder.
+proc write_schematic_view {options folder} {
+    set replaced {}
+    foreach path [dict get $options schematic] {
+        set names [subckt_names $path]
+        if {[llength $names] == 0} {
+            fail "the schematic netlist $path defines no subcircuit"
+        }
+        foreach name $names {
+            if {[dict exists $replaced $name]} {
+                fail "the subcircuit $name is defined in [dict get $replaced $name] and again in $path"
+            }
+            dict set replaced $name $path
+        }
+    }
+    set lines [list "* schematic view: [join [dict keys $replaced]] from the schematic netlists"]
+    foreach path [dict get $options schematic] {
+        lappend lines ".include \"$path\""
+    }
+    set dropped {}
+    foreach path [dict get $options netlist] {
+        set skipping 0
+        set number 0
+        foreach raw [split [read_text $path netlist] \n] {
+            incr number
+            set line [string trim [string map {\r ""} $raw]]
+            set words [regexp -all -inline {\S+} [string tolower $line]]
+            set first [lindex $words 0]
+            if {$first eq ".subckt" && [dict exists $replaced [lindex $words 1]]} {
+                set skipping 1
+                lappend dropped [lindex $words 1]
+            } elseif {$skipping} {
+                if {$first eq ".ends"} {
+                    set skipping 0
+                }
+            } elseif {$first in {.inc .include .lib} && [regexp {^(\S+)\s+("[^"]*"|'[^']*'|\S+)(.*)$} $line -> keyword target rest]} {
+                lappend lines "$keyword \"[resolve_path $target [file dirname $path]]\"$rest"
+            } else {
+                lappend lines $raw
+            }
+        }
+        if {$skipping} {
+            fail "$path: a .subckt has no .ends"
+        }
+    }
+    dict for {name path} $replaced {
+        if {$name ni $dropped} {
+            fail "the subcircuit $name of $path replaces none of the netlist [join [dict get $options netlist]]"
+        }
+    }
+    set target [file join $folder schematic.spice]
+    write_file $target $lines
+    return $target
+}
+
+# NGSPICE
 proc spice_environment {options} {
     global env
     if {[info exists env(SPICE_USERINIT_DIR)]} {
+        set env(SPICE_USERINIT_DIR) [file normalize $env(SPICE_USERINIT_DIR)]
         return
     }
     set env(PDK) ihp-sg13g2
@@ -832,8 +1171,8 @@ proc spice_environment {options} {
     set env(SPICE_USERINIT_DIR) $folder
 }
 
-proc run_ngspice {options deck log} {
-    set folder [dict get $options dir]
+# Returns the running ngspice, which finish_ngspice waits for
+proc start_ngspice {options folder deck log} {
     set program [dict get $options ngspice]
     if {[auto_execok $program] eq ""} {
         fail "ngspice ('$program') is not on this machine"
@@ -845,18 +1184,38 @@ proc run_ngspice {options deck log} {
     }
     set here [pwd]
     cd $folder
-    set status [catch {exec {*}$command >& $log} message details]
+    set status [catch {open |[list {*}$command >& $log] w} channel]
     cd $here
+    if {$status} {
+        fail "ngspice could not run: $channel"
+    }
+    return [dict create channel $channel folder $folder deck $deck log $log]
+}
+
+proc finish_ngspice {run} {
+    set status [catch {close [dict get $run channel]} message details]
+    set deck [file join [dict get $run folder] [dict get $run deck]]
+    set log [file join [dict get $run folder] [dict get $run log]]
     if {$status && [lindex [dict get $details -errorcode] 0] ne "CHILDSTATUS"} {
-        fail "ngspice could not run: $message"
+        return "ngspice could not run on $deck: $message"
     }
     if {$status} {
-        fail "ngspice failed on [file join $folder $deck] (exit [lindex [dict get $details -errorcode] 2]); see [file join $folder $log]"
+        return "ngspice failed on $deck (exit [lindex [dict get $details -errorcode] 2]); see $log"
+    }
+    return ""
+}
+
+proc run_ngspice {options folder deck log} {
+    set problem [finish_ngspice [start_ngspice $options $folder $deck $log]]
+    if {$problem ne ""} {
+        fail $problem
     }
 }
 
 # A case whose operating point needed the transient fallback (or whose stepping all failed) is rejected.
 # Dynamic gmin stepping that fails before a converged source stepping is accepted, since that point is a true one.
+# A singular matrix or an iteration limit before a stepping that completes belongs to the plain Newton attempt
+# that the stepping replaced, so it is accepted too.
 proc log_problems {text} {
     set patterns {
         {transient op} {reached only by the transient fallback}
@@ -870,15 +1229,24 @@ proc log_problems {text} {
         {^\s*fatal} {ngspice error}
     }
     set found {}
+    set abandoned {}
     foreach line [split $text \n] {
+        if {[regexp -nocase {stepping completed} $line]} {
+            set abandoned {}
+            continue
+        }
         foreach {pattern reason} $patterns {
             if {[regexp -nocase $pattern $line]} {
-                lappend found "$reason: [string trim $line]"
+                if {$reason in {{singular matrix} {iteration limit reached}}} {
+                    lappend abandoned "$reason: [string trim $line]"
+                } else {
+                    lappend found "$reason: [string trim $line]"
+                }
                 break
             }
         }
     }
-    return $found
+    return [concat $found $abandoned]
 }
 
 proc check_active_log {path} {
@@ -924,42 +1292,10 @@ proc check_cases_log {path cases} {
     }
 }
 
-proc cases_deck {options cases nets vdd} {
-    global tied_pins tie_ohms float_ohms
-    set lines [deck_head $options "pdcheck power-down cases of [dict get $options top]"]
-    # Plain Newton from zero fails on nearly every power-down case, so each one starts with gmin stepping.
-    lappend lines {*}[bench_lines $options powerdown] ".option noopiter" ".control" "set num_threads=1" "set numdgt=10"
-    set vectors [lmap net $nets {format v(%s) [spice_net $net]}]
-    set previous {}
-    foreach case $cases {
-        set index [dict get $case index]
-        set wanted {}
-        lassign [split [dict get $case sel] ""] high low
-        dict set wanted "vsel1 dc" [expr {$high ? $vdd : 0}]
-        dict set wanted "vsel0 dc" [expr {$low ? $vdd : 0}]
-        dict for {pin state} [dict get $case pins] {
-            dict set wanted "vtie_$pin dc" [expr {$state eq "vdd" ? $vdd : 0}]
-            dict set wanted "rtie_$pin" [expr {$state eq "float" ? $float_ohms : $tie_ohms}]
-        }
-        dict for {target value} $wanted {
-            if {![dict exists $previous $target] || [dict get $previous $target] != $value} {
-                lappend lines "alter $target = $value"
-            }
-        }
-        set previous $wanted
-        lappend lines "destroy all" "echo pdcheck case $index" "op" \
-            "echo pdcheck case $index [case_text $case] >> pdcases.txt"
-        for {set first 0} {$first < [llength $vectors]} {incr first 8} {
-            lappend lines "print [join [lrange $vectors $first $first+7] " "] >> pdcases.txt"
-        }
-        lappend lines "echo pdcheck end $index >> pdcases.txt"
-    }
-    lappend lines "echo pdcheck done [llength $cases] >> pdcases.txt" ".endc" ".end"
-    return $lines
-}
-
 # CASE FILE
-proc read_cases {path cases nets} {
+# Each case holds point 0 of every net, the pushed points of every candidate net and the point count, which
+# shows a sweep that stopped early: ngspice prints zero for a point it does not have.
+proc read_cases {path cases nets candidates} {
     set text [read_text $path "power-down operating-point file"]
     if {[string trim $text] eq ""} {
         fail "the power-down operating-point file $path is empty"
@@ -969,6 +1305,17 @@ proc read_cases {path cases nets} {
         dict set expected [dict get $case index] [case_text $case]
     }
     set names [lmap net $nets {spice_net $net}]
+    set count [llength $candidates]
+    set wanted {}
+    foreach name $names {
+        dict set wanted $name\[0\] {}
+    }
+    set index 0
+    foreach net $candidates {
+        incr index
+        dict set wanted [spice_net $net]\[$index\] [list $net into]
+        dict set wanted [spice_net $net]\[[expr {$index + $count}]\] [list $net out]
+    }
     set results {}
     set current ""
     set done ""
@@ -995,29 +1342,47 @@ proc read_cases {path cases nets} {
             }
             set current $index
             set values {}
+            set points ""
         } elseif {[regexp {^pdcheck end ([0-9]+)$} $line -> index]} {
             if {$index ne $current} {
                 fail "$where: an end for case $index where case '$current' is open: the file is garbled"
             }
-            foreach name $names {
+            if {$points eq "" || $points != 2 * $count + 1} {
+                fail "case $index ([dict get $expected $index]) has '$points' points in $path, and its sweep has [expr {2 * $count + 1}]: its operating point failed"
+            }
+            set case [dict create values {} into {} out {}]
+            dict for {name meaning} $wanted {
                 if {![dict exists $values $name]} {
                     fail "case $index ([dict get $expected $index]) has no voltage for $name in $path: its operating point failed"
                 }
+                if {$meaning eq ""} {
+                    dict set case values [string range $name 0 end-3] [dict get $values $name]
+                } else {
+                    dict set case {*}[lreverse $meaning] [dict get $values $name]
+                }
             }
-            dict set results $index $values
+            dict set results $index $case
             set current ""
         } elseif {[regexp {^pdcheck done ([0-9]+)$} $line -> done]} {
             if {$current ne ""} {
                 fail "$where: case $current has no end, so the file is truncated or garbled"
             }
-        } elseif {[regexp {^v\(([^)]+)\)\s*=\s*(\S+)$} [string tolower $line] -> name value]} {
+        } elseif {[regexp {^points\s*=\s*(\S+)$} $line -> value]} {
+            if {$current eq "" || ![string is double -strict $value]} {
+                fail "$where: the power-down operating-point file is garbled at '$line'"
+            }
+            set points $value
+        } elseif {[regexp {^v\(([^)]+)\)(\[[0-9]+\])\s*=\s*(\S+)$} [string tolower $line] -> name point value]} {
             if {$current eq ""} {
                 fail "$where: a voltage outside any case: the file is garbled"
             }
             if {![string is double -strict $value] || [regexp {nan|inf} $value]} {
-                fail "$where: case $current has the value '$value' for $name"
+                fail "$where: case $current has the value '$value' for $name$point"
             }
-            dict set values $name $value
+            if {![dict exists $wanted $name$point]} {
+                fail "$where: case $current has $name$point, which this run did not ask for"
+            }
+            dict set values $name$point $value
         } else {
             fail "$where: the power-down operating-point file is garbled at '[string range $line 0 60]'"
         }
@@ -1078,7 +1443,7 @@ proc measure {groups cases results} {
         set members [group_devices $group]
         set worst [dict create dv -1.0]
         foreach case $cases {
-            set values [dict get $results [dict get $case index]]
+            set values [dict get $results [dict get $case index] values]
             for {set i 0} {$i < [llength $members]} {incr i} {
                 for {set j [expr {$i + 1}]} {$j < [llength $members]} {incr j} {
                     set first [lindex $members $i]
@@ -1096,9 +1461,44 @@ proc measure {groups cases results} {
     return $report
 }
 
-proc print_report {options groups cases report} {
+proc floating_nets {candidates cases results} {
+    global float_volts
+    set found {}
+    foreach case $cases {
+        set result [dict get $results [dict get $case index]]
+        foreach net $candidates {
+            set base [dict get $result values [spice_net $net]]
+            foreach direction {into out} {
+                set moved [expr {abs([dict get $result $direction $net] - $base)}]
+                if {$moved > $float_volts && (![dict exists $found $net] || $moved > [dict get $found $net moved])} {
+                    dict set found $net [dict create moved $moved direction $direction case $case]
+                }
+            }
+        }
+    }
+    return $found
+}
+
+proc summarise {plan cases results} {
+    set floating [floating_nets [dict get $plan candidates] $cases $results]
+    set terminals {}
+    foreach terminal [dict get $plan terminals] {
+        set net [dict get $terminal net]
+        if {[dict exists $floating $net]} {
+            lappend terminals [dict merge $terminal [dict get $floating $net]]
+        }
+    }
+    return [dict create report [measure [dict get $plan groups] $cases $results] terminals $terminals]
+}
+
+# Prints one view and returns its figure in mV
+proc print_view {options label plan cases summary} {
+    global push_amps
     set corner [dict get $options corner]
-    puts "pdcheck [dict get $options top][expr {$corner eq "" ? "" : " at corner $corner"}]: [llength $cases] power-down cases, [llength $groups] groups"
+    set groups [dict get $plan groups]
+    set title "pdcheck [dict get $options top][expr {$corner eq "" ? "" : " at corner $corner"}][expr {$label eq "" ? "" : ", $label view"}]"
+    puts "$title: [llength $cases] power-down cases, [llength $groups] groups, [llength [dict get $plan candidates]] nets pushed"
+    set report [dict get $summary report]
     set worst_name ""
     foreach group $groups {
         set name [dict get $group name]
@@ -1109,49 +1509,74 @@ proc print_report {options groups cases report} {
             set worst_name $name
         }
     }
+    set terminals [dict get $summary terminals]
+    foreach terminal $terminals {
+        puts [format "floating: group %s, %s (%s of %s) moves %.1f mV as %.0f nA is forced %s it, at %s" \
+            [dict get $terminal group] [dict get $terminal net] [dict get $terminal role] [dict get $terminal unit] \
+            [expr {[dict get $terminal moved] * 1e3}] [expr {$push_amps * 1e9}] \
+            [expr {[dict get $terminal direction] eq "into" ? "into" : "out of"}] [case_text [dict get $terminal case]]]
+    }
+    if {[llength $terminals] == 0} {
+        puts "floating: none"
+    }
     set entry [dict get $report $worst_name]
     puts [format "worst: group %s, %s, at case %d (%s)" $worst_name [dict get $entry terminal] \
         [dict get $entry case index] [case_text [dict get $entry case]]]
-    puts [format "dv_max_mv = %.6g" [expr {[dict get $entry dv] * 1e3}]]
+    set figure [expr {[dict get $entry dv] * 1e3}]
+    if {[llength $terminals] > 0} {
+        set figure [expr {max($figure, [dict get $plan vdd] * 1e3)}]
+        puts [format "floating terminals: %d, so the figure is the supply, %.6g mV" [llength $terminals] $figure]
+    }
+    return $figure
 }
 
-# MAIN
-proc main {arguments} {
-    global subckts global_params global_nets top_ports
-    set options [parse_options $arguments]
+# VIEWS
+proc read_design {options netlists} {
+    global subckts global_params global_nets loaded top_ports devices logic_cells known_nets
     set subckts {}
     set global_params {}
     set global_nets {}
-
-    # netlists
-    foreach path [dict get $options netlist] {
+    array unset loaded
+    foreach path $netlists {
         load_netlist $path design
     }
     load_netlist [dict get $options stdcells] stdcell
+    load_netlist [dict get $options esd] kit
     foreach path [dict get $options include] {
         load_netlist $path design
     }
     flatten [dict get $options top]
     set top_ports [dict get $subckts [dict get $options top] ports]
-    global devices
     if {[llength $devices] == 0} {
         fail "the top cell [dict get $options top] holds no transistor"
     }
+    set known_nets {}
+    foreach net $top_ports {
+        dict set known_nets $net 1
+    }
+    foreach device $devices {
+        foreach terminal {g d s b} {
+            dict set known_nets [dict get $device $terminal] 1
+        }
+    }
+    foreach cell $logic_cells {
+        foreach net [dict values [dict get $cell pins]] {
+            dict set known_nets $net 1
+        }
+    }
+}
 
-    # active operating point
-    set command [dict get $options command]
+# The netlist read, its active operating point and the groups found after the power-up transformation
+proc study_view {options netlists folder} {
+    global top_ports
+    read_design $options $netlists
     if {[dict get $options active] ne ""} {
         set voltages [read_raw [dict get $options active]]
     } else {
-        set folder [dict get $options dir]
         file mkdir $folder
-        spice_environment $options
         file delete [file join $folder active.raw]
-        set lines [deck_head $options "pdcheck active operating point of [dict get $options top]"]
-        lappend lines {*}[bench_lines $options active] ".control" "set num_threads=1" "op" \
-            "set filetype=ascii" "write active.raw" ".endc" ".end"
-        write_file [file join $folder active.sp] $lines
-        run_ngspice $options active.sp active.log
+        write_file [file join $folder active.sp] [active_deck $options $netlists]
+        run_ngspice $options $folder active.sp active.log
         check_active_log [file join $folder active.log]
         set voltages [read_raw [file join $folder active.raw]]
     }
@@ -1162,49 +1587,133 @@ proc main {arguments} {
     } elseif {abs($vdd - $measured) > 1e-3} {
         fail "the supply is $measured V in the active operating point, and $vdd V was given"
     }
-
-    # groups
     set units [power_up $voltages [dict get $options controls]]
-    set found [recognise $units $voltages]
-    if {$command eq "groups"} {
-        global switches
-        foreach switch $switches {
-            lassign $switch path state drive
-            puts [format "# switch %s %s in the active operating point (gate drive %.3f V)" $path $state $drive]
-        }
-        puts "# group kind members (a member joins its parallel devices with +)"
-        foreach line [group_lines $found] {
-            puts $line
-        }
-        return
-    }
-    set groups [match_groups $found [read_groups [dict get $options groups]] [dict get $options groups]]
+    return [dict create vdd $vdd found [recognise $units $voltages] top_ports $top_ports]
+}
 
-    # power-down cases
-    set cases [case_list [dict get $options select] [dict get $options states]]
+# The listed groups, the nets to print and the own nets to push
+proc plan_view {options study} {
+    set groups [match_groups [dict get $study found] [read_groups [dict get $options groups]] [dict get $options groups]]
     set nets {}
+    set terminals {}
     foreach group $groups {
         foreach device [group_devices $group] {
             foreach terminal {g d s b} {
                 lappend nets [dict get $device $terminal]
             }
         }
-    }
-    set nets [lsort -unique $nets]
-    if {$command eq "analyse"} {
-        if {[dict get $options log] ne ""} {
-            check_cases_log [dict get $options log] $cases
+        foreach terminal [own_terminals $group] {
+            lappend terminals [dict merge $terminal [dict create group [dict get $group name]]]
         }
-        set results [read_cases [dict get $options cases] $cases $nets]
-    } else {
-        set folder [dict get $options dir]
-        file delete [file join $folder pdcases.txt]
-        write_file [file join $folder cases.sp] [cases_deck $options $cases $nets $vdd]
-        run_ngspice $options cases.sp cases.log
-        check_cases_log [file join $folder cases.log] $cases
-        set results [read_cases [file join $folder pdcases.txt] $cases $nets]
     }
-    print_report $options $groups $cases [measure $groups $cases $results]
+    set candidates [lsort -unique [lmap terminal $terminals {dict get $terminal net}]]
+    return [dict merge $study [dict create groups $groups nets [lsort -unique $nets] terminals $terminals candidates $candidates]]
+}
+
+# MAIN
+proc command_groups {options} {
+    global switches
+    set study [study_view $options [dict get $options netlist] [dict get $options dir]]
+    foreach switch $switches {
+        lassign $switch path state drive
+        puts [format "# switch %s %s in the active operating point (gate drive %.3f V)" $path $state $drive]
+    }
+    puts "# group        kind    nets of its role, and the devices merged into each member"
+    foreach line [group_lines [dict get $study found]] {
+        puts $line
+    }
+}
+
+proc command_analyse {options} {
+    set plan [plan_view $options [study_view $options [dict get $options netlist] ""]]
+    set cases [case_list [dict get $options select] [dict get $options states]]
+    if {[dict get $options log] ne ""} {
+        check_cases_log [dict get $options log] $cases
+    }
+    set results [read_cases [dict get $options cases] $cases [dict get $plan nets] [dict get $plan candidates]]
+    set summary [summarise $plan $cases $results]
+    set figure [print_view $options "" $plan $cases $summary]
+    puts "floating_terminals = [llength [dict get $summary terminals]]"
+    puts [format "dv_max_mv = %.6g" $figure]
+}
+
+proc command_run {options} {
+    global view view_names top_ports
+    file mkdir [dict get $options dir]
+    spice_environment $options
+    set cases [case_list [dict get $options select] [dict get $options states]]
+
+    # netlists, groups and decks, one view after the other
+    set plans {}
+    foreach name $view_names {
+        set view $name
+        set folder [file join [dict get $options dir] $name]
+        file mkdir $folder
+        set netlists [dict get $options netlist]
+        if {$name eq "schematic" && [llength [dict get $options schematic]] > 0} {
+            set netlists [list [write_schematic_view $options $folder]]
+        }
+        set plan [plan_view $options [study_view $options $netlists $folder]]
+        file delete [file join $folder pdcases.txt]
+        write_file [file join $folder cases.sp] [cases_deck $options $netlists $cases [dict get $plan nets] \
+            [dict get $plan candidates] [dict get $plan vdd]]
+        dict set plans $name [dict merge $plan [dict create folder $folder]]
+    }
+
+    # both views at once, one ngspice each, and both waited for before either is judged
+    set runs {}
+    foreach name $view_names {
+        set view $name
+        dict set runs $name [start_ngspice $options [dict get $plans $name folder] cases.sp cases.log]
+    }
+    set failures {}
+    foreach name $view_names {
+        set view $name
+        set problem [finish_ngspice [dict get $runs $name]]
+        if {$problem ne ""} {
+            lappend failures "$name view: $problem"
+        }
+    }
+    set view ""
+    if {[llength $failures] > 0} {
+        fail [join $failures "\n  "]
+    }
+
+    # figures
+    set figures {}
+    set floating {}
+    foreach name $view_names {
+        set view $name
+        set plan [dict get $plans $name]
+        set top_ports [dict get $plan top_ports]
+        set folder [dict get $plan folder]
+        check_cases_log [file join $folder cases.log] $cases
+        set results [read_cases [file join $folder pdcases.txt] $cases [dict get $plan nets] [dict get $plan candidates]]
+        set summary [summarise $plan $cases $results]
+        set view ""
+        dict set figures $name [print_view $options $name $plan $cases $summary]
+        dict set floating $name [llength [dict get $summary terminals]]
+    }
+    foreach name $view_names {
+        puts [format "dv_%s_mv = %.6g" $name [dict get $figures $name]]
+    }
+    puts "floating_terminals = [tcl::mathfunc::max {*}[dict values $floating]]"
+    puts [format "dv_max_mv = %.6g" [tcl::mathfunc::max {*}[dict values $figures]]]
+}
+
+proc main {arguments} {
+    set options [parse_options $arguments]
+    switch -- [dict get $options command] {
+        groups {
+            if {[dict get $options active] eq ""} {
+                file mkdir [dict get $options dir]
+                spice_environment $options
+            }
+            command_groups $options
+        }
+        analyse { command_analyse $options }
+        run { command_run $options }
+    }
 }
 
 main $argv
