@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan, and
-a second review of the plan added R15 and R16. Each line gives the failing case as it was worked, its
-severity, the fix, and the test or run that covers it now. "Schematic" runs are `signoff sim` or
-`signoff run` on the schematic netlists; none of the core is drawn yet.
+a second review of the plan added R15 and R16. A third round, on the plan for drawing the core, the model
+and the logic, added R17 to R26; its reviewer also ran the power-down checker on an amplifier written
+after the published power-down example. Each line gives the failing case as it was worked, its severity,
+the fix, and the test or run that covers it now. "Schematic" runs are ``signoff sim`` or ``signoff run``
+on the schematic netlists, "extracted" runs simulate the drawn ``buffer_core`` after extraction.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +90,7 @@ severity, the fix, and the test or run that covers it now. "Schematic" runs are 
      - The power-down shares of the ESD clamps and ``ctrl`` were too small.
      - minor
      - Per-device power-down table; ``ctrl`` is twelve kit cells.
-     - Powerdown row at ff_hot, which prints the shares.
+     - Powerdown row at ff_hot; the shares come from ``make shares`` on the schematic (see R18).
    * - R13
      - Headroom was checked at one end of the input range only.
      - minor
@@ -113,3 +115,68 @@ severity, the fix, and the test or run that covers it now. "Schematic" runs are 
      - The leak bench sweeps every unselected pin with the selected pin at 0 V and at vdd; the input path
        note lists the outer gate's share (0.94 nA at ff_hot).
      - Leak row at ff_hot, figures ``i_unselected_sel_low_max_na`` and ``i_unselected_sel_high_max_na``.
+   * - R17
+     - Both load-mirror drains of the published amplifier, before its fix, are held only by leakage in
+       power-down. They settle within 0.2 mV of each other at tt, so the checker passed the mirror, while
+       the balance that sets them moves with mismatch, light and corner.
+     - serious
+     - A matched terminal on a net of its own that moves when a small current is forced into it is
+       reported as floating, whatever its voltage. A net that both devices share is not flagged.
+     - Checker tests ``floating_mirror_drain`` (flagged although equal) and ``floating_shared_source``
+       (not flagged).
+   * - R18
+     - The powerdown bench averaged the currents of six core devices by name. Extraction renames them, so
+       the measures fail and the power-down row goes missing at every corner.
+     - serious
+     - The powerdown bench probes only sources and nets. The device shares moved to
+       ``benches/powerdown_shares.sp``, run on the schematic by ``make shares`` and recorded in the input
+       path note.
+     - Powerdown row on the extracted core at every corner (``make check``).
+   * - R19
+     - The checker's group list named devices, which extraction renumbers, so the extracted core gave three
+       missing and three extra groups; with the layout key the row would also be judged on one view only.
+     - serious
+     - Groups are named by the labelled nets of their role and their unit count. The pdpairs bench runs
+       the checker on the schematic and on the extracted netlist and gives the worse figure.
+     - Checker test ``renumbered_devices``; the pdpairs row, which prints both views at every corner.
+   * - R20
+     - The planted fb pull-up fault patched only the schematic, so once drawn either the extracted core
+       still held the pull-up or lvs failed, which is a crash and no catch.
+     - serious
+     - The patch removes ``MUFB`` from the schematic and from the layout script together.
+     - Fault ``drop_fb_pullup`` in ``signoff/lucamux.toml``, caught by pd_pairs, whose checker flags the
+       floating ``fb`` on both views.
+   * - R21
+     - ``make check`` ran ``signoff/lucamux.toml`` only, so drc, lvs and the extracted offset row of the
+       drawn core would never run in CI.
+     - serious
+     - ``make check`` runs ``signoff run`` on every configuration in ``signoff/`` that is not a limits file
+       and fails if any fails.
+     - The CI log, which shows a verdict for ``lucamux.toml`` and for ``buffer_core.toml``.
+   * - R22
+     - The model used its crossover frequency as the loop gain. K / (s (1 + s/p2)) crosses at wc with
+       margin PM only for K = wc / sin(PM) and p2 = wc tan(PM); with K = wc the model settles about 11% slow.
+     - serious
+     - K and p2 as above, from wc and PM at the end of the range where each step finishes.
+     - Not built yet: the model and its row are in ``signoff/pending``.
+   * - R23
+     - Kit pad diodes stopped the checker until the ESD library was included by hand, and a relative work
+       folder left ngspice without the kit's start-up file.
+     - minor
+     - The ESD library is read like the standard cells, and every folder given to ngspice is absolute.
+     - Checker tests ``kit_pad_diode`` and ``relative_folder``.
+   * - R24
+     - The leaf schematics were labels without wires, so a reader could not follow the signal.
+     - minor
+     - ``buffer_core`` is redrawn with wires. The other leaves follow with the datasheet.
+     - ``buffer_core``: its schematic, which lvs matches against the layout. The other leaves are open.
+   * - R25
+     - The stretch row was missed at 1.13 mV, and a 30-sample sigma has a standard error of about 13%.
+     - minor
+     - The offset budget sizes for 0.8 mV: pair 4 x 8/1 um and load mirror 2 x 3/9 um a side.
+     - Row offset_sigma_stretch, and offset_sigma in ``signoff/buffer_core.toml`` on the extracted core.
+   * - R26
+     - A channel switch makes before it breaks, and ``inp`` dips as the old and new switches overlap.
+     - minor
+     - Accepted, since the 10 kOhm sources absorb the charge within the slew time.
+     - The settle bench prints the charge into the newly selected pin.
