@@ -70,3 +70,13 @@ because its gate must sit within a few mV of the mirror diode to keep the system
 two 4.5/1 um units the gap is 0.07 mV at tt. The second attempt is kept. The phase margin fell from 77
 to 71 deg at tt and to 65.7 deg at ff_hot, which still leaves 15 deg to the row. The scratch
 sizing runs are not kept; the kept sizing is covered by the offset, stability and function rows.
+
+Checker without an operating point under the pull-up fault
+----------------------------------------------------------
+The first CI run with the checker on both views failed the planted ``drop_fb_pullup`` fault as a crash,
+not a catch. At ss_cold, on the extracted view, one case had no operating point: ``fb`` floats under the
+fault, and after 100 nA had pushed it 1.8 V up and the push was released, every gmin and source stepping
+failed to bring it back. The checker's power-down decks now put a 10 GOhm shunt on every node. The case
+converges in about 1 s, and the fault reads 1080 mV on both views at ss_cold (``signoff sim
+signoff/lucamux.toml pdpairs`` on a patched copy). The shunt moves a node that passes as held by
+0.26 mV at most.

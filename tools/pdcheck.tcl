@@ -1037,8 +1037,10 @@ proc cases_deck {options netlists cases nets candidates vdd} {
     set lines [deck_head $options $netlists "pdcheck power-down cases of [dict get $options top]"]
     # A sweep always tries plain Newton at its first point, which fails on nearly every power-down case and costs
     # about as much as the gmin stepping after it. noopiter keeps the fallback from trying it a second time.
+    # A node held only by leakage, once released from a push, can defeat every stepping. A 10 GOhm shunt on
+    # each node lets it converge. A node that passes as held (under 2 MOhm) moves by 0.26 mV at most.
     lappend lines {*}[bench_lines $options powerdown] {*}[push_lines $candidates $vdd] \
-        ".option noopiter" ".control" "set num_threads=1" "set numdgt=10"
+        ".option noopiter rshunt=1e10" ".control" "set num_threads=1" "set numdgt=10"
     set count [llength $candidates]
     set vectors [lmap net $nets {format v(%s)\[0\] [spice_net $net]}]
     set index 0

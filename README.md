@@ -23,41 +23,58 @@ driven through 10 kOhm.
 
 ## Results
 
-The first cut is built as transistors throughout and simulated on the schematic (no block is drawn yet).
-Every figure is the worst over the corners of its row, from `make check`, which runs
-`signoff run signoff/lucamux.toml` (tt 1.2 V 27 C, ss_cold 1.08 V 0 C, ff_hot 1.32 V 70 C).
+`buffer_core` is drawn (`layout/buffer_core.tcl`) and passes drc and lvs. Every bench of the models
+configuration simulates its extracted netlist, with the other leaves as schematics. Every figure is the
+worst over the corners of its row (tt 1.2 V 27 C, ss_cold 1.08 V 0 C, ff_hot 1.32 V 70 C) from one
+`make check` run on a clean clone. "lucamux" in the run column is `signoff run signoff/lucamux.toml` and
+"buffer_core" is `signoff run signoff/buffer_core.toml`.
 
-| Row | Limit | Worst figure | Corner | View |
-|---|---|---|---|---|
-| Function error, typical (function_tt) | 2 mV | 0.12 mV | tt | schematic |
-| Function error, every corner | 2 mV | 0.29 mV | ff_hot | schematic |
-| Buffer offset sigma, 30 seeds | 2 mV | 1.13 mV | tt | schematic |
-| Buffer offset sigma, stretch | 1 mV | 1.13 mV, missed | tt | schematic |
-| Matched-pair difference in power-down | 10 mV | 0.041 mV | ff_hot | schematic |
-| Settling to 0.1%, 0.15 to 0.40 V | 2 us | 0.65 us | ss_cold | schematic |
-| Settling to 0.1%, 0.40 to 0.15 V | 2 us | 0.65 us | ss_cold | schematic |
-| Wake-up to 0.1% | 5 us | 0.69 us | ss_cold | schematic |
-| Loop phase margin, 2 pF | 50 deg min | 72.5 deg | ff_hot | schematic |
-| Loop gain margin, 2 pF | 10 dB min | 15.3 dB | ss_cold | schematic |
-| Active supply current, bias included | 40 uA | 14.6 uA | tt | schematic |
-| Power-down supply current | 200 nA | 33.1 nA | ff_hot | schematic |
-| Pin leakage, 0 V to vdd, every mode | 5 nA | 3.27 nA | ff_hot | schematic |
+| Row | Limit | Worst figure | Corner | View | Run |
+|---|---|---|---|---|---|
+| Function error, typical (function_tt) | 2 mV | 0.088 mV | tt | extracted | lucamux |
+| Function error, every corner | 2 mV | 0.39 mV | ff_hot | extracted | lucamux |
+| Buffer offset sigma, 30 seeds | 2 mV | 0.71 mV | tt | extracted | buffer_core, lucamux |
+| Buffer offset sigma, stretch | 1 mV | 0.71 mV | tt | extracted | lucamux |
+| Matched-pair difference in power-down | 10 mV | 0.041 mV | ff_hot | schematic and extracted | lucamux |
+| Settling to 0.1%, 0.15 to 0.40 V | 2 us | 0.56 us | tt | extracted | lucamux |
+| Settling to 0.1%, 0.40 to 0.15 V | 2 us | 0.59 us | ss_cold | extracted | lucamux |
+| Wake-up to 0.1% | 5 us | 0.72 us | ss_cold | extracted | lucamux |
+| Loop phase margin, 2 pF | 50 deg min | 65.5 deg | ff_hot | extracted | lucamux |
+| Loop gain margin, 2 pF | 10 dB min | 16.0 dB | ss_cold | extracted | lucamux |
+| Active supply current, bias included | 40 uA | 14.6 uA | tt | extracted | lucamux |
+| Power-down supply current | 200 nA | 33.2 nA | ff_hot | extracted | lucamux |
+| Pin leakage, 0 V to vdd, every mode | 5 nA | 3.35 nA | ff_hot | extracted | lucamux |
 
-The model, logic and flow rows are not built yet, and neither is the layout of `buffer_core`, so the
-offset, settling and power-down rows are still judged on the schematic. `signoff/pending` lists every
-open item. The crossings of the ranges (sf at 1.08 V and 70 C among them) were run once with
+"Extracted" means the extracted `buffer_core` with `esd_in`, `tsw`, `bias` and `buffer_out` as
+schematics. The offset bench of `signoff/buffer_core.toml` includes the schematics of `bias` and
+`buffer_out` from its deck, which signoff notes as kit devices in no layout. The pd_pairs row takes the
+worse of the schematic and the extracted netlist at each corner. The drawn core is 30.9 by 55.9 um
+(1727 um2), with 119 fF of extracted wiring capacitance. Our own LU.b and wide-metal spacing check
+(`make layout-rules`) finds no violation on its GDS, with the farthest N+ area 6.1 um from a substrate
+tie.
+
+The model, logic and flow rows are not built yet. `signoff/pending` lists every open item. The
+crossings of the ranges (sf at 1.08 V and 70 C among them) were run once on the schematic with
 `make crossings` and are in `doc/crossings.rst`. The ESD strength of the pad cell is not verified, since
 no ESD pulse bench exists yet.
 
 ## Use
 
-    make function     # the typical function bench
-    make check        # every check: netlists, checker tests, signoff run (what CI runs)
+    make function         # the typical function bench
+    make layout           # build/gds/buffer_core.gds from its Magic script
+    make layout-picture   # doc/buffer_core_layout.png from the GDS
+    make shares           # power-down current by device, on the schematic
+    make crossings        # the crossing corners, on the schematic
+    make check            # netlists, layout, tool tests, layout rules, signoff run on every configuration
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice,
-xschem, tclsh, make and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is
-signed off. Today `make check` ends in SIGNOFF OPEN, because the items of `signoff/pending` are not done.
-One timed run of the whole CI (`.ci/run` on a clean clone, 8 cores) took 210 s, within the 30 minutes that CI aims at. No run on a 2-core machine has been timed.
+`make check` is what CI runs, and fails if any configuration fails. The project needs `signoff`, the
+sign-off command installed on the machine, together with ngspice, xschem, Magic, tclsh, make, KLayout's
+Python module and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed
+off. Today `signoff/buffer_core.toml` ends in SIGNOFF PASS and `signoff/lucamux.toml` in SIGNOFF OPEN,
+because the items of `signoff/pending` are not done. One timed run of the whole CI (`.ci/run` on a clean
+clone, 8 cores) took CITIME s, within the 30 minutes that CI aims at. The planted pull-up fault takes most
+of it, since pd_pairs runs both views at every corner with the fault in. No run on a 2-core machine has
+been timed.
 
 ## Ports
 
@@ -76,9 +93,10 @@ One timed run of the whole CI (`.ci/run` on a clean clone, 8 cores) took 210 s, 
 |---|---|
 | `xschem/` | leaf cells: `esd_in`, `tsw`, `bias`, `buffer_core`, `buffer_out` |
 | `spice/` | levels above: `mux4`, `buffer`, `ctrl`, `lucamux`, and the matched groups of the power-down checker |
-| `benches/` | ngspice testbenches; `leak.sp` is written by `make_leak_deck.py` |
-| `tools/` | `pdcheck.tcl`, the power-down stress-symmetry checker |
-| `tests/` | checker tests, their netlists in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | `buffer_core.tcl`, the Magic script that draws the core from the kit's device generators |
+| `benches/` | ngspice testbenches; `leak.sp` is written by `make_leak_deck.py`; `shares.toml` and its deck, outside CI |
+| `tools/` | `pdcheck.tcl`, the power-down stress-symmetry checker; `layout_rules.py`, LU.b and wide-metal spacing on a GDS; `layout_picture.py` |
+| `tests/` | tool tests, their netlists in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | the models configuration, the analog configuration of `buffer_core`, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, outside CI |
-| `doc/` | design review table, design failures, crossings, input path note |
+| `doc/` | design review table, design failures, crossings, input path note, layout picture |
