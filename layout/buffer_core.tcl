@@ -79,27 +79,24 @@ rect m1 4.3 1.2 4.84 1.73  ;# gate to source
 
 # The kit's vias on a 0.3 um device crowd metal2, so the switches are drawn without them and
 # brought out here: gate pin 1.3 um above, drain pin 1.4 um below, source bar to the right.
+proc switch_pins {gate_x gate_y drain_x1 drain_x2 drain_y source} {
+    set drain_x [expr {($drain_x1 + $drain_x2) / 2.0}]
+    rect m1 [expr {-$gate_x}] $gate_y $gate_x 0.9
+    via 1 0 0.75
+    vwire m2 0 0.75 1.3
+    via 2 0 1.3
+    rect m1 $drain_x1 $drain_y $drain_x2 -0.8
+    via 1 $drain_x -0.85
+    vwire m2 $drain_x -0.85 -1.4
+    via 2 $drain_x -1.4
+    rect m1 {*}$source
+}
+
 device switch_p sg13_lv_pmos {w 0.5 l 0.5 viasrc 0 viadrn 0 viagate 0}
-rect m1 -0.15 0.3 0.15 0.9
-via 1 0 0.75
-vwire m2 0 0.75 1.3
-via 2 0 1.3
-rect m1 -0.57 -0.275 -0.31 -0.8
-via 1 -0.44 -0.85
-vwire m2 -0.44 -0.85 -1.4
-via 2 -0.44 -1.4
-rect m1 0.31 -0.275 1.2 0.085
+switch_pins 0.15 0.3 -0.57 -0.31 -0.275 {0.31 -0.275 1.2 0.085}
 
 device switch_n sg13_lv_nmos {w 0.3 l 0.13 viasrc 0 viadrn 0 viagate 0}
-rect m1 -0.13 0.195 0.13 0.9
-via 1 0 0.75
-vwire m2 0 0.75 1.3
-via 2 0 1.3
-rect m1 -0.385 -0.175 -0.125 -0.8
-via 1 -0.255 -0.85
-vwire m2 -0.255 -0.85 -1.4
-via 2 -0.255 -1.4
-rect m1 0.125 -0.215 1.0 -0.015
+switch_pins 0.13 0.195 -0.385 -0.125 -0.175 {0.125 -0.215 1.0 -0.015}
 
 load buffer_core -silent
 
