@@ -72,7 +72,7 @@ sign-off command installed on the machine, together with ngspice, xschem, Magic,
 Python module and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed
 off. Today `signoff/buffer_core.toml` ends in SIGNOFF PASS and `signoff/lucamux.toml` in SIGNOFF OPEN,
 because the items of `signoff/pending` are not done. One timed run of the whole CI (`.ci/run` on a clean
-clone, 8 cores) took CITIME s, within the 30 minutes that CI aims at. The planted pull-up fault takes most
+clone, 8 cores) took 1173 s, within the 30 minutes that CI aims at. The planted pull-up fault takes most
 of it, since pd_pairs runs both views at every corner with the fault in. No run on a 2-core machine has
 been timed.
 
