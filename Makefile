@@ -8,7 +8,7 @@ PYTHON   ?= $(or $(PYTHON_EXE),python3)
 DRAWN    := buffer_core
 GDS      := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all netlists layout layout-picture layout-rules function check test-tools crossings shares leak-deck clean
+.PHONY: all netlists layout layout-picture layout-rules function check test-tools crossings shares datasheet-figures datasheet-table leak-deck clean
 
 all: netlists layout
 
@@ -65,8 +65,19 @@ crossings: netlists
 shares: netlists
 	@mkdir -p build/shares
 	for corner in tt ff_hot; do \
-	  signoff sim benches/shares.toml shares --corner $$corner --schematic | tee build/shares/$$corner.log; \
+	  signoff sim benches/datasheet.toml shares --corner $$corner --schematic | tee build/shares/$$corner.log; \
 	done
+
+# Noise and off-isolation for the datasheet, extracted core, outside CI
+datasheet-figures: netlists layout
+	@mkdir -p build/datasheet
+	for bench in noise isolation; do for corner in tt ss_cold ff_hot; do \
+	  signoff sim benches/datasheet.toml $$bench --corner $$corner | tee build/datasheet/$$bench.$$corner.log; \
+	done; done
+
+# The rows of the datasheet, from the values of the last make check
+datasheet-table:
+	tclsh tools/datasheet_table.tcl doc/datasheet_rows.rst $(CONFIGS)
 
 clean:
 	rm -rf build

@@ -115,7 +115,7 @@ full per-device split over every case is the table above.
 
 The powerdown testbench measures only the supply and pin currents, so it runs unchanged on the extracted
 core. The split by device comes from `benches/powerdown_shares.sp`, the same testbench with device probes,
-which `make shares` runs on the schematic (`signoff sim benches/shares.toml shares --schematic`) at tt and
+which `make shares` runs on the schematic (`signoff sim benches/datasheet.toml shares --schematic`) at tt and
 ff_hot. The shares are taken with every pin at 0 V (8 to 9 us). Currents in nA, for the whole path
 (four pads and four switches):
 
