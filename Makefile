@@ -8,7 +8,7 @@ PYTHON   ?= $(or $(PYTHON_EXE),python3)
 DRAWN    := buffer_core
 GDS      := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all netlists layout layout-picture layout-rules function check test-tools crossings shares datasheet-figures datasheet-table leak-deck clean
+.PHONY: all netlists layout layout-picture layout-rules function check test-tools crossings shares datasheet-figures datasheet-table plots leak-deck clean
 
 all: netlists layout
 
@@ -51,7 +51,7 @@ check: netlists layout test-tools layout-rules
 
 # The leak deck is written by a script; the deck is committed with it
 leak-deck:
-	python3 benches/make_leak_deck.py benches/leak.sp
+	tclsh benches/make_leak_deck.tcl benches/leak.sp
 
 # Crossings of the ranges, outside CI; each bench at every crossing corner
 CROSSING_BENCHES := function settle wake stability powerdown leak
@@ -74,6 +74,10 @@ datasheet-figures: netlists layout
 	for bench in noise isolation; do for corner in tt ss_cold ff_hot; do \
 	  signoff sim benches/datasheet.toml $$bench --corner $$corner | tee build/datasheet/$$bench.$$corner.log; \
 	done; done
+
+# Curves and leaf schematics for the datasheet, extracted core, outside CI
+plots: netlists layout
+	tclsh plots/make_plots.tcl
 
 # The rows of the datasheet, from the values of the last make check
 datasheet-table:

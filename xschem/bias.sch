@@ -4,51 +4,85 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -300 0 0 {name=p1 lab=ibias}
-C {iopin.sym} -400 -270 0 0 {name=p2 lab=iref}
-C {ipin.sym} -400 -240 0 0 {name=p3 lab=pd}
-C {ipin.sym} -400 -210 0 0 {name=p4 lab=pd_b}
-C {iopin.sym} -400 -180 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -400 -150 0 0 {name=p6 lab=vss}
-T {REFERENCE INPUT} -100 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -150 0 0 {name=MSW l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -120 -150 0 0 {name=l1 lab=pd_b}
-C {lab_pin.sym} -80 -180 0 1 {name=l2 lab=ibias}
-C {lab_pin.sym} -80 -120 0 1 {name=l3 lab=nb}
-C {lab_pin.sym} -80 -150 0 1 {name=l4 lab=vss}
-T {ibias series switch; wide for a small drop at ss_cold, where its gate has only 0.6 V of drive} -100 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -150 0 0 {name=MPDN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 -150 0 0 {name=l5 lab=pd}
-C {lab_pin.sym} 220 -180 0 1 {name=l6 lab=nb}
-C {lab_pin.sym} 220 -120 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 220 -150 0 1 {name=l8 lab=vss}
-T {gate pull-down, holds leakage only} 200 -230 0 0 0.2 0.2 {}
-T {NMOS BIAS MIRROR} -100 0 0 0 0.4 0.4 {}
-T {1:1, two units a side; L = 2 um for output resistance, 2 uA at modest overdrive} -100 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 150 0 0 {name=MD1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -120 150 0 0 {name=l9 lab=nb}
-C {lab_pin.sym} -80 120 0 1 {name=l10 lab=nb}
-C {lab_pin.sym} -80 180 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} -80 150 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 150 0 0 {name=MD2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 80 150 0 0 {name=l13 lab=nb}
-C {lab_pin.sym} 120 120 0 1 {name=l14 lab=nb}
-C {lab_pin.sym} 120 180 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 120 150 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=ML1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 150 0 0 {name=l17 lab=nb}
-C {lab_pin.sym} 320 120 0 1 {name=l18 lab=iref}
-C {lab_pin.sym} 320 180 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 320 150 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 150 0 0 {name=ML2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 150 0 0 {name=l21 lab=nb}
-C {lab_pin.sym} 520 120 0 1 {name=l22 lab=iref}
-C {lab_pin.sym} 520 180 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 520 150 0 1 {name=l24 lab=vss}
-T {WIRE LOADS} -100 250 0 0 0.4 0.4 {}
-C {capa.sym} -100 350 0 0 {name=cw1 value=8f}
-C {lab_pin.sym} -100 320 0 0 {name=l25 lab=nb}
-C {lab_pin.sym} -100 380 0 0 {name=l26 lab=vss}
-C {capa.sym} 0 350 0 0 {name=cw2 value=10f}
-C {lab_pin.sym} 0 320 0 0 {name=l27 lab=iref}
-C {lab_pin.sym} 0 380 0 0 {name=l28 lab=vss}
+C {iopin.sym} -600 -400 0 0 {name=p1 lab=ibias}
+C {iopin.sym} -600 -370 0 0 {name=p2 lab=iref}
+C {ipin.sym} -600 -340 0 0 {name=p3 lab=pd}
+C {ipin.sym} -600 -310 0 0 {name=p4 lab=pd_b}
+C {iopin.sym} -600 -280 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -600 -250 0 0 {name=p6 lab=vss}
+T {REFERENCE INPUT} -150 -350 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MSW l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ibias series switch; wide for a small drop at ss_cold,
+where its gate has only 0.6 V of drive} 100 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MPDN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gate pull-down, holds leakage only} 300 90 0 0 0.2 0.2 {}
+T {NMOS BIAS MIRROR} 540 -250 0 0 0.4 0.4 {}
+T {1:1, two units a side; L = 2 um for output resistance, 2 uA at modest overdrive} 540 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MD1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MD2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=ML1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=ML2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {capa.sym} -100 100 0 0 {name=cw1 value=8f}
+T {wire load} -85 140 0 0 0.2 0.2 {}
+C {capa.sym} 1350 -40 0 0 {name=cw2 value=10f}
+T {wire load} 1365 0 0 0 0.2 0.2 {}
+C {lab_pin.sym} -150 -250 0 0 {name=l1 lab=ibias}
+C {lab_pin.sym} -60 -150 0 0 {name=l2 lab=pd_b}
+C {lab_pin.sym} 27.5 -95 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} -150 0 0 0 {name=l4 lab=nb}
+C {lab_pin.sym} 140 100 0 0 {name=l5 lab=pd}
+C {lab_pin.sym} 1450 -100 0 1 {name=l6 lab=iref}
+C {lab_pin.sym} -150 250 0 0 {name=l7 lab=vss}
+N -150 -250 20 -250 {lab=ibias}
+N 20 -180 20 -250 {lab=ibias}
+N -20 -150 -60 -150 {lab=pd_b}
+N 20 -150 27.5 -150 {lab=vss}
+N 27.5 -150 27.5 -95 {lab=vss}
+N 20 -120 20 0 {lab=nb}
+N -150 0 -100 0 {lab=nb}
+N -100 0 20 0 {lab=nb}
+N 20 0 220 0 {lab=nb}
+N 220 0 560 0 {lab=nb}
+N 560 0 620 0 {lab=nb}
+N 620 0 760 0 {lab=nb}
+N 760 0 820 0 {lab=nb}
+N 820 0 960 0 {lab=nb}
+N 960 0 1160 0 {lab=nb}
+N -100 70 -100 0 {lab=nb}
+N 220 70 220 0 {lab=nb}
+N 180 100 140 100 {lab=pd}
+N 620 70 620 0 {lab=nb}
+N 580 100 560 100 {lab=nb}
+N 560 100 560 0 {lab=nb}
+N 820 70 820 0 {lab=nb}
+N 780 100 760 100 {lab=nb}
+N 760 100 760 0 {lab=nb}
+N 980 100 960 100 {lab=nb}
+N 960 100 960 0 {lab=nb}
+N 1180 100 1160 100 {lab=nb}
+N 1160 100 1160 0 {lab=nb}
+N 1020 70 1020 -100 {lab=iref}
+N 1220 70 1220 -100 {lab=iref}
+N 1020 -100 1220 -100 {lab=iref}
+N 1220 -100 1350 -100 {lab=iref}
+N 1350 -100 1450 -100 {lab=iref}
+N 1350 -70 1350 -100 {lab=iref}
+N 220 100 220 130 {lab=vss}
+N 620 100 620 130 {lab=vss}
+N 820 100 820 130 {lab=vss}
+N 1020 100 1020 130 {lab=vss}
+N 1220 100 1220 130 {lab=vss}
+N -100 130 -100 250 {lab=vss}
+N 220 130 220 250 {lab=vss}
+N 620 130 620 250 {lab=vss}
+N 820 130 820 250 {lab=vss}
+N 1020 130 1020 250 {lab=vss}
+N 1220 130 1220 250 {lab=vss}
+N 1350 -10 1350 250 {lab=vss}
+N -150 250 -100 250 {lab=vss}
+N -100 250 220 250 {lab=vss}
+N 220 250 620 250 {lab=vss}
+N 620 250 820 250 {lab=vss}
+N 820 250 1020 250 {lab=vss}
+N 1020 250 1220 250 {lab=vss}
+N 1220 250 1350 250 {lab=vss}

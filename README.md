@@ -94,7 +94,7 @@ been timed.
 | `xschem/` | leaf cells: `esd_in`, `tsw`, `bias`, `buffer_core`, `buffer_out` |
 | `spice/` | levels above: `mux4`, `buffer`, `ctrl`, `lucamux`, and the matched groups of the power-down checker |
 | `layout/` | `buffer_core.tcl`, the Magic script that draws the core from the kit's device generators |
-| `benches/` | ngspice testbenches; `leak.sp` is written by `make_leak_deck.py`; `datasheet.toml` with its decks, outside CI |
+| `benches/` | ngspice testbenches; `leak.sp` is written by `make_leak_deck.tcl`; `datasheet.toml` with its decks, outside CI |
 | `tools/` | `pdcheck.tcl`, the power-down stress-symmetry checker; `layout_rules.py`, LU.b and wide-metal spacing on a GDS; `layout_picture.py` |
 | `tests/` | tool tests, their netlists in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the models configuration, the analog configuration of `buffer_core`, the locked limits and the pending list |

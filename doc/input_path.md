@@ -86,7 +86,7 @@ and R1 add about 16 kOhm to the 10 kOhm source at 0.40 V.
 
 ## Leakage testbench
 
-`benches/leak.sp`, written by `benches/make_leak_deck.py`, drives the top with every pin through 10 kOhm, the controls through `sg13g2_buf_1`, 2 uA
+`benches/leak.sp`, written by `benches/make_leak_deck.tcl`, drives the top with every pin through 10 kOhm, the controls through `sg13g2_buf_1`, 2 uA
 into `ibias` while active and 2 pF on `out`. The pins step through 0, vdd/4, vdd/2, 3vdd/4 and vdd, each
 held 10 us, and every pin current is averaged over the last 4 us of each step. The phases are channel 0
 selected with its pin at 0 V, at vdd and swept, the same with channel 3 selected, and power-down with every
