@@ -41,6 +41,7 @@ function: netlists
 
 test-tools:
 	tclsh tests/pdcheck.test.tcl
+	tclsh tests/model.test.tcl
 	$(PYTHON) tests/layout_rules.test.py
 
 # Every configuration runs, and any failure fails the target

@@ -1,0 +1,143 @@
+// Real-number model of the lucamux input path, from the pins to the buffer output.
+`timescale 1ns / 1ps
+
+// The defaults are the figures of tools/model_bench.tcl at the typical corner. Every parameter can be
+// overridden at run time by a plusarg of its lower-case name with a model_ prefix (+model_k_up=1.4e7),
+// which then applies to every instance.
+module lucamux_model #(
+    parameter real VOS      = 0.0,      // V, out minus the selected input once settled
+    parameter real K_UP     = 1.35e7,   // rad/s, loop gain factor near the top of the range
+    parameter real P2_UP    = 3.56e7,   // rad/s, second pole near the top of the range
+    parameter real K_DOWN   = 1.33e7,   // rad/s, near the bottom of the range
+    parameter real P2_DOWN  = 3.61e7,   // rad/s
+    parameter real SR       = 0.89e6,   // V/s
+    parameter real R_SOURCE = 10.0e3,   // Ohm, each pin's source
+    parameter real R_SWITCH = 16.0e3,   // Ohm, closed T-switch near 0.40 V
+    parameter real C_INPUT  = 0.3e-12   // F, buffer input node
+) (
+    input  real        in0, in1, in2, in3,
+    input  logic [3:0] on,   // on[k] closes channel k
+    input  logic       pd,
+    output real        out
+);
+    localparam real STEP_NS   = 1.0;
+    localparam real STEP      = STEP_NS * 1.0e-9;   // s, fixed integration step
+    localparam real MID_RANGE = 0.275;              // V, centre of the 0.15 to 0.40 V input range
+
+    real vos, k_up, p2_up, k_down, p2_down, slew_rate, r_source, r_switch, c_input;
+    real k, p2;      // the set in use
+    real vin;        // buffer input node
+    real rate;       // d(out)/dt, after the second pole
+    real level;      // buffer output while active
+    real pins [0:3];
+    real conductance, target, decay_middle, vin_start;
+
+    // EQUATIONS
+    function automatic real slew_limit(real drive);
+        return drive > slew_rate ? slew_rate : (drive < -slew_rate ? -slew_rate : drive);
+    endfunction
+
+    // e = vin + vos - out
+    // d(rate)/dt = p2 (clamp(K e, -SR, +SR) - rate)
+    // d(out)/dt = rate
+    function automatic real rate_slope(real input_node, real output_node, real rate_now);
+        return p2 * (slew_limit(k * (input_node + vos - output_node)) - rate_now);
+    endfunction
+
+    // Classical RK4 over one step, with the input node exact at the start, middle and end
+    task automatic advance_loop(real vin_first, real vin_middle, real vin_last);
+        real level_slope [1:4];
+        real rate_change [1:4];
+        level_slope[1] = rate;
+        rate_change[1] = rate_slope(vin_first, level, rate);
+        level_slope[2] = rate + 0.5 * STEP * rate_change[1];
+        rate_change[2] = rate_slope(vin_middle, level + 0.5 * STEP * level_slope[1], level_slope[2]);
+        level_slope[3] = rate + 0.5 * STEP * rate_change[2];
+        rate_change[3] = rate_slope(vin_middle, level + 0.5 * STEP * level_slope[2], level_slope[3]);
+        level_slope[4] = rate + STEP * rate_change[3];
+        rate_change[4] = rate_slope(vin_last, level + STEP * level_slope[3], level_slope[4]);
+        level += STEP / 6.0 * (level_slope[1] + 2.0 * level_slope[2] + 2.0 * level_slope[3] + level_slope[4]);
+        rate += STEP / 6.0 * (rate_change[1] + 2.0 * rate_change[2] + 2.0 * rate_change[3] + rate_change[4]);
+    endtask
+
+    initial begin
+        // PARAMETERS
+        vos = VOS;
+        k_up = K_UP;
+        p2_up = P2_UP;
+        k_down = K_DOWN;
+        p2_down = P2_DOWN;
+        slew_rate = SR;
+        r_source = R_SOURCE;
+        r_switch = R_SWITCH;
+        c_input = C_INPUT;
+        void'($value$plusargs("model_vos=%f", vos));
+        void'($value$plusargs("model_k_up=%f", k_up));
+        void'($value$plusargs("model_p2_up=%f", p2_up));
+        void'($value$plusargs("model_k_down=%f", k_down));
+        void'($value$plusargs("model_p2_down=%f", p2_down));
+        void'($value$plusargs("model_sr=%f", slew_rate));
+        void'($value$plusargs("model_r_source=%f", r_source));
+        void'($value$plusargs("model_r_switch=%f", r_switch));
+        void'($value$plusargs("model_c_input=%f", c_input));
+
+        // RK4 needs p2 STEP and K STEP well below its limit of 2.8, and 0.5 keeps it accurate.
+        if (p2_up * STEP > 0.5 || p2_down * STEP > 0.5 || k_up * STEP > 0.5 || k_down * STEP > 0.5)
+            $fatal(1, "lucamux_model: K or p2 over 5e8 rad/s is too fast for the %.1f ns step", STEP_NS);
+        if (slew_rate <= 0.0 || r_source + r_switch <= 0.0 || c_input < 0.0)
+            $fatal(1, "lucamux_model: SR and the channel resistance must be positive, and C_INPUT not negative");
+
+        // START AT VSS
+        vin = 0.0;
+        rate = 0.0;
+        level = 0.0;
+        k = k_down;
+        p2 = p2_down;
+        out = 0.0;
+
+        // STEPS
+        // Inputs are sampled half a step after the whole nanosecond, so stimulus on whole nanoseconds
+        // never races the update. Each update covers the step that ends at its own time.
+        #(STEP_NS / 2.0);
+        forever begin
+            // Unknown controls give NaN at out, and the state waits for them to resolve.
+            if ($isunknown(pd) || (pd === 1'b0 && $isunknown(on))) begin
+                out = $bitstoreal(64'h7ff8_0000_0000_0000);
+            end else if (pd) begin
+                // POWER-DOWN
+                rate = 0.0;
+                level = 0.0;
+                out = 0.0;
+            end else begin
+                // SELECTED CHANNEL
+                // The pin's source and its closed switch charge the input node. Several closed switches
+                // share it, and with none closed the node holds.
+                pins = '{in0, in1, in2, in3};
+                conductance = 0.0;
+                target = 0.0;
+                foreach (pins[channel])
+                    if (on[channel]) begin
+                        conductance += 1.0 / (r_source + r_switch);
+                        target += pins[channel] / (r_source + r_switch);
+                    end
+                vin_start = vin;
+                if (conductance > 0.0) begin
+                    target = target / conductance;
+                    decay_middle = c_input > 0.0 ? $exp(-0.5 * STEP * conductance / c_input) : 0.0;
+                    vin = target + (vin_start - target) * decay_middle * decay_middle;
+
+                    // LOOP SET
+                    // A step that ends above the centre of the range settles with the set measured at 0.40 V,
+                    // and one that ends below it with the set measured at 0.15 V.
+                    k = target > MID_RANGE ? k_up : k_down;
+                    p2 = target > MID_RANGE ? p2_up : p2_down;
+                    advance_loop(vin_start, target + (vin_start - target) * decay_middle, vin);
+                end else begin
+                    advance_loop(vin, vin, vin);
+                end
+                out = level;
+            end
+            #(STEP_NS);
+        end
+    end
+endmodule

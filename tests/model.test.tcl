@@ -1,0 +1,486 @@
+package require Tcl 8.6
+
+set root [pwd]
+set bench [file join $root tools model_bench.tcl]
+set model_source [file join $root model lucamux_model.sv]
+set settle_bench [file join $root model settle_tb.sv]
+set powerdown_bench [file join $root model powerdown_tb.sv]
+set cases [file join $root tests cases]
+set work [file join $root build model-tests]
+file delete -force $work
+file mkdir $work
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SPICE_USERINIT_DIR} {
+    unset -nocomplain env($name)
+}
+
+# name -> reason, for a case that fails and is known
+set listed_misses {}
+
+set passed 0
+set failed 0
+
+# HELPERS
+# A note is printed with a pass too
+proc check {name condition detail {note ""}} {
+    global passed failed listed_misses
+    if {$condition} {
+        puts [string trimright "PASS $name $note"]
+        incr passed
+    } elseif {[dict exists $listed_misses $name]} {
+        puts "MISS $name (listed: [dict get $listed_misses $name])"
+    } else {
+        puts "FAIL $name: $detail"
+        incr failed
+    }
+}
+
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc figure {output name} {
+    if {[regexp -line "^$name = (\\S+)\$" $output -> value] && [string is double -strict $value]} {
+        return $value
+    }
+    return ""
+}
+
+proc relative_error {value reference} {
+    return [expr {abs($value - $reference) / abs($reference)}]
+}
+
+# Returns exit status, stdout and stderr
+proc run {command} {
+    global work
+    set errors [file join $work stderr.txt]
+    set status [catch {exec {*}$command 2> $errors} output]
+    set message [read_text $errors]
+    if {$status} {
+        regsub {\n?child process exited abnormally$} $output "" output
+    }
+    return [list $status $output $message]
+}
+
+foreach program {iverilog vvp} {
+    if {[auto_execok $program] eq ""} {
+        check tools_present 0 "$program is not on this machine"
+        puts "$passed passed, $failed failed"
+        exit 1
+    }
+}
+
+# COMPLEX NUMBERS, each a list of real and imaginary part
+proc c_mul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc c_div {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set denominator [expr {$br * $br + $bi * $bi}]
+    return [list [expr {($ar * $br + $ai * $bi) / $denominator}] [expr {($ai * $br - $ar * $bi) / $denominator}]]
+}
+
+proc c_sub {a b} {
+    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
+}
+
+proc c_exp {a} {
+    lassign $a ar ai
+    set magnitude [expr {exp($ar)}]
+    return [list [expr {$magnitude * cos($ai)}] [expr {$magnitude * sin($ai)}]]
+}
+
+# ANALYTIC RESPONSES
+# Closed loop of the model without slewing: K p2 / ((1 + s tau)(s^2 + p2 s + K p2)), tau being the input node's
+proc closed_loop_poles {k p2 tau} {
+    set discriminant [expr {$p2 * $p2 - 4.0 * $k * $p2}]
+    if {$discriminant >= 0.0} {
+        set root [expr {sqrt($discriminant)}]
+        set poles [list [list [expr {(-$p2 + $root) / 2.0}] 0.0] [list [expr {(-$p2 - $root) / 2.0}] 0.0]]
+    } else {
+        set root [expr {sqrt(-$discriminant)}]
+        set poles [list [list [expr {-$p2 / 2.0}] [expr {$root / 2.0}]] [list [expr {-$p2 / 2.0}] [expr {-$root / 2.0}]]]
+    }
+    if {$tau > 0.0} {
+        lappend poles [list [expr {-1.0 / $tau}] 0.0]
+    }
+    return $poles
+}
+
+# Residues of the unit step response of a unity-gain all-pole system with distinct poles
+proc step_residues {poles} {
+    set gain {1.0 0.0}
+    foreach pole $poles {
+        set gain [c_mul $gain [list [expr {-[lindex $pole 0]}] [expr {-[lindex $pole 1]}]]]
+    }
+    set residues {}
+    foreach pole $poles {
+        set denominator $pole
+        foreach other $poles {
+            if {$other ne $pole} {
+                set denominator [c_mul $denominator [c_sub $pole $other]]
+            }
+        }
+        lappend residues [c_div $gain $denominator]
+    }
+    return $residues
+}
+
+# Distance of out from its final value at time t after the switch, for a step of the given size
+proc linear_error {poles residues step t} {
+    set response 1.0
+    foreach pole $poles residue $residues {
+        set response [expr {$response + [lindex [c_mul $residue [c_exp [list [expr {[lindex $pole 0] * $t}] [expr {[lindex $pole 1] * $t}]]]] 0]}]
+    }
+    return [expr {abs($step * (1.0 - $response))}]
+}
+
+# Slewing at rate until K e falls to the rate, then the linear loop from that state. The second pole is far
+# enough (p2 > 4K) for two real poles, so the linear part is monotonic and the clamp does not act again.
+proc slewing_error {k p2 rate step t} {
+    set release [expr {($step - $rate / $k) / $rate + 1.0 / $p2}]
+    if {$t < $release} {
+        return [expr {$step - $rate * $t + $rate / $p2 * (1.0 - exp(-$p2 * $t))}]
+    }
+    set error_start [expr {$step - $rate * $release + $rate / $p2 * (1.0 - exp(-$p2 * $release))}]
+    set slope_start [expr {-$rate * (1.0 - exp(-$p2 * $release))}]
+    set root [expr {sqrt($p2 * $p2 - 4.0 * $k * $p2)}]
+    set slow [expr {(-$p2 + $root) / 2.0}]
+    set fast [expr {(-$p2 - $root) / 2.0}]
+    set fast_part [expr {($slope_start - $slow * $error_start) / ($fast - $slow)}]
+    set slow_part [expr {$error_start - $fast_part}]
+    set elapsed [expr {$t - $release}]
+    return [expr {abs($slow_part * exp($slow * $elapsed) + $fast_part * exp($fast * $elapsed))}]
+}
+
+# The last time the error leaves the band: a 0.5 ns scan and then bisection
+proc settling_time {error_command band horizon} {
+    set grid 0.5e-9
+    set count [expr {int($horizon / $grid)}]
+    set last -1
+    for {set index 0} {$index <= $count} {incr index} {
+        if {[{*}$error_command [expr {$index * $grid}]] > $band} {
+            set last $index
+        }
+    }
+    if {$last < 0 || $last == $count} {
+        return ""
+    }
+    set inside [expr {($last + 1) * $grid}]
+    set outside [expr {$last * $grid}]
+    for {set iteration 0} {$iteration < 60} {incr iteration} {
+        set middle [expr {0.5 * ($inside + $outside)}]
+        if {[{*}$error_command $middle] > $band} {
+            set outside $middle
+        } else {
+            set inside $middle
+        }
+    }
+    return [expr {0.5 * ($inside + $outside)}]
+}
+
+proc expected_settling {kind parameters step} {
+    set band [expr {1e-3 * $step}]
+    set horizon 4.9e-6
+    if {$kind eq "linear"} {
+        lassign $parameters k p2 tau
+        set poles [closed_loop_poles $k $p2 $tau]
+        set time [settling_time [list linear_error $poles [step_residues $poles] $step] $band $horizon]
+    } else {
+        lassign $parameters k p2 rate
+        set time [settling_time [list slewing_error $k $p2 $rate $step] $band $horizon]
+    }
+    return $time
+}
+
+# CASES
+# The model takes a switch into the update half a step (0.5 ns) after it, and integrates that update from
+# half a step before it, so its output is the analytic one shifted 0.5 ns early.
+set half_step 0.5e-9
+set tolerance 0.01
+set final_tolerance 1e-6
+
+# name, plusargs, levels, and the analytic kind and parameters of the up and down steps
+set settle_cases {
+    linear {
+        plusargs {+model_vos=0 +model_k_up=1.3e7 +model_p2_up=3.5e7 +model_k_down=1.0e7 +model_p2_down=6.0e7
+            +model_sr=1e9 +model_c_input=0}
+        levels {0.15 0.40} vos 0
+        up {linear {1.3e7 3.5e7 0}} down {linear {1.0e7 6.0e7 0}}
+    }
+    linear_small_step {
+        plusargs {+model_vos=0 +model_k_up=1.3e7 +model_p2_up=3.5e7 +model_k_down=1.0e7 +model_p2_down=6.0e7
+            +model_sr=0.88e6 +model_c_input=0 +low_v=0.26 +high_v=0.29}
+        levels {0.26 0.29} vos 0
+        up {linear {1.3e7 3.5e7 0}} down {linear {1.0e7 6.0e7 0}}
+    }
+    linear_input_node {
+        plusargs {+model_vos=0 +model_k_up=1.3e7 +model_p2_up=3.5e7 +model_k_down=1.0e7 +model_p2_down=6.0e7
+            +model_sr=1e9 +model_r_source=10e3 +model_r_switch=16e3 +model_c_input=0.3e-12}
+        levels {0.15 0.40} vos 0
+        up {linear {1.3e7 3.5e7 7.8e-9}} down {linear {1.0e7 6.0e7 7.8e-9}}
+    }
+    slewing {
+        plusargs {+model_vos=1e-3 +model_k_up=1.3e7 +model_p2_up=4e8 +model_k_down=0.8e7 +model_p2_down=4e8
+            +model_sr=2e5 +model_c_input=0}
+        levels {0.15 0.40} vos 1e-3
+        up {slewing {1.3e7 4e8 2e5}} down {slewing {0.8e7 4e8 2e5}}
+    }
+}
+
+proc compile {folder source testbench} {
+    file mkdir $folder
+    set target [file join $folder [file rootname [file tail $testbench]].vvp]
+    lassign [run [list iverilog -g2012 -Wall -o $target $source $testbench]] status output message
+    if {$status} {
+        return [list "" "$output $message"]
+    }
+    return [list $target ""]
+}
+
+# Each check of one model build, as a list of name, condition, detail and note
+proc settle_checks {folder source} {
+    global settle_bench settle_cases half_step tolerance final_tolerance
+    lassign [compile $folder $source $settle_bench] program problem
+    if {$program eq ""} {
+        return [list [list settle_compiles 0 $problem]]
+    }
+    set results {}
+    dict for {name case} $settle_cases {
+        lassign [run [list vvp -n $program {*}[dict get $case plusargs]]] status output message
+        lassign [dict get $case levels] low high
+        set step [expr {$high - $low}]
+        set vos [dict get $case vos]
+        foreach direction {up down} final [list [expr {$high + $vos}] [expr {$low + $vos}]] {
+            lassign [dict get $case $direction] kind parameters
+            set expected [expected_settling $kind $parameters $step]
+            set measured [figure $output t_${direction}_us]
+            if {$status || $measured eq "" || $expected eq ""} {
+                lappend results [list ${name}_$direction 0 "no settling time (exit $status, analytic '$expected'): $output $message"]
+                continue
+            }
+            set expected_us [expr {($expected - $half_step) * 1e6}]
+            set error [relative_error $measured $expected_us]
+            set comparison [format "model %.6f us, analytic %.6f us (%.3f%%)" $measured $expected_us [expr {100.0 * $error}]]
+            lappend results [list ${name}_$direction [expr {$error <= $tolerance}] $comparison "($comparison)"]
+            set value [figure $output final_${direction}_v]
+            lappend results [list ${name}_${direction}_final [expr {$value ne "" && abs($value - $final) <= $final_tolerance}] \
+                "final value '$value' V, expected $final V"]
+        }
+    }
+    return $results
+}
+
+proc powerdown_checks {folder source} {
+    global powerdown_bench final_tolerance
+    lassign [compile $folder $source $powerdown_bench] program problem
+    if {$program eq ""} {
+        return [list [list powerdown_compiles 0 $problem]]
+    }
+    set vos 1e-3
+    lassign [run [list vvp -n $program +model_vos=$vos]] status output message
+    if {$status} {
+        return [list [list powerdown_runs 0 "exit $status: $output $message"]]
+    }
+    set results {}
+    foreach {name expected} [list out_active_v [expr {0.40 + $vos}] out_wake_v [expr {0.20 + $vos}] \
+            out_after_unknown_pd_v [expr {0.20 + $vos}] out_end_v [expr {0.20 + $vos}]] {
+        set value [figure $output $name]
+        lappend results [list powerdown_$name [expr {$value ne "" && abs($value - $expected) <= $final_tolerance}] \
+            "'$value' V, expected $expected V"]
+    }
+    foreach name {out_pd_first_v out_pd_max_abs_v} {
+        set value [figure $output $name]
+        lappend results [list powerdown_$name [expr {$value ne "" && $value == 0.0}] "'$value' V, expected exactly 0 V (vss)"]
+    }
+    foreach name {unknown_pd_nan unknown_on_nan} {
+        set value [figure $output $name]
+        lappend results [list powerdown_$name [expr {$value eq "1"}] "'$value', expected 1 (NaN on out)"]
+    }
+    return $results
+}
+
+# THE MODEL
+foreach result [concat [settle_checks [file join $work model] $model_source] [powerdown_checks [file join $work model] $model_source]] {
+    check {*}$result
+}
+
+# A pole too fast for the fixed step stops the run
+lassign [run [list vvp -n [file join $work model settle_tb.vvp] +model_p2_down=1e9]] status output message
+check fast_pole_refused [expr {$status && [regexp {too fast for the 1.0 ns step} "$output $message"]
+    && [figure $output t_up_us] eq ""}] "exit $status: $output $message"
+
+# MUTANTS
+# Each is the model with one slip written in, and at least one check above must fail on it.
+set mutants {
+    doubled_k {{slew_limit(k * (} {slew_limit(2.0 * k * (}}
+    doubled_p2 {{return p2 * (} {return 2.0 * p2 * (}}
+    halved_sr {{return drive > slew_rate ? slew_rate : (drive < -slew_rate ? -slew_rate : drive);}
+        {return drive > 0.5 * slew_rate ? 0.5 * slew_rate : (drive < -0.5 * slew_rate ? -0.5 * slew_rate : drive);}}
+    offset_sign {{input_node + vos - output_node} {input_node - vos - output_node}}
+    loop_sign {{input_node + vos - output_node} {output_node - input_node - vos}}
+    swapped_sets {{target > MID_RANGE} {target < MID_RANGE}}
+    no_powerdown {{end else if (pd) begin} {end else if (1'b0) begin}}
+}
+set original [read_text $model_source]
+dict for {name change} $mutants {
+    lassign $change before after
+    if {[string first $before $original] < 0} {
+        check mutant_$name 0 "the model no longer contains '$before'"
+        continue
+    }
+    set folder [file join $work mutant_$name]
+    file mkdir $folder
+    set source [file join $folder lucamux_model.sv]
+    write_text $source [string map [list $before $after] $original]
+    set caught {}
+    foreach result [concat [settle_checks $folder $source] [powerdown_checks $folder $source]] {
+        lassign $result check_name condition
+        if {!$condition} {
+            lappend caught $check_name
+        }
+    }
+    check mutant_${name}_caught [expr {[llength $caught] > 0}] "every check passes on the model with '$after'"
+    if {[llength $caught] > 0} {
+        puts "  caught by [join $caught {, }]"
+    }
+}
+
+# BENCH FIGURES FROM LOGS
+# The canned logs are one ss_cold run. Variants are written to the work folder.
+set loop_log [file join $cases model_loop.log]
+set settle_log [file join $cases model_settle.log]
+set model_log [file join $cases model_model.log]
+
+proc judge {loop settle model} {
+    global bench
+    return [run [list tclsh $bench judge --loop $loop --settle $settle --model $model]]
+}
+
+proc variant {name source pattern replacement} {
+    global work
+    set text [read_text $source]
+    set count [regsub -line -all $pattern $text $replacement text]
+    set path [file join $work $name]
+    write_text $path $text
+    return [list $path $count]
+}
+
+lassign [judge $loop_log $settle_log $model_log] status output message
+set pi [expr {acos(-1.0)}]
+set wc_up [expr {2.0 * $pi * 1.831231e6}]
+set margin_up [expr {73.4293 * $pi / 180.0}]
+set wc_down [expr {2.0 * $pi * 1.83418e6}]
+set margin_down [expr {74.0242 * $pi / 180.0}]
+set expected [dict create wc_up $wc_up k_up [expr {$wc_up / sin($margin_up)}] p2_up [expr {$wc_up * tan($margin_up)}] \
+    wc_down $wc_down k_down [expr {$wc_down / sin($margin_down)}] p2_down [expr {$wc_down * tan($margin_down)}] \
+    vos_mv 0.25998066702 sr_v_per_us 0.73733262549 t_up_transistors_us 0.50945 t_down_transistors_us 0.59424 \
+    settle_err_pct [expr {100.0 * (0.59424 - 0.509893573) / 0.59424}]]
+set misses {}
+dict for {name value} $expected {
+    set printed [figure $output $name]
+    if {$printed eq "" || [relative_error $printed $value] > 1e-5} {
+        lappend misses "$name '$printed', expected $value"
+    }
+}
+check judge_figures [expr {!$status && [llength $misses] == 0}] "exit $status: [join $misses {; }] $message"
+
+# the worse step sets the figure, in either order and either sign
+foreach {name up down worst} {
+    up_worse_slow 0.560395 0.564528 10.0
+    down_worse_slow 0.5348725 0.653664 10.0
+    up_worse_fast 0.458505 0.6239520 10.0
+    down_worse_fast 0.4839775 0.534816 10.0
+} {
+    set path [file join $work model_$name.log]
+    write_text $path "t_up_us = $up\nt_down_us = $down\n"
+    lassign [judge $loop_log $settle_log $path] status output message
+    set value [figure $output settle_err_pct]
+    check worst_step_$name [expr {!$status && $value ne "" && abs($value - $worst) < 1e-3}] "settle_err_pct '$value', expected $worst: $message"
+}
+
+# the slower slope sets SR, in either order
+lassign [variant settle_up_faster.log $settle_log {^sr_up_v_per_us = .*$} {sr_up_v_per_us = 8.0e-01}] path count
+lassign [judge $loop_log $path $model_log] status output message
+set value [figure $output sr_v_per_us]
+check sr_slower_down [expr {$count == 1 && !$status && $value ne "" && abs($value - 0.756487) < 1e-5}] "sr_v_per_us '$value': $message"
+lassign [variant settle_down_slower.log $settle_log {^sr_down_v_per_us = .*$} {sr_down_v_per_us = 6.5e-01}] path count
+lassign [judge $loop_log $path $model_log] status output message
+set value [figure $output sr_v_per_us]
+check sr_slower_down_lowered [expr {$count == 1 && !$status && $value ne "" && abs($value - 0.65) < 1e-5}] "sr_v_per_us '$value': $message"
+check sr_slower_up [expr {[figure [lindex [judge $loop_log $settle_log $model_log] 1] sr_v_per_us] == 0.737333}] "the canned slopes give another SR"
+
+# a margin past the fit limit is fitted at the limit, and said so
+lassign [variant margin_past_limit.log $loop_log {^pm_low_deg = .*$} {pm_low_deg = 95.0}] path count
+lassign [judge $path $settle_log $model_log] status output message
+set limit [expr {85.0 * $pi / 180.0}]
+check margin_past_fit_limit [expr {$count == 1 && !$status && [figure $output pm_down_deg] == 95.0
+    && [relative_error [figure $output k_down] [expr {$wc_down / sin($limit)}]] < 1e-5
+    && [relative_error [figure $output p2_down] [expr {$wc_down * tan($limit)}]] < 1e-5
+    && [regexp -line {^note: the down margin of 95.0 deg is past the two-pole fit} $output]
+    && ![regexp {note: the up margin} $output]}] "exit $status: $output $message"
+
+# BROKEN INPUTS
+# Each must end the bench with an error and no figure.
+set broken [list \
+    missing_loop [list [file join $work absent.log] $settle_log $model_log] {loop log .* is missing} \
+    missing_model [list $loop_log $settle_log [file join $work absent.log]] {model log .* is missing} \
+]
+foreach {name source pattern replacement reason} {
+    garbled_crossover loop {^fu_low_hz = .*$} {fu_low_hz = 1.83x4e+06} {not a number}
+    nan_margin loop {^pm_high_deg = .*$} {pm_high_deg = nan} {not a number}
+    no_margin loop {^pm_low_deg = .*$} {} {no value of pm_low_deg}
+    negative_margin loop {^pm_low_deg = .*$} {pm_low_deg = -5.0} {not stable}
+    no_offset loop {^vos_mv = .*$} {} {no value of vos_mv}
+    failed_measure settle {^t_down_us = .*$} "meas tran tin_down when err_down=0.00025 cross=last failed!\nt_down_us = 0.5" {reports a failure}
+    spice_error settle {^t_up_us = .*$} "Error: measure  tin_up  when(WHEN) : out of interval\nt_up_us = 0.5" {reports a failure}
+    lost_vector settle {^sr_up_v_per_us = .*$} "Warning from checkvalid: vector tslew2_up is not available or has zero length." {reports a failure}
+    no_transistor_time settle {^t_up_us = .*$} {} {no value of t_up_us}
+    zero_transistor_time settle {^t_down_us = .*$} {t_down_us = 0} {settle in 0}
+    reversed_slope settle {^sr_down_v_per_us = .*$} {sr_down_v_per_us = -7.5e-01} {wrong order}
+    no_model_time model {^t_down_us = .*$} {} {no value of t_down_us}
+    garbled_model_time model {^t_up_us = .*$} {t_up_us = 0.49.5} {not a number}
+} {
+    set logs [dict create loop $loop_log settle $settle_log model $model_log]
+    lassign [variant $name.log [dict get $logs $source] $pattern $replacement] path count
+    if {$count != 1} {
+        check broken_$name 0 "the canned $source log has $count lines matching $pattern"
+        continue
+    }
+    dict set logs $source $path
+    lappend broken $name [dict values $logs] $reason
+}
+write_text [file join $work empty.log] ""
+lappend broken empty_settle [list $loop_log [file join $work empty.log] $model_log] {no value of t_up_us}
+foreach {name logs reason} $broken {
+    lassign [judge {*}$logs] status output message
+    check broken_$name [expr {$status && [figure $output settle_err_pct] eq "" && [regexp -- $reason $message]}] \
+        "exit $status, output '$output', message '$message'"
+}
+
+# A run without its tools or files ends before any simulation
+set present [file join $cases model_loop.log]
+lassign [run [list tclsh $bench run --header $present --netlist $present --stdcells $present --dir [file join $work no_ngspice] \
+    --ngspice [file join $work absent ngspice]]] status output message
+check run_without_ngspice [expr {$status && [regexp {ngspice is not on this machine} $message]}] "exit $status: $message"
+lassign [run [list tclsh $bench run --header [file join $work absent.spice] --netlist $present --stdcells $present \
+    --dir [file join $work no_header]]] status output message
+check run_without_header [expr {$status && [regexp {header file .* is missing} $message]}] "exit $status: $message"
+lassign [run [list tclsh $bench run --netlist $present --stdcells $present --dir [file join $work no_header]]] status output message
+check run_without_any_header [expr {$status && [regexp {no model header} $message]}] "exit $status: $message"
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,447 @@
+#!/usr/bin/env tclsh
+package require Tcl 8.6
+
+# SETTINGS
+set range_low 0.15
+set range_high 0.40
+set range_middle 0.275
+set source_ohms 10k
+set load 2p
+set switch_up_us 5
+set switch_down_us 10
+set stop_us 15
+set final_before_us 0.02   ;# final value read this long before the next switch, as in benches/settle.sp
+set band_fraction 1e-3
+set slew_from 0.3          ;# SR is the mean slope between these fractions of the step, clear of the switch glitch
+set slew_to 0.7
+set fit_margin_limit 85.0  ;# deg; a larger margin has no two-pole equivalent and is fitted as this one
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+proc fail {message} {
+    puts stderr "model_bench: $message"
+    exit 1
+}
+
+proc usage {} {
+    puts stderr "usage: tclsh tools/model_bench.tcl \[run\] \[--header FILE --netlist FILE --dir DIR --stdcells FILE\]
+       tclsh tools/model_bench.tcl judge --loop LOG --settle LOG --model LOG
+
+run measures the buffer at this corner in ngspice (loop, offset and a channel-switch step), fits the
+model to it, runs the model through the same step in Icarus and prints the parameters and both settling
+times. settle_err_pct is the worse of |t_model - t_transistors| / t_transistors over the up and down
+steps. judge reads the three logs of a run and prints the same figures."
+    exit 2
+}
+
+# OPTIONS
+proc parse_options {arguments} {
+    global env
+    set options [dict create command run header "" netlist "" dir "" stdcells "" ngspice ngspice iverilog iverilog \
+        vvp vvp loop "" settle "" model ""]
+    if {[llength $arguments] > 0 && [string index [lindex $arguments 0] 0] ne "-"} {
+        set arguments [lassign $arguments command]
+        if {$command ni {run judge}} {
+            usage
+        }
+        dict set options command $command
+    }
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments flag]
+        if {[llength $arguments] == 0} {
+            usage
+        }
+        set arguments [lassign $arguments value]
+        switch -- $flag {
+            --header - --netlist - --dir - --stdcells - --ngspice - --iverilog - --vvp - --loop - --settle - --model {
+                dict set options [string range $flag 2 end] $value
+            }
+            default { usage }
+        }
+    }
+
+    if {[dict get $options command] eq "judge"} {
+        foreach key {loop settle model} {
+            if {[dict get $options $key] eq ""} {
+                fail "judge needs --$key"
+            }
+        }
+        return $options
+    }
+
+    # environment defaults
+    foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR} {
+        if {[dict get $options $key] eq "" && [info exists env($name)]} {
+            dict set options $key $env($name)
+        }
+    }
+    if {[dict get $options stdcells] eq "" && [info exists env(PDK_ROOT)]} {
+        dict set options stdcells $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+    }
+    foreach {key what} {header "model header (--header or SIGNOFF_HEADER)" netlist "leaf netlist (--netlist or SIGNOFF_NETLIST)"
+            dir "work folder (--dir or SIGNOFF_DIR)" stdcells "standard-cell netlist (--stdcells or PDK_ROOT)"} {
+        if {[dict get $options $key] eq ""} {
+            fail "no $what"
+        }
+    }
+
+    # ngspice runs in its own folder, so every path it is given must be absolute
+    foreach key {header netlist dir stdcells} {
+        dict set options $key [file normalize [dict get $options $key]]
+    }
+    foreach key {header netlist stdcells} {
+        if {![file readable [dict get $options $key]]} {
+            fail "the $key file [dict get $options $key] is missing"
+        }
+    }
+    return $options
+}
+
+# FILES
+proc read_text {path what} {
+    if {![file readable $path] || [file isdirectory $path]} {
+        fail "the $what $path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_file {path lines} {
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# DECKS
+proc deck_head {options title} {
+    global root
+    return [list "* $title" \
+        ".include \"[dict get $options header]\"" \
+        ".include \"[dict get $options netlist]\"" \
+        ".include \"[dict get $options stdcells]\"" \
+        ".include \"$root/spice/lucamux.spice\""]
+}
+
+# The buffer in unity gain at both range ends, each loop opened at fb by a Middlebrook probe (voltage and
+# current injection on equal copies, as in benches/stability.sp), and a plain copy at mid-range for the offset
+proc loop_deck {options} {
+    global range_low range_high range_middle source_ohms load
+    set lines [deck_head $options "lucamux model bench: buffer loop at both range ends, offset at mid-range"]
+    lappend lines "" "* SUPPLY, REFERENCE AND MODE" \
+        "vvdd vdd 0 {vdd}" \
+        "ibias vdd ibias 10u" \
+        "vpd pd 0 0" \
+        "vpdb pd_b 0 {vdd}"
+    lappend lines "" "* BIAS, five equal copies of 2 uA from one 10 uA reference"
+    foreach copy {1 2 3 4 5} {
+        lappend lines "xbias$copy ibias iref$copy pd pd_b vdd 0 bias"
+    }
+    set copy 0
+    foreach {end level} [list low $range_low high $range_high] {
+        lappend lines "" "* [string toupper $end] END, voltage (v) and current (i) injection"
+        lappend lines "vsrc$end src$end 0 $level"
+        foreach injection {v i} {
+            incr copy
+            set tag $end$injection
+            lappend lines "rsrc$tag src$end inp$tag $source_ohms" \
+                "xbuf$tag inp$tag fbs$tag out$tag iref$copy pd pd_b vdd 0 buffer" \
+                "cload$tag out$tag 0 $load"
+            if {$injection eq "v"} {
+                lappend lines "vz$tag fbs$tag out$tag dc 0 ac 1"
+            } else {
+                lappend lines "vz$tag fbs$tag out$tag dc 0" "iz$tag 0 fbs$tag dc 0 ac 1"
+            }
+        }
+    }
+    lappend lines "" "* MID-RANGE" \
+        "vsrcmid srcmid 0 $range_middle" \
+        "rsrcmid srcmid inpmid $source_ohms" \
+        "xbufmid inpmid outmid outmid iref5 pd pd_b vdd 0 buffer" \
+        "cloadmid outmid 0 $load"
+    lappend lines "" ".control" "set num_threads=1" "op" \
+        "let vos_mv = (v(outmid) - v(srcmid)) * 1e3" \
+        "print vos_mv" \
+        "ac dec 40 1k 10g"
+    foreach end {low high} {
+        # Tv = -v(out)/v(fbs) and Ti = i_out/i_in, where i(vz) flows from fbs into out
+        lappend lines "let tv$end = -v(out${end}v)/v(fbs${end}v)" \
+            "let ti$end = i(vz${end}i)/(1 - i(vz${end}i))" \
+            "let t$end = (tv$end*ti$end - 1)/(tv$end + ti$end + 2)" \
+            "let db$end = db(t$end)" \
+            "let ph$end = 180/pi*cph(t$end)" \
+            "meas ac fu_$end when db$end=0" \
+            "meas ac phu_$end find ph$end at=fu_$end" \
+            "let fu_${end}_hz = fu_$end" \
+            "let pm_${end}_deg = 180 + phu_$end" \
+            "print fu_${end}_hz pm_${end}_deg"
+    }
+    lappend lines ".endc" ".end"
+    return $lines
+}
+
+# A copy of benches/settle.sp with the slope of out added
+proc settle_deck {options} {
+    global range_low range_high range_middle source_ohms load switch_up_us switch_down_us stop_us final_before_us
+    global band_fraction slew_from slew_to
+    set step [expr {$range_high - $range_low}]
+    set band [expr {$band_fraction * $step}]
+    set final_up [expr {$switch_down_us - $final_before_us}]u
+    set final_down [expr {$stop_us - $final_before_us}]u
+    set up_first [expr {$range_low + $slew_from * $step}]
+    set up_second [expr {$range_low + $slew_to * $step}]
+    set down_first [expr {$range_high - $slew_from * $step}]
+    set down_second [expr {$range_high - $slew_to * $step}]
+    set slope_swing [expr {($slew_to - $slew_from) * $step}]
+    set lines [deck_head $options "lucamux model bench: settling after a channel switch, 0.15 V to 0.40 V and back"]
+    lappend lines "" "* SUPPLY AND REFERENCE" \
+        "vvdd vdd 0 {vdd}" \
+        "vdrv vdd_drv 0 {vdd}" \
+        "ibias vdd ibias 2u"
+    lappend lines "" "* CHANNEL SOURCES: in0 low, in1 high, the others mid-range"
+    foreach pin {0 1 2 3} level [list $range_low $range_high $range_middle $range_middle] {
+        lappend lines "vs$pin s$pin 0 $level" "rs$pin s$pin in$pin $source_ohms"
+    }
+    lappend lines "" "* DIGITAL PINS: sel0 up at ${switch_up_us} us, down at ${switch_down_us} us" \
+        "ven en_src 0 {vdd}" \
+        "vsel0 sel0_src 0 pwl(0 0 ${switch_up_us}u 0 [expr {$switch_up_us + 0.001}]u {vdd} ${switch_down_us}u {vdd} [expr {$switch_down_us + 0.001}]u 0)" \
+        "vsel1 sel1_src 0 0" \
+        "xben en en_src vdd_drv 0 sg13g2_buf_1" \
+        "xbs0 sel0 sel0_src vdd_drv 0 sg13g2_buf_1" \
+        "xbs1 sel1 sel1_src vdd_drv 0 sg13g2_buf_1"
+    lappend lines "" "xdut in0 in1 in2 in3 out ibias en sel1 sel0 vdd 0 lucamux" "cadc out 0 $load" \
+        "" ".tran 2n ${stop_us}u"
+    lappend lines "" ".control" "set num_threads=1" "run" \
+        "meas tran vfinal_up find v(out) at=$final_up" \
+        "meas tran vfinal_down find v(out) at=$final_down" \
+        "let err_up = abs(v(out) - vfinal_up)" \
+        "let err_down = abs(v(out) - vfinal_down)" \
+        "meas tran tin_up when err_up=$band cross=last from=${switch_up_us}u to=$final_up" \
+        "meas tran tin_down when err_down=$band cross=last from=${switch_down_us}u to=$final_down" \
+        "let t_up_us = (tin_up - ${switch_up_us}u) * 1e6" \
+        "let t_down_us = (tin_down - ${switch_down_us}u) * 1e6" \
+        "print t_up_us t_down_us" \
+        "meas tran tslew1_up when v(out)=$up_first rise=1 from=${switch_up_us}u to=$final_up" \
+        "meas tran tslew2_up when v(out)=$up_second rise=1 from=${switch_up_us}u to=$final_up" \
+        "meas tran tslew1_down when v(out)=$down_first fall=1 from=${switch_down_us}u to=$final_down" \
+        "meas tran tslew2_down when v(out)=$down_second fall=1 from=${switch_down_us}u to=$final_down" \
+        "let sr_up_v_per_us = $slope_swing / (tslew2_up - tslew1_up) * 1e-6" \
+        "let sr_down_v_per_us = $slope_swing / (tslew2_down - tslew1_down) * 1e-6" \
+        "print sr_up_v_per_us sr_down_v_per_us" \
+        ".endc" ".end"
+    return $lines
+}
+
+# NGSPICE
+proc spice_environment {options} {
+    global env
+    if {[info exists env(SPICE_USERINIT_DIR)]} {
+        set env(SPICE_USERINIT_DIR) [file normalize $env(SPICE_USERINIT_DIR)]
+        return
+    }
+    set env(PDK) ihp-sg13g2
+    if {![info exists env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set, so ngspice cannot find the kit's start-up file"
+    }
+    set folder [file join [dict get $options dir] spiceinit]
+    file mkdir $folder
+    set kit $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+    if {![file readable $kit]} {
+        fail "cannot read the kit's ngspice start-up file $kit"
+    }
+    file copy -force $kit [file join $folder .spiceinit]
+    set env(SPICE_USERINIT_DIR) $folder
+}
+
+proc require_program {program} {
+    if {[auto_execok $program] eq ""} {
+        fail "$program is not on this machine"
+    }
+}
+
+# Runs a program in a folder with its output in a log, and fails on a non-zero exit
+proc run_in {folder log command} {
+    set here [pwd]
+    cd $folder
+    set status [catch {exec {*}$command >& $log} message details]
+    cd $here
+    if {$status} {
+        if {[lindex [dict get $details -errorcode] 0] eq "CHILDSTATUS"} {
+            fail "[lindex $command 0] failed (exit [lindex [dict get $details -errorcode] 2]); see [file join $folder $log]"
+        }
+        fail "[lindex $command 0] could not run: $message"
+    }
+}
+
+# ngspice exits 0 after a failed measure or a lost vector, so its log is searched for them
+proc spice_problems {text} {
+    set patterns {
+        {^\s*error} {^\s*fatal} {failed!} {is not available} {no such vector} {timestep too small} {aborted}
+    }
+    set found {}
+    foreach line [split $text \n] {
+        foreach pattern $patterns {
+            if {[regexp -nocase $pattern $line]} {
+                lappend found [string trim $line]
+                break
+            }
+        }
+    }
+    return $found
+}
+
+# LOG READING
+# Each name must be printed as "name = number" with a finite number, and the last one printed counts.
+proc figures {path what names} {
+    set text [read_text $path $what]
+    set problems [spice_problems $text]
+    if {[llength $problems] > 0} {
+        fail "the $what $path reports a failure: [lindex $problems 0]"
+    }
+    set values {}
+    foreach name $names {
+        set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $text]
+        if {[llength $found] == 0} {
+            fail "the $what $path has no value of $name"
+        }
+        set value [lindex $found end]
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            fail "the $what $path gives '$value' for $name, which is not a number"
+        }
+        dict set values $name [expr {double($value)}]
+    }
+    return $values
+}
+
+# MODEL FIT
+# K / (s (1 + s/p2)) crosses unity at wc with margin PM only for K = wc / sin(PM) and p2 = wc tan(PM).
+# Its margin stays under 90 deg, while a zero can lift the buffer's past it (a large Miller capacitor does),
+# so a margin over fit_margin_limit is fitted at that limit, with a note.
+proc loop_parameters {loop} {
+    global fit_margin_limit
+    set pi [expr {acos(-1.0)}]
+    set parameters {}
+    foreach {direction end} {up high down low} {
+        set wc [expr {2.0 * $pi * [dict get $loop fu_${end}_hz]}]
+        set margin_deg [dict get $loop pm_${end}_deg]
+        if {$wc <= 0.0 || $margin_deg <= 0.0} {
+            fail "the loop at the $end end (crossover $wc rad/s, margin $margin_deg deg) is not stable"
+        }
+        set fitted_deg [expr {min($margin_deg, $fit_margin_limit)}]
+        set margin [expr {$fitted_deg * $pi / 180.0}]
+        dict set parameters wc_$direction $wc
+        dict set parameters pm_${direction}_deg $margin_deg
+        dict set parameters pm_fit_${direction}_deg $fitted_deg
+        dict set parameters k_$direction [expr {$wc / sin($margin)}]
+        dict set parameters p2_$direction [expr {$wc * tan($margin)}]
+    }
+    return $parameters
+}
+
+# The model has one SR, so the slower of the two measured slopes is taken.
+proc slew_rate {settle} {
+    set rates [list [dict get $settle sr_up_v_per_us] [dict get $settle sr_down_v_per_us]]
+    foreach rate $rates direction {up down} {
+        if {$rate <= 0.0} {
+            fail "out crosses the slope levels of the $direction step in the wrong order ($rate V/us)"
+        }
+    }
+    return [tcl::mathfunc::min {*}$rates]
+}
+
+proc plusargs {parameters vos_mv sr_v_per_us} {
+    set arguments [list +model_vos=[expr {$vos_mv * 1e-3}] +model_sr=[expr {$sr_v_per_us * 1e6}]]
+    foreach name {k_up p2_up k_down p2_down} {
+        lappend arguments +model_$name=[dict get $parameters $name]
+    }
+    return $arguments
+}
+
+# RESULTS
+proc settle_error_pct {model transistors} {
+    set worst 0.0
+    foreach direction {up down} {
+        set reference [dict get $transistors t_${direction}_us]
+        if {$reference <= 0.0} {
+            fail "the transistors settle in $reference us on the $direction step"
+        }
+        set error [expr {100.0 * abs([dict get $model t_${direction}_us] - $reference) / $reference}]
+        set worst [expr {max($worst, $error)}]
+    }
+    return $worst
+}
+
+proc report {loop settle model} {
+    set parameters [loop_parameters $loop]
+    set rate [slew_rate $settle]
+    foreach direction {up down} {
+        if {[dict get $parameters pm_${direction}_deg] != [dict get $parameters pm_fit_${direction}_deg]} {
+            puts [format "note: the %s margin of %.1f deg is past the two-pole fit, which takes %.1f deg" \
+                $direction [dict get $parameters pm_${direction}_deg] [dict get $parameters pm_fit_${direction}_deg]]
+        }
+    }
+    puts [format "vos_mv = %.6g" [dict get $loop vos_mv]]
+    foreach name {wc_up pm_up_deg wc_down pm_down_deg k_up p2_up k_down p2_down} {
+        puts [format "%s = %.6g" $name [dict get $parameters $name]]
+    }
+    puts [format "sr_up_v_per_us = %.6g" [dict get $settle sr_up_v_per_us]]
+    puts [format "sr_down_v_per_us = %.6g" [dict get $settle sr_down_v_per_us]]
+    puts [format "sr_v_per_us = %.6g" $rate]
+    foreach direction {up down} {
+        puts [format "t_%s_model_us = %.6g" $direction [dict get $model t_${direction}_us]]
+        puts [format "t_%s_transistors_us = %.6g" $direction [dict get $settle t_${direction}_us]]
+    }
+    puts [format "settle_err_pct = %.6g" [settle_error_pct $model $settle]]
+}
+
+set loop_names {vos_mv fu_high_hz pm_high_deg fu_low_hz pm_low_deg}
+set settle_names {t_up_us t_down_us sr_up_v_per_us sr_down_v_per_us}
+set model_names {t_up_us t_down_us}
+
+# MAIN
+proc command_judge {options} {
+    global loop_names settle_names model_names
+    report [figures [dict get $options loop] "loop log" $loop_names] \
+        [figures [dict get $options settle] "settle log" $settle_names] \
+        [figures [dict get $options model] "model log" $model_names]
+}
+
+proc command_run {options} {
+    global root loop_names settle_names model_names range_low range_high
+    foreach program [list [dict get $options ngspice] [dict get $options iverilog] [dict get $options vvp]] {
+        require_program $program
+    }
+    set dir [dict get $options dir]
+    file mkdir $dir
+    spice_environment $options
+
+    # transistors, one ngspice at a time
+    foreach name {loop settle} {
+        set folder [file join $dir $name]
+        file delete -force $folder
+        file mkdir $folder
+        write_file [file join $folder $name.sp] [${name}_deck $options]
+        run_in $folder $name.log [list [dict get $options ngspice] -b $name.sp]
+    }
+    set loop [figures [file join $dir loop loop.log] "loop log" $loop_names]
+    set settle [figures [file join $dir settle settle.log] "settle log" $settle_names]
+
+    # model
+    set folder [file join $dir model]
+    file delete -force $folder
+    file mkdir $folder
+    run_in $folder compile.log [list [dict get $options iverilog] -g2012 -Wall -o settle.vvp \
+        $root/model/lucamux_model.sv $root/model/settle_tb.sv]
+    run_in $folder model.log [list [dict get $options vvp] -n settle.vvp +low_v=$range_low +high_v=$range_high \
+        {*}[plusargs [loop_parameters $loop] [dict get $loop vos_mv] [slew_rate $settle]]]
+    set model [figures [file join $folder model.log] "model log" $model_names]
+
+    report $loop $settle $model
+}
+
+proc main {arguments} {
+    set options [parse_options $arguments]
+    command_[dict get $options command] $options
+}
+
+main $argv
