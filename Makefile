@@ -8,7 +8,7 @@ PYTHON   ?= $(or $(PYTHON_EXE),python3)
 DRAWN    := buffer_core
 GDS      := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all netlists layout layout-picture layout-rules function check test-tools crossings shares datasheet-figures datasheet-table plots leak-deck clean
+.PHONY: all netlists layout layout-picture layout-rules function check test-tools crossings shares datasheet-figures datasheet-table plots flow ctrl-spice rtl-sim gate-sim leak-deck clean
 
 all: netlists layout
 
@@ -36,16 +36,33 @@ layout-picture: $(GDS)
 layout-rules: $(GDS)
 	@for gds in $(GDS); do echo "layout rules on $$gds"; $(PYTHON) tools/layout_rules.py $$gds || exit 1; done
 
+# LOGIC
+# The flow works in build/flow and writes build/flow/ctrl.spice, which signoff compares with the committed one
+flow:
+	bash flow/run.sh
+
+# The SPICE of ctrl is committed; its generator is tools/ctrl_spice.tcl
+ctrl-spice: flow
+	tclsh tools/ctrl_spice.tcl build/flow/results/ihp-sg13g2/ctrl/base/6_final.v spice/ctrl.spice
+
+rtl-sim:
+	tclsh tools/logic_bench.tcl
+
+gate-sim: flow
+	tclsh tools/logic_bench.tcl --netlist build/flow/results/ihp-sg13g2/ctrl/base/6_final.v
+
 function: netlists
 	signoff sim $(CONFIG) function --corner tt
 
 test-tools:
 	tclsh tests/pdcheck.test.tcl
 	tclsh tests/model.test.tcl
+	tclsh tests/flow_figures.test.tcl
+	tclsh tests/ctrl_spice.test.tcl
 	$(PYTHON) tests/layout_rules.test.py
 
 # Every configuration runs, and any failure fails the target
-check: netlists layout test-tools layout-rules
+check: netlists layout flow test-tools layout-rules
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \
 	done; exit $$status
