@@ -93,6 +93,8 @@ estimated wire loads of the undrawn core.
      - 3.38
 
 Every row holds at every crossing. The pin leakage peaks at 3.38 nA at ff_passives_slow, against 5 nA.
+``ctrl`` was still the hand-written decode in that run. The routed ``ctrl`` that replaced it adds
+about 20 nA of power-down current at ff_hot (input path note), well inside the 200 nA row.
 
 We chose sf at 1.08 V and 70 C because slow NMOS, fast PMOS, low supply and heat leave the least headroom
 for the pair at 0.15 V in. There the pair keeps 0.22 V of Vsd, about 8 Ut, and the function error is

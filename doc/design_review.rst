@@ -158,7 +158,8 @@ on the schematic netlists, "extracted" runs simulate the drawn ``buffer_core`` a
        margin PM only for K = wc / sin(PM) and p2 = wc tan(PM); with K = wc the model settles about 11% slow.
      - serious
      - K and p2 as above, from wc and PM at the end of the range where each step finishes.
-     - Not built yet: the model and its row are in ``signoff/pending``.
+     - ``tests/model.test.tcl`` (the model alone against closed-form settling within 1%), and the
+       model_settling row at every corner.
    * - R23
      - Kit pad diodes stopped the checker until the ESD library was included by hand, and a relative work
        folder left ngspice without the kit's start-up file.
@@ -168,8 +169,9 @@ on the schematic netlists, "extracted" runs simulate the drawn ``buffer_core`` a
    * - R24
      - The leaf schematics were labels without wires, so a reader could not follow the signal.
      - minor
-     - ``buffer_core`` is redrawn with wires. The other leaves follow with the datasheet.
-     - ``buffer_core``: its schematic, which lvs matches against the layout. The other leaves are open.
+     - Every leaf is redrawn with wires, with its size comments kept.
+     - The wired schematics of all five leaves, pictured in the datasheet (``make plots``); lvs matches
+       ``buffer_core``'s against its layout.
    * - R25
      - The stretch row was missed at 1.13 mV, and a 30-sample sigma has a standard error of about 13%.
      - minor

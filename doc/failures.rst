@@ -80,3 +80,12 @@ failed to bring it back. The checker's power-down decks now put a 10 GOhm shunt 
 converges in about 1 s, and the fault reads 1080 mV on both views at ss_cold (``signoff sim
 signoff/lucamux.toml pdpairs`` on a patched copy). The shunt moves a node that passes as held by
 0.26 mV at most.
+
+Leakage of the synthesised ctrl
+-------------------------------
+With the stock flow's buffers on every port, the routed ``ctrl`` leaked about 70 nA in power-down at
+ff_hot, against 15 nA for the hand-written decode, and the power-down current of the path would have
+risen from 33 to 88 nA (powerdown bench at ff_hot on a copy of the design). The flow now buffers the
+inputs only (``BUFFER_PORTS_ARGS = -inputs``), which leaves the ctrl at about 36 nA and the path at
+54 nA against the 200 nA row. Removing the port buffers altogether is not possible, because ``pd_b``
+would then be a plain wire from ``en``, which a SPICE subcircuit cannot express.

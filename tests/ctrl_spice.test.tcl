@@ -35,6 +35,23 @@ proc generate {name netlist args} {
     return [list $status $message $lines]
 }
 
+# Writes a copy of a case with one text replaced, and fails the test run if the text is not there
+proc variant {name base from to} {
+    global cases work
+    set channel [open [file join $cases $base] r]
+    set text [read $channel]
+    close $channel
+    if {[string first $from $text] < 0} {
+        puts "FAIL variant_$name: the text to replace is not in $base"
+        exit 1
+    }
+    set path [file join $work $name.v]
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    return $path
+}
+
 # ROUTED NETLIST
 # The case is a routed ctrl with a fill and a decap instance and escaped names added.
 lassign [generate routed [file join $cases ctrl_routed.v]] status message lines
@@ -52,13 +69,20 @@ check logic_cells_kept [expr {[llength [lsearch -all -regexp $lines {^x}]] == 25
 
 # ASSIGNED OUTPUT
 # pd_b is assigned from the buffered en (net1), so the two nets are one and take the port's name.
-lassign [generate assign [file join $cases ctrl_assign.v]] status message lines
+set buffered " sg13g2_buf_1 output13 (.A(net1),\n    .X(pd_b));\n"
+set assign [variant assign ctrl_routed.v $buffered " assign pd_b = net1;\n"]
+lassign [generate assign $assign] status message lines
 check assign_runs [expr {!$status && [llength $lines] > 0}] "status $status: $message"
 check assign_joins_nets [expr {"xinput1 pd_b en vdd vss sg13g2_buf_1" in $lines
     && "x_02_ net12 pd_b vdd vss sg13g2_inv_1" in $lines && [lsearch -regexp $lines {\mnet1\M}] < 0}] \
     "net1 is not renamed to pd_b"
 
 # NETLISTS THAT CANNOT BE WRITTEN
+variant unknown_cell ctrl_routed.v " sg13g2_nand3_1 _11_ " " sg13g2_nand3_9 _11_ "
+variant unknown_pin ctrl_routed.v "    .B_N(net1)," "    .B(net1),"
+variant missing_port ctrl_routed.v "    pd_b,\n" ""
+variant assign_ports ctrl_routed.v $buffered " assign pd_b = en;\n"
+variant assign_constant ctrl_routed.v $buffered " assign pd_b = 1'b1;\n"
 foreach {name pattern} {
     unknown_cell {sg13g2_nand3_9, which the kit SPICE does not hold}
     assign_ports {ports pd_b and en are one net}
@@ -66,7 +90,7 @@ foreach {name pattern} {
     missing_port {ports .* differ}
     unknown_pin {connects B, which sg13g2_nor2b_2 does not have}
 } {
-    lassign [generate $name [file join $cases ctrl_$name.v]] status message lines
+    lassign [generate $name [file join $work $name.v]] status message lines
     check refuses_$name [expr {$status && [regexp $pattern $message] && [llength $lines] == 0}] "status $status: $message"
 }
 

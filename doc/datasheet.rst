@@ -1,0 +1,347 @@
+lucamux: four-channel analog input path
+========================================
+
+lucamux connects one of four electrode pins of a biopotential sensor chip to the chip's ADC. Each pin
+enters through a two-stage ESD cell, a T-switch multiplexer selects one channel, and a Miller-compensated
+two-stage buffer drives the 2 pF sampling capacitor of the ADC. It is built in IHP SG13G2 from lv devices
+on a 1.08 to 1.32 V supply, for 0 to 70 C, with an input range of 0.15 to 0.40 V from sources of
+10 kOhm.
+
+The chip is powered down most of its life, so the power-down is stress-symmetric. In power-down every
+matched pair of the buffer sees equal terminal voltages whatever the pins do, so that NBTI and HCI stress
+cannot build mismatch, and the untrimmed offset does not drift while the block sleeps.
+
+Block diagram
+-------------
+
+::
+
+    in0 ─[esd_in]─┐
+    in1 ─[esd_in]─┤   mux4: 4 x tsw          buffer
+    in2 ─[esd_in]─┼──────────── inp ──► buffer_core ──► buffer_out ──┬──► out ── 2 pF (ADC)
+    in3 ─[esd_in]─┘   unselected middle       pair, mirrors,  CS, Cc, Rz,  │
+                      nodes shunted to out    PD switches     PD switches  │
+                                         fb ◄── series switch ◄────────────┘
+    ibias ──[bias]── iref ──► PMOS mirror of buffer_core
+    en, sel1, sel0 ──[ctrl]── on0..3, on_b0..3, pd, pd_b
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - ``esd_in``
+     - hv gate-grounded NMOS and gate-tied PMOS primaries, a 1.5 kOhm rppd resistor, lv secondaries
+   * - ``tsw``
+     - T-switch: two series NMOS with small PMOS, and an NMOS shunt from the middle node to ``out``
+   * - ``bias``
+     - series switch and 1:1 NMOS mirror from the bench reference ``ibias``
+   * - ``buffer_core``
+     - PMOS-input pair in common centroid, NMOS load mirror, PMOS mirror, power-down switches (drawn)
+   * - ``buffer_out``
+     - NMOS common-source stage, Miller capacitor with its rppd zero resistor, feedback series switch
+   * - ``ctrl``
+     - decode of en, sel1 and sel0 into the switch drives, in SystemVerilog, through the stock OpenROAD
+       flow; its SPICE view is generated from the routed netlist (14 kit cells)
+
+The leaf schematics are in ``doc/plots/`` as pictures (``schematic_*.png``), and the layout of
+``buffer_core`` is ``doc/buffer_core_layout.png``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - in0 to in3
+     - analog in
+     - channel pins, 0.15 to 0.40 V, driven through 10 kOhm
+   * - out
+     - analog out
+     - buffer output, loaded by the ADC's 2 pF
+   * - ibias
+     - current in
+     - reference, 2 uA into the pin while active; stopped in power-down
+   * - en
+     - digital in
+     - 1 active, 0 power-down
+   * - sel1, sel0
+     - digital in
+     - selected channel, binary
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+
+Modes
+-----
+
+Active (en = 1)
+   The channel that sel1 and sel0 select is connected to ``inp``. The buffer runs in unity gain, with its
+   feedback from ``out`` through the closed series switch to ``fb``. The unselected channels' middle
+   nodes are shunted to ``out``, so their inner switches see almost no voltage and leak almost nothing.
+   The supply current is 14.6 uA at tt including the 2 uA reference.
+
+Power-down (en = 0)
+   Every channel switch opens. Switches pull both input-pair gates (``inp`` and ``fb``) and the PMOS
+   mirror gate ``pg`` to vdd, and the pair's common source ``cs``, both load-mirror drains (``o1``,
+   ``d2``), ``iref`` and ``out`` to vss. The feedback series switch opens, so ``out`` and the ADC
+   capacitor are not driven to the supply. The bias mirror's gate is pulled to vss. Every matched pair
+   then has equal voltages at gate, drain, source and bulk for any state of the pins. The supply current
+   is a leakage current, at most 54 nA at ff_hot, most of it in ``ctrl`` and the pad clamps.
+
+Changing sel while active makes the new switch before the old one breaks. The charge that flows into the
+newly selected pin is printed by the settle testbench (about 0.025 pC at tt).
+
+Electrical characteristics
+--------------------------
+
+Conditions: vdd 1.08 to 1.32 V, 0 to 70 C, each pin driven through 10 kOhm, ``out`` loaded with 2 pF,
+2 uA into ``ibias`` while active. Min, typ and max are over the corners of each row: tt (1.2 V, 27 C),
+ss_cold (1.08 V, 0 C, slow passives) and ff_hot (1.32 V, 70 C, fast passives). A row that the
+specification states at one corner has one value. "Extracted" means the extracted ``buffer_core`` with
+the other leaves as schematics with estimated wire loads; signoff's own table words every row of a models
+configuration as "on the schematic", although the core there is the extracted one. The offset rows are
+the sigma of 30 fixed-seed mismatch samples. The table is generated from the last ``make check`` run.
+
+.. include:: datasheet_rows.rst
+
+The offset of the extracted core is judged twice: in ``signoff/buffer_core.toml``, which lists the drawn
+core alone and takes ``bias`` and ``buffer_out`` as schematics from its testbench, and in the models
+configuration. On the schematic, before drawing, the same sizing gave 0.820, 0.823 and 0.815 mV at tt,
+ss_cold and ff_hot (``doc/crossings.rst``).
+
+Beyond the specification
+------------------------
+
+These figures are not locked. They come from ``benches/datasheet.toml`` outside CI, with the extracted
+core, one run a corner (``signoff sim benches/datasheet.toml BENCH --corner C``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - tt
+     - ff_hot
+     - Unit
+     - Run
+   * - Input-referred noise, 0.5 to 150 Hz
+     - 13.9
+     - 14.1
+     - 14.7
+     - uV rms
+     - noise
+   * - Input-referred spot noise at 10 Hz
+     - 1.84
+     - 1.88
+     - 1.95
+     - uV/rtHz
+     - noise
+   * - Input-referred spot noise at 1 kHz
+     - 188
+     - 192
+     - 200
+     - nV/rtHz
+     - noise
+   * - Output noise, 1 Hz to 100 MHz
+     - 118
+     - 127
+     - 141
+     - uV rms
+     - noise
+   * - Off-isolation, unselected channel to ``out``, 1 kHz
+     - 254
+     - 228
+     - 186
+     - dB
+     - isolation
+   * - Off-isolation, unselected channel to ``out``, 1 MHz
+     - 191
+     - 195
+     - 158
+     - dB
+     - isolation
+
+The noise comes from ngspice's ``.noise`` at the operating point, with channel 0 selected at 0.275 V and
+the 10 kOhm sources made silent, so that only the path's own devices count. The kit's rppd resistors do
+make thermal noise in ngspice (a 1.43 kOhm rppd gave 4.96 nV/rtHz against 4.87 from 4kTR). Flicker noise
+of the input pair and the load mirror dominates up to about 1 kHz. The biopotential band is taken as 0.5
+to 150 Hz. The output figure is all the noise that the 2 pF sees, which is what the ADC samples; it is an
+estimate from ``.noise``, since ngspice has no periodic noise analysis. The off-isolation comes from an
+AC run with channel 1 unselected and driven, channel 0 selected. The schematic has no pad, package or
+substrate coupling, which will set the isolation of a real chip far below these figures.
+
+Model
+-----
+
+``model/lucamux_model.sv`` is a real-number SystemVerilog model of the path for system simulation. The
+selected input charges the buffer input's 0.3 pF through the pin's 10 kOhm and the switch's 16 kOhm. The
+buffer follows it with an offset ``VOS``, a slew-rate limit of plus or minus ``SR`` and the loop
+K / (s (1 + s/p2)), with K = wc / sin(PM) and p2 = wc tan(PM). The up parameters serve a step that ends
+in the upper half of the range, the down parameters one that ends in the lower half. In power-down
+``out`` is 0 V and the inputs are ignored. The model has no noise or leakage.
+
+The ``model`` bench fits the parameters at each corner from its own transistor runs with the extracted
+core and compares the model's settling after the settle bench's channel switch with the transistors':
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - wc up / down
+     - Mrad/s
+     - 12.7 / 12.6
+     - 11.5 / 11.5
+     - 13.2 / 12.9
+   * - PM up / down
+     - deg
+     - 70.4 / 70.8
+     - 73.4 / 74.0
+     - 65.4 / 66.1
+   * - K up / down
+     - Mrad/s
+     - 13.5 / 13.3
+     - 12.0 / 12.0
+     - 14.5 / 14.1
+   * - p2 up / down
+     - Mrad/s
+     - 35.6 / 36.1
+     - 38.7 / 40.3
+     - 28.8 / 29.1
+   * - SR
+     - V/us
+     - 0.89
+     - 0.74
+     - 1.03
+   * - VOS
+     - mV
+     - 0.00
+     - 0.26
+     - -0.33
+   * - settling up, model / transistors
+     - us
+     - 0.546 / 0.560
+     - 0.495 / 0.509
+     - 0.514 / 0.512
+   * - settling down, model / transistors
+     - us
+     - 0.545 / 0.550
+     - 0.510 / 0.594
+     - 0.520 / 0.582
+   * - settle_err_pct
+     - %
+     - 2.5
+     - 14.2
+     - 10.6
+
+These figures come from the ``model`` bench in the same ``make check`` run as the table of the
+electrical characteristics. The model row holds at every corner, with the least margin at ss_cold.
+
+The model does not represent the switching kick at the start of a down step or the small undershoot
+that follows it, which is why its down step settles early at ss_cold and ff_hot.
+
+Logic
+-----
+
+``rtl/ctrl.sv`` decodes en, sel1 and sel0. With en low every output is in its power-down state whatever
+sel holds, also when sel is unknown. The Icarus bench ``tb/logic_tb.sv`` runs ``ctrl`` with the model:
+each sel code settles ``out`` to its channel's level within 2 us, en low puts every output in power-down
+and ``out`` at 0 V, and with sel unknown and en low no output is unknown. The stock OpenROAD flow
+(``flow/run.sh``, platform ihp-sg13g2, a virtual 10 MHz clock with 20 ns input and output delays, slow
+and fast corners with a 5% derate) routes it on a 160 um die. The flow buffers the inputs only, to keep
+the power-down leakage of ``ctrl`` low. Its figures are in the table of the electrical characteristics.
+
+Curves
+------
+
+The curves are made by ``make plots`` and come from the extracted core unless their title says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Picture
+     - Content
+   * - ``plots/settle.png``
+     - settling up and down at ss_cold, with the 0.1% band
+   * - ``plots/wake.png``
+     - wake-up from power-down with the selected input at 0.15 V and at 0.40 V
+   * - ``plots/loop.png``
+     - loop gain and phase at both ends of the input range, tt
+   * - ``plots/offset.png``
+     - histogram of the 30 offset samples at tt
+   * - ``plots/leakage.png``
+     - pin current against pin voltage at ff_hot, selected, unselected and powered down
+   * - ``buffer_core_layout.png``
+     - the drawn core
+   * - ``plots/schematic_*.png``
+     - the leaf schematics
+
+Layout of buffer_core
+---------------------
+
+``buffer_core`` is drawn by ``layout/buffer_core.tcl``, a Magic script that places the kit's device
+generators and draws straight wires. It is 30.9 by 55.9 um (1727 um2) and has 119 fF of extracted wiring
+capacitance. From the top:
+
+- The PMOS mirror row has the reference and the tail in the middle, the three CS-source units around them
+  and the link switch beside the reference, in its own n-well with an n-well tie ring.
+- The pull-downs of ``cs`` and ``iref`` sit on a substrate tie between the two n-wells.
+- The input pair is two rows, A B B A over B A A B, with a dummy at each row end, in one n-well tied to
+  vdd. Its drains ``o1`` and ``d2`` run down to the load on metal4 as a matched pair of equal length.
+  Every other wire that crosses one of them crosses both.
+- The NMOS load mirror is one row, A B B A with a dummy at each end, in a substrate-tie ring, with the
+  pull-downs of ``o1`` and ``d2`` at the ends of their wires.
+
+drc finds no error in the kit's deck and lvs matches. Our own check of LU.b and the wide-metal spacing
+rules (``make layout-rules``) finds no violation, and the farthest N+ area lies 6.1 um from a substrate
+tie. Magic puts the diffusion area of the whole ``cs`` net on one dummy, which only moves junction
+capacitance within that net.
+
+Departures from the published amplifier
+---------------------------------------
+
+The power-down technique follows the differential amplifier of Zwerger and Graeb, "Detection of
+Asymmetric Aging-Critical Voltage Conditions in Analog Power-Down Mode" (DATE 2015), Section II and
+Section V.A. lucamux departs from it as follows.
+
+- A two-stage Miller buffer replaces the single differential stage. It must drive the ADC's 2 pF to 0.1%
+  within 2 us in unity gain, which needs the gain of a second stage.
+- The input pair is PMOS, with its n-well at vdd. The input range of 0.15 to 0.40 V is close to vss, which
+  an NMOS pair cannot take on a 1.08 V supply. With the n-well at vdd and both gates pulled to vdd in
+  power-down, the pair has no gate-to-bulk stress at all.
+- A series switch opens the feedback leg in power-down. Without it the pull-up on ``fb`` would drive
+  ``out`` and the ADC capacitor to vdd, and the pull-down on ``out`` would fight it.
+- The channel switches are T-switches with a shunt of the middle node to ``out`` in place of single pass
+  gates. The shunt bootstraps the inner switch of each unselected channel, which keeps the pin leakage
+  under 5 nA at ff_hot.
+- The pair's common source ``cs`` is pulled to vss in power-down. The published fix leaves it floating,
+  which is allowed because it is shared, but a defined voltage makes the power-down state independent of
+  leakage.
+- A PMOS link switch opens between the reference diode and ``pg``, so that the reference, the tail and
+  the CS-stage source all see vdd on their gates while ``iref`` is pulled down.
+- The checker counts a floating matched terminal as a violation whatever its voltage, which is stricter
+  than the published violation report, since a node held only by leakage moves with mismatch, light and
+  corner.
+- The checker takes node voltages from ngspice operating points of the whole circuit, over 972 boundary
+  conditions a corner on the schematic and on the extracted core, in place of static voltage propagation.
+
+Verification
+------------
+
+``make check`` runs the tool tests, the layout rules and ``signoff run`` on both configurations. Every
+row above is simulated at its corners there. The crossing corners of the ranges (sf and fs at 1.08 V,
+ss hot, ff at low supply, passives crossed against transistors) were run once outside CI on the
+schematic, and every row held there (``doc/crossings.rst``). Four planted faults are caught: a miswired
+unit of the drawn pair (lvs), a missing ``fb`` pull-up (pd_pairs on both views), an enlarged Miller
+capacitor (settling) and swapped sel bits in the RTL (the logic bench).
+
+Not verified: the ESD strength of the pad cell (no pulse bench exists), ageing itself (ngspice has no
+ageing model, so the power-down terminal difference stands in for it), and a checker group for cascoded
+mirrors (a listed miss of the checker's tests; lucamux has no cascode).

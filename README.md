@@ -23,11 +23,13 @@ driven through 10 kOhm.
 
 ## Results
 
-`buffer_core` is drawn (`layout/buffer_core.tcl`) and passes drc and lvs. Every bench of the models
-configuration simulates its extracted netlist, with the other leaves as schematics. Every figure is the
-worst over the corners of its row (tt 1.2 V 27 C, ss_cold 1.08 V 0 C, ff_hot 1.32 V 70 C) from one
-`make check` run on a clean clone. "lucamux" in the run column is `signoff run signoff/lucamux.toml` and
-"buffer_core" is `signoff run signoff/buffer_core.toml`.
+`buffer_core` is drawn (`layout/buffer_core.tcl`) and passes drc and lvs, and `ctrl` is RTL routed by
+the stock OpenROAD flow, whose SPICE view is generated from the routed netlist. Every bench of the models
+configuration simulates the extracted core, with the other leaves as schematics. Each figure is the worst
+over the corners of its row (tt 1.2 V 27 C, ss_cold 1.08 V 0 C, ff_hot 1.32 V 70 C) from one `make check`
+run on a clean clone, in which both configurations ended in SIGNOFF PASS. "lucamux" in the run column is
+`signoff run signoff/lucamux.toml` and "buffer_core" is `signoff run signoff/buffer_core.toml`. The
+datasheet (`doc/datasheet.rst`) gives min, typ and max for every row.
 
 | Row | Limit | Worst figure | Corner | View | Run |
 |---|---|---|---|---|---|
@@ -42,21 +44,30 @@ worst over the corners of its row (tt 1.2 V 27 C, ss_cold 1.08 V 0 C, ff_hot 1.3
 | Loop phase margin, 2 pF | 50 deg min | 65.5 deg | ff_hot | extracted | lucamux |
 | Loop gain margin, 2 pF | 10 dB min | 16.0 dB | ss_cold | extracted | lucamux |
 | Active supply current, bias included | 40 uA | 14.6 uA | tt | extracted | lucamux |
-| Power-down supply current | 200 nA | 33.2 nA | ff_hot | extracted | lucamux |
+| Power-down supply current | 200 nA | 54.0 nA | ff_hot | extracted | lucamux |
 | Pin leakage, 0 V to vdd, every mode | 5 nA | 3.35 nA | ff_hot | extracted | lucamux |
+| Model settling against the transistors | 15% | 14.2% | ss_cold | model and extracted | lucamux |
+| Logic bench failures | 0 | 0 | tt | RTL and model | lucamux |
+| Unknown outputs after reset | 0 | 0 | tt | RTL | lucamux |
+| Setup slack, slow and fast, 5% derate | 0 ns min | 59.0 ns | slow | routed netlist | lucamux |
+| Hold slack, slow and fast, 5% derate | 0 ns min | 40.1 ns | fast | routed netlist | lucamux |
+| Route violations | 0 | 0 | | routed layout | lucamux |
 
 "Extracted" means the extracted `buffer_core` with `esd_in`, `tsw`, `bias` and `buffer_out` as
-schematics. The offset bench of `signoff/buffer_core.toml` includes the schematics of `bias` and
-`buffer_out` from its deck, which signoff notes as kit devices in no layout. The pd_pairs row takes the
-worse of the schematic and the extracted netlist at each corner. The drawn core is 30.9 by 55.9 um
-(1727 um2), with 119 fF of extracted wiring capacitance. Our own LU.b and wide-metal spacing check
-(`make layout-rules`) finds no violation on its GDS, with the farthest N+ area 6.1 um from a substrate
-tie.
+schematics; signoff's own table words every row of a models configuration as "on the schematic". The
+offset bench of `signoff/buffer_core.toml` includes the schematics of `bias` and `buffer_out` from its
+deck, which signoff notes as kit devices in no layout. The pd_pairs row takes the worse of the schematic
+and the extracted netlist at each corner. The drawn core is 30.9 by 55.9 um (1727 um2), with 119 fF of
+extracted wiring capacitance. Our own LU.b and wide-metal spacing check (`make layout-rules`) finds no
+violation on its GDS, with the farthest N+ area 6.1 um from a substrate tie. All four planted faults are
+caught: `pair_unit_miswire` by lvs, `drop_fb_pullup` by pd_pairs, `miller_cap` by settle_up and
+`sel_swap` by the logic bench.
 
-The model, logic and flow rows are not built yet. `signoff/pending` lists every open item. The
-crossings of the ranges (sf at 1.08 V and 70 C among them) were run once on the schematic with
-`make crossings` and are in `doc/crossings.rst`. The ESD strength of the pad cell is not verified, since
-no ESD pulse bench exists yet.
+The model row has the least margin, at ss_cold, where the model cannot follow the switching kick and
+undershoot of the transistors' down step. `signoff/pending` holds one item, a listed miss of the
+checker's tests (cascoded mirrors, which lucamux does not use). The crossings of the ranges were run once
+on the schematic with `make crossings` and are in `doc/crossings.rst`. The ESD strength of the pad cell is
+not verified, since no ESD pulse bench exists yet.
 
 ## Use
 
@@ -65,16 +76,21 @@ no ESD pulse bench exists yet.
     make layout-picture   # doc/buffer_core_layout.png from the GDS
     make shares           # power-down current by device, on the schematic
     make crossings        # the crossing corners, on the schematic
-    make check            # netlists, layout, tool tests, layout rules, signoff run on every configuration
+    make flow             # the stock OpenROAD flow on ctrl, in build/flow
+    make ctrl-spice       # spice/ctrl.spice from the routed netlist
+    make rtl-sim          # the logic bench in Icarus
+    make plots            # the datasheet's curves and schematic pictures
+    make datasheet-table  # the datasheet's row table from the last make check
+    make check            # netlists, layout, flow, tool tests, layout rules, signoff run on every configuration
 
 `make check` is what CI runs, and fails if any configuration fails. The project needs `signoff`, the
-sign-off command installed on the machine, together with ngspice, xschem, Magic, tclsh, make, KLayout's
-Python module and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed
-off. Today `signoff/buffer_core.toml` ends in SIGNOFF PASS and `signoff/lucamux.toml` in SIGNOFF OPEN,
-because the items of `signoff/pending` are not done. One timed run of the whole CI (`.ci/run` on a clean
-clone, 8 cores) took 1173 s, within the 30 minutes that CI aims at. The planted pull-up fault takes most
-of it, since pd_pairs runs both views at every corner with the fault in. No run on a 2-core machine has
-been timed.
+sign-off command installed on the machine, together with ngspice, xschem, Magic, Icarus Verilog, Yosys,
+OpenROAD with its flow scripts in `$FLOW_HOME`, tclsh, make, KLayout's Python module and the IHP SG13G2
+kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed
+off. Both configurations end in SIGNOFF PASS today. One timed run of the whole CI (`.ci/run` on a clean
+clone, 8 cores) took 1403 s, within the 30 minutes that CI aims at. The planted faults take 964 s of it,
+most of that in the pull-up fault, since pd_pairs runs both views at every corner with the fault in. The
+OpenROAD flow on `ctrl` takes about 45 s. No run on a 2-core machine has been timed.
 
 ## Ports
 
@@ -92,11 +108,15 @@ been timed.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: `esd_in`, `tsw`, `bias`, `buffer_core`, `buffer_out` |
-| `spice/` | levels above: `mux4`, `buffer`, `ctrl`, `lucamux`, and the matched groups of the power-down checker |
+| `spice/` | levels above: `mux4`, `buffer`, `lucamux`; `ctrl`, generated from the routed netlist; the matched groups of the power-down checker |
+| `rtl/`, `tb/` | `ctrl` in SystemVerilog and its Icarus testbench around the model |
+| `flow/` | the script and settings that run the stock OpenROAD flow on `ctrl`, and the reader of its reports |
+| `model/` | the real-number SystemVerilog model of the path and its testbenches |
 | `layout/` | `buffer_core.tcl`, the Magic script that draws the core from the kit's device generators |
 | `benches/` | ngspice testbenches; `leak.sp` is written by `make_leak_deck.tcl`; `datasheet.toml` with its decks, outside CI |
-| `tools/` | `pdcheck.tcl`, the power-down stress-symmetry checker; `layout_rules.py`, LU.b and wide-metal spacing on a GDS; `layout_picture.py` |
+| `tools/` | `pdcheck.tcl`, the power-down stress-symmetry checker; `model_bench.tcl`, which fits and judges the model; `logic_bench.tcl`; `ctrl_spice.tcl`; `kit_spice.tcl`, the kit start-up for ngspice that both benches share; `layout_rules.py`, LU.b and wide-metal spacing on a GDS; `layout_picture.py`; `datasheet_table.tcl` |
 | `tests/` | tool tests, their netlists in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the models configuration, the analog configuration of `buffer_core`, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, outside CI |
-| `doc/` | design review table, design failures, crossings, input path note, layout picture |
+| `plots/` | decks, gnuplot scripts and the generator of the datasheet's curves (`make plots`) |
+| `doc/` | datasheet, design review table, design failures, crossings, input path note, pictures |

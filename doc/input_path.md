@@ -128,8 +128,9 @@ ff_hot. The shares are taken with every pin at 0 V (8 to 9 us). Currents in nA, 
 | feedback series switch `MSER` | 0.025 | 1.08 |
 | ESD clamps, lv and hv PMOS of four pads | 0.087 | 8.94 |
 | inner mux switches of four channels | 0.10 | 4.57 |
-| rest: `ctrl`, the bias cell and every device not listed | 0.90 | 17.5 |
-| total supply current | 1.15 | 33.7 |
+| rest: `ctrl`, the bias cell and every device not listed | 1.43 | 38.3 |
+| total supply current | 1.68 | 54.5 |
 
-At ff_hot the pad clamps and the devices not split out carry most of the current. The buffer's PMOS
+At ff_hot the devices not split out, the routed `ctrl` first among them, and the pad clamps carry most
+of the current. The buffer's PMOS
 mirror takes 1.6 nA, since `pg` is pulled to vdd and every device on it has zero Vsg.
