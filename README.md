@@ -88,7 +88,7 @@ sign-off command installed on the machine, together with ngspice, xschem, Magic,
 OpenROAD with its flow scripts in `$FLOW_HOME`, tclsh, make, KLayout's Python module and the IHP SG13G2
 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed
 off. Both configurations end in SIGNOFF PASS today. One timed run of the whole CI (`.ci/run` on a clean
-clone, 8 cores) took 1403 s, within the 30 minutes that CI aims at. The planted faults take 964 s of it,
+clone, 8 cores) took 1424 s, within the 30 minutes that CI aims at. The planted faults take 956 s of it,
 most of that in the pull-up fault, since pd_pairs runs both views at every corner with the fault in. The
 OpenROAD flow on `ctrl` takes about 45 s. No run on a 2-core machine has been timed.
 
