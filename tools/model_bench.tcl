@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # SETTINGS
 set range_low 0.15
@@ -94,23 +95,6 @@ proc parse_options {arguments} {
         }
     }
     return $options
-}
-
-# FILES
-proc read_text {path what} {
-    if {![file readable $path] || [file isdirectory $path]} {
-        fail "the $what $path is missing"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_file {path lines} {
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
 }
 
 # DECKS
@@ -233,8 +217,6 @@ proc settle_deck {options} {
 }
 
 # NGSPICE
-source [file join [file dirname [file normalize [info script]]] kit_spice.tcl]
-
 proc require_program {program} {
     if {[auto_execok $program] eq ""} {
         fail "$program is not on this machine"

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # SETTINGS
 set mos_models {sg13_lv_nmos n sg13_lv_pmos p sg13_hv_nmos n sg13_hv_pmos p}
@@ -24,16 +25,6 @@ proc fail {message} {
     }
     puts stderr "pdcheck: $message"
     exit 1
-}
-
-proc read_text {path what} {
-    if {![file readable $path] || [file isdirectory $path]} {
-        fail "the $what $path is missing"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 proc usage {} {
@@ -1008,12 +999,6 @@ proc deck_head {options netlists title} {
     return $lines
 }
 
-proc write_file {path lines} {
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-}
-
 # Each case is a sweep of vpush. Point 0 is the power-down operating point, point k forces push_amps into the
 # k-th candidate net and point count+k pulls it out, each continuing from the point before. The current fades
 # out push_reach beyond a rail, so a floating node stops there instead of running away.
@@ -1153,8 +1138,6 @@ proc write_schematic_view {options folder} {
 }
 
 # NGSPICE
-source [file join [file dirname [file normalize [info script]]] kit_spice.tcl]
-
 # Returns the running ngspice, which finish_ngspice waits for
 proc start_ngspice {options folder deck log} {
     set program [dict get $options ngspice]

@@ -1,3 +1,19 @@
+proc read_text {path what} {
+    if {![file readable $path] || [file isdirectory $path]} {
+        fail "the $what $path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_file {path lines} {
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
 proc spice_environment {options} {
     global env
     if {[info exists env(SPICE_USERINIT_DIR)]} {

@@ -114,7 +114,7 @@ OpenROAD flow on `ctrl` takes about 45 s. No run on a 2-core machine has been ti
 | `model/` | the real-number SystemVerilog model of the path and its testbenches |
 | `layout/` | `buffer_core.tcl`, the Magic script that draws the core from the kit's device generators |
 | `benches/` | ngspice testbenches; `leak.sp` is written by `make_leak_deck.tcl`; `datasheet.toml` with its decks, outside CI |
-| `tools/` | `pdcheck.tcl`, the power-down stress-symmetry checker; `model_bench.tcl`, which fits and judges the model; `logic_bench.tcl`; `ctrl_spice.tcl`; `kit_spice.tcl`, the kit start-up for ngspice that both benches share; `layout_rules.py`, LU.b and wide-metal spacing on a GDS; `layout_picture.py`; `datasheet_table.tcl` |
+| `tools/` | `pdcheck.tcl`, the power-down stress-symmetry checker; `model_bench.tcl`, which fits and judges the model; `logic_bench.tcl`; `ctrl_spice.tcl`; `common.tcl`, the file and ngspice start-up procedures that both command benches share; `layout_rules.py`, LU.b and wide-metal spacing on a GDS; `layout_picture.py`; `datasheet_table.tcl` |
 | `tests/` | tool tests, their netlists in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the models configuration, the analog configuration of `buffer_core`, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, outside CI |
