@@ -77,10 +77,11 @@ proc finish {name} {
     return [list $status $output [read_text $errors]]
 }
 
+# Two workers a run, since most runs below start at once
 proc simulation {name netlist arguments {groups pdcheck_groups.txt}} {
     global cases work
     return [list --top lucamux --include $cases/pdcheck_top.spice --netlist $cases/$netlist \
-        --header $cases/pdcheck_header.spice --groups $cases/$groups --dir [file join $work $name] {*}$arguments]
+        --header $cases/pdcheck_header.spice --groups $cases/$groups --dir [file join $work $name] --workers 2 {*}$arguments]
 }
 
 proc simulate {name netlist arguments {groups pdcheck_groups.txt}} {
@@ -108,29 +109,28 @@ proc read_text {path} {
 
 # MEASUREMENT INPUTS
 # The hand-made top has two cases (sel 00 and 01, every pin at vss). Each case starts from the quiet values below.
-# Its own nets are pushed in this order, each moving 0.1 mV unless a test says otherwise.
+# It has no switch, so its own nets are all pushed, in this order and away from the rail each sits at, each
+# moving 0.1 mV unless a test says otherwise.
 set quiet {vdd 1.2 vss 0 xdut.da 0 xdut.db 0 xdut.ga 1.2 xdut.gb 1.2 xdut.cs 0 xdut.nb 0 xdut.nx 0}
-set pushed {xdut.da xdut.db xdut.ga xdut.gb xdut.nx}
+set pushed {xdut.da into xdut.db into xdut.ga out xdut.gb out xdut.nx into}
 set measure_options [list --netlist $cases/pdcheck_measure.spice --groups $cases/pdcheck_measure_groups.txt \
     --active $cases/pdcheck_measure_active.txt --select 00,01 --states vss]
 
 proc case_lines {index description values moves} {
     global pushed
-    set count [llength $pushed]
-    set lines [list "pdcheck case $index $description" "points = [expr {2 * $count + 1}]"]
+    set count [dict size $pushed]
+    set named [lmap {node direction} $pushed {list [string range $node 5 end] $direction}]
+    set lines [list "pdcheck case $index $description" "pushed [join [concat {*}$named]]" "points = [expr {$count + 1}]"]
     dict for {node value} $values {
         lappend lines [format "v(%s)\[0\] = %.10e" $node $value]
     }
     set point 0
-    foreach node $pushed {
-        incr point
-        foreach direction {into out} offset [list 0 $count] sign {1 -1} {
-            set move [expr {$sign * 1e-4}]
-            if {[dict exists $moves "$node $direction"]} {
-                set move [dict get $moves "$node $direction"]
-            }
-            lappend lines [format "v(%s)\[%d\] = %.10e" $node [expr {$point + $offset}] [expr {[dict get $values $node] + $move}]]
+    dict for {node direction} $pushed {
+        set move [expr {$direction eq "into" ? 1e-4 : -1e-4}]
+        if {[dict exists $moves "$node $direction"]} {
+            set move [dict get $moves "$node $direction"]
         }
+        lappend lines [format "v(%s)\[%d\] = %.10e" $node [incr point] [expr {[dict get $values $node] + $move}]]
     }
     lappend lines "pdcheck end $index"
     return $lines
@@ -189,10 +189,16 @@ check report_lines_carry_no_figure [expr {[regexp -all -line -inline {^\s*[A-Za-
 
 # FLOATING NETS
 # A push moves xdut.nx (the source of xnb, a net of its own) by more than 200 mV in one case: it floats.
-set path [case_file floating {1 {} 2 {}} {1 {{xdut.nx into} 0.25} 2 {{xdut.nx out} -0.4}}]
+set path [case_file floating {1 {} 2 {}} {1 {{xdut.nx into} 0.25} 2 {{xdut.nx into} 0.4}}]
 lassign [analyse $path] status output message
 check floating_known_answer [expr {!$status && [figure $output floating_terminals] == 1 && [figure $output] == 1200
-    && [regexp -line {^floating: group mirror, nx \(source of xnb\) moves 400\.0 mV as 100 nA is forced out of it, at sel 01 } $output]}] \
+    && [regexp -line {^floating: group mirror, nx \(source of xnb\) moves 400\.0 mV as 100 nA is forced into it, at sel 01 } $output]}] \
+    "$output $message"
+
+set path [case_file floating_pulled {1 {} 2 {}} {1 {{xdut.gb out} -0.45}}]
+lassign [analyse $path] status output message
+check floating_pulled_down [expr {!$status && [figure $output floating_terminals] == 1
+    && [regexp -line {^floating: group pair, gb \(gate of xmb\) moves 450\.0 mV as 100 nA is forced out of it, at sel 00 } $output]}] \
     "$output $message"
 
 set path [case_file floating_first {1 {} 2 {}} {1 {{xdut.nx into} 0.5} 2 {{xdut.nx into} 0.3}}]
@@ -203,7 +209,7 @@ set path [case_file floating_second {1 {} 2 {}} {1 {{xdut.nx into} 0.3} 2 {{xdut
 lassign [analyse $path] status output message
 check floating_worst_second_case [expr {!$status && [regexp -line {^floating: .* moves 500\.0 mV .* at sel 01 } $output]}] "$output $message"
 
-set path [case_file held {1 {} 2 {}} {1 {{xdut.nx into} 0.19 {xdut.da out} -0.19} 2 {{xdut.gb into} 0.19}}]
+set path [case_file held {1 {} 2 {}} {1 {{xdut.nx into} 0.19 {xdut.da into} 0.19} 2 {{xdut.gb out} -0.19}}]
 lassign [analyse $path] status output message
 set value [figure $output]
 check held_below_threshold [expr {!$status && [figure $output floating_terminals] == 0 && $value ne "" && $value < 1e-6
@@ -230,7 +236,8 @@ lappend lines "pdcheck done $index"
 write_lines [file join $work every.txt] $lines
 lassign [tool [list analyse --netlist $cases/pdcheck_measure.spice --groups $cases/pdcheck_measure_groups.txt \
     --active $cases/pdcheck_measure_active.txt --cases [file join $work every.txt]]] status output message
-check every_case_by_default [expr {!$status && [regexp {: 972 power-down cases, 2 groups, 5 nets pushed} $output]}] "$output $message"
+check every_case_by_default [expr {!$status && [regexp {: 972 power-down cases, 2 groups, 5 candidate nets} $output]
+    && [regexp -line {^pushes: 4860 pushed, 0 held by switches$} $output]}] "$output $message"
 
 # BROKEN OPERATING POINTS
 set good [case_file good {1 {} 2 {}}]
@@ -261,13 +268,22 @@ write_lines [file join $work no_value.txt] [list $first_case$second_case]
 lassign [analyse [file join $work no_value.txt]] status output message
 check case_without_value [expr {$status && [regexp {case 2 .*no voltage for xdut.nx\[0\]} $message]}] "status $status: $message"
 
-write_lines [file join $work no_push.txt] [list [regsub {v\(xdut.nx\)\[10\] = \S+\n(pdcheck end 2)} $text {\1}]]
+write_lines [file join $work no_push.txt] [list [regsub {v\(xdut.nx\)\[5\] = \S+\n(pdcheck end 2)} $text {\1}]]
 lassign [analyse [file join $work no_push.txt]] status output message
-check case_without_pushed_value [expr {$status && [regexp {case 2 .*no voltage for xdut.nx\[10\]} $message]}] "status $status: $message"
+check case_without_pushed_value [expr {$status && [regexp {case 2 .*no voltage for xdut.nx\[5\]} $message]}] "status $status: $message"
 
-write_lines [file join $work short_sweep.txt] [list [regsub {(pdcheck case 2 [^\n]*\n)points = 11} $text {\1points = 6}]]
+write_lines [file join $work short_sweep.txt] [list [regsub {(pdcheck case 2 [^\n]*\n[^\n]*\n)points = 6} $text {\1points = 3}]]
 lassign [analyse [file join $work short_sweep.txt]] status output message
-check sweep_stopped_early [expr {$status && [regexp {case 2 .*'6' points} $message] && [figure $output] eq ""}] "status $status: $message"
+check sweep_stopped_early [expr {$status && [regexp {case 2 .*'3' points} $message] && [figure $output] eq ""}] "status $status: $message"
+
+# With no switch in the netlist nothing is held, so a case that leaves a net unpushed is incomplete.
+set second [string range $text [string length $first_case] end]
+set second [string map {"pushed da into db into ga out gb out nx into\npoints = 6" "pushed da into db into ga out gb out\npoints = 5"} \
+    [regsub {v\(xdut.nx\)\[5\] = \S+\n} $second ""]]
+write_lines [file join $work unpushed.txt] [list $first_case$second]
+lassign [analyse [file join $work unpushed.txt]] status output message
+check unheld_net_not_pushed [expr {$status && [regexp {case 2 .*the net nx is held by no switch and was not pushed} $message]}] \
+    "status $status: $message"
 
 write_lines [file join $work transient.log] {
     "pdcheck case 1" "No. of Data Rows : 11"
@@ -357,10 +373,10 @@ start asymmetric [simulation asymmetric pdcheck_asym.spice {--states vss,float}]
 start dummies [simulation dummies pdcheck_dummies.spice {--states vss,float --select 00,10}]
 start ungated_some [list --top lucamux_ungated --include $cases/pdcheck_top.spice --netlist $cases/pdcheck_clean.spice \
     --header $cases/pdcheck_header.spice --groups $cases/pdcheck_groups.txt --dir [file join $work ungated_some] \
-    --states vss,float --select 00,01,11]
+    --states vss,float --select 00,01,11 --workers 2]
 start ungated_all [list --top lucamux_ungated --include $cases/pdcheck_top.spice --netlist $cases/pdcheck_clean.spice \
     --header $cases/pdcheck_header.spice --groups $cases/pdcheck_groups.txt --dir [file join $work ungated_all] \
-    --states vss,float]
+    --states vss,float --workers 2]
 start floating_drain [simulation floating_drain pdcheck_float_drain.spice {--select 00 --states vss,float} pdcheck_float_drain_groups.txt]
 start floating_source [simulation floating_source pdcheck_float_source.spice {--select 00 --states vss,float} pdcheck_float_source_groups.txt]
 start cascode [list groups --top lucamux --include $cases/pdcheck_top.spice --netlist $cases/pdcheck_cascode.spice \
@@ -368,13 +384,18 @@ start cascode [list groups --top lucamux --include $cases/pdcheck_top.spice --ne
 start kit_pads [simulation kit_pads pdcheck_pads.spice {--select 00 --states vss,float}]
 start relative [list --top lucamux --include tests/cases/pdcheck_top.spice --netlist tests/cases/pdcheck_clean.spice \
     --header tests/cases/pdcheck_header.spice --groups tests/cases/pdcheck_groups.txt --dir build/pdcheck-tests/relative \
-    --select 00 --states vss]
+    --select 00 --states vss --workers 2]
 start views_extracted_worse [views views_extracted_worse pdcheck_asym.spice pdcheck_clean.spice]
 start views_schematic_worse [views views_schematic_worse pdcheck_clean.spice pdcheck_asym.spice]
 start view_fails_schematic [views view_fails_schematic pdcheck_clean.spice pdcheck_cascode.spice]
 start view_fails_extracted [views view_fails_extracted pdcheck_cascode.spice pdcheck_clean.spice]
 start replaces_nothing [views replaces_nothing pdcheck_clean.spice pdcheck_mux.spice]
 start schematic_absent [views schematic_absent pdcheck_clean.spice pdcheck_absent.spice]
+start one_worker [simulation one_worker pdcheck_clean.spice {--states vss,float --workers 1}]
+start switch_chain [simulation switch_chain pdcheck_chain.spice {--select 00 --states vss,float}]
+start switch_to_floating [simulation switch_to_floating pdcheck_float_switch.spice {--select 00 --states vss,float}]
+start weak_switch [simulation weak_switch pdcheck_weak_switch.spice \
+    {--select 00 --states vss,float --controls on0,on1,on2,on3,on_b0,on_b1,on_b2,on_b3,pd,pd_b,xamp.weak}]
 
 lassign [finish clean] status output message
 set value [figure $output]
@@ -502,6 +523,35 @@ check schematic_replaces_nothing [expr {$status && [regexp {subcircuit mux .* re
 
 lassign [finish schematic_absent] status output message
 check schematic_missing [expr {$status && [regexp {pdcheck_absent.spice is missing} $message]}] "status $status: $message"
+
+# HELD AND PUSHED NETS
+lassign [finish one_worker] status output message
+set value [figure $output]
+check one_worker_same_answer [expr {!$status && $value ne "" && $clean_figure ne "" && $value == $clean_figure
+    && [regexp {with 1 workers} $output]}] "figure '$value' against '$clean_figure' ($message)"
+
+# o1 reaches vss through two closed switches in series, so it is held and never pushed.
+lassign [finish switch_chain] status output message
+set value [figure $output]
+check chain_of_switches_held [expr {!$status && $value ne "" && $value < 1.0 && [figure $output floating_terminals] == 0
+    && [llength [regexp -all -line -inline {^pushes: 0 pushed, 224 held by switches$} $output]] == 2
+    && ![regexp -line {^pushed: } $output]}] "figure '$value' ($output $message)"
+
+# o1's pull-down is closed, but the node behind it is held by nothing, so o1 is pushed and floats.
+lassign [finish switch_to_floating] status output message
+check switch_to_floating_node [expr {!$status && [regexp -line {^pushed: xamp.o1 in 32 cases$} $output]
+    && [regexp -line {^floating: group load_mirror, xamp.o1 \(drain of xamp.xm4\) moves} $output] && [figure $output] >= 1200}] \
+    "$output $message"
+
+# o1's pull-down has 0.35 V of gate drive, past the on margin of the power-up transformation and far short of
+# holding 100 nA, so o1 is still pushed and floats.
+lassign [finish weak_switch] status output message
+check weak_switch_pushed [expr {!$status && [regexp -line {^pushed: xamp.o1 in 32 cases$} $output]
+    && [regexp -line {^floating: group load_mirror, xamp.o1 \(drain of xamp.xm4\) moves} $output] && [figure $output] >= 1200}] \
+    "$output $message"
+
+lassign [simulate no_workers pdcheck_clean.spice {--workers 0}] status output message
+check workers_positive [expr {$status && [regexp {workers '0' is no positive whole number} $message]}] "status $status: $message"
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

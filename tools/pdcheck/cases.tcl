@@ -1,0 +1,365 @@
+# CASES
+proc case_list {select states} {
+    global tied_pins
+    set cases {}
+    set index 0
+    set combinations {{}}
+    foreach pin $tied_pins {
+        set next {}
+        foreach combination $combinations {
+            foreach state $states {
+                lappend next [concat $combination [list $pin $state]]
+            }
+        }
+        set combinations $next
+    }
+    foreach code $select {
+        foreach combination $combinations {
+            incr index
+            lappend cases [dict create index $index sel $code pins $combination]
+        }
+    }
+    return $cases
+}
+
+proc case_text {case} {
+    set words [list sel [dict get $case sel]]
+    dict for {pin state} [dict get $case pins] {
+        lappend words $pin $state
+    }
+    return [join $words " "]
+}
+
+# DECKS
+proc supply_lines {options} {
+    global bench_pins
+    return [list "vsupply vdd 0 {vdd}" "vground vss 0 0" "xdut [join $bench_pins " "] [dict get $options top]" "cload out vss 2p"]
+}
+
+proc active_lines {options} {
+    global tied_pins tie_ohms float_ohms
+    set lines [supply_lines $options]
+    foreach pin {en sel1 sel0} level [list "{vdd}" 0 0] {
+        lappend lines "v$pin ${pin}_drive vss dc $level" "xbuffer_$pin $pin ${pin}_drive vdd vss sg13g2_buf_1"
+    }
+    foreach pin $tied_pins {
+        if {$pin eq "ibias"} {
+            lappend lines "vtie_$pin tie_$pin vss dc 0" "rtie_$pin tie_$pin $pin $float_ohms" \
+                "iactive vdd ibias dc [dict get $options bias_current]"
+        } else {
+            lappend lines "vtie_$pin tie_$pin vss dc [dict get $options active_level]" "rtie_$pin tie_$pin $pin $tie_ohms"
+        }
+    }
+    return $lines
+}
+
+# The same order as the netlist reading, since both keep the first definition of a subcircuit
+proc deck_head {options netlists title} {
+    set lines [list "* $title" ".include \"[dict get $options header]\""]
+    foreach path [concat $netlists [list [dict get $options stdcells] [dict get $options esd]] [dict get $options include]] {
+        lappend lines ".include \"$path\""
+    }
+    return $lines
+}
+
+# A value a sweep point, held flat around each point and ramped between runs of equal values
+proc sweep_table {values} {
+    if {[llength [lsort -unique $values]] == 1} {
+        return [lindex $values 0]
+    }
+    set pairs {}
+    set count [llength $values]
+    for {set index 0} {$index < $count} {incr index} {
+        set value [lindex $values $index]
+        set point [expr {$index + 1}]
+        if {$index == 0 || $value != [lindex $values $index-1]} {
+            lappend pairs [expr {$point - 0.4}] $value
+        }
+        if {$index == $count - 1 || $value != [lindex $values $index+1]} {
+            lappend pairs [expr {$point + 0.4}] $value
+        }
+    }
+    return "pwl(v(pdcheck_point), [join $pairs ", "])"
+}
+
+# Every power-down case and push is one point of a single DC sweep, and each point starts from the solution of
+# the point before, which costs a few Newton steps where a fresh operating point needs gmin stepping. Point
+# values come from tables of the swept point number: select levels, pin ties, and the current forced into or out
+# of each candidate net. The forced current fades out push_reach beyond a rail, so a floating node stops there
+# instead of running away.
+proc sweep_lines {points candidates vdd} {
+    global tied_pins tie_ohms float_ohms push_amps push_reach
+    set lines [list "vpoint pdcheck_point 0 dc 1"]
+    lappend lines "ven en_drive vss dc 0" "xbuffer_en en en_drive vdd vss sg13g2_buf_1"
+    foreach pin {sel1 sel0} bit {0 1} {
+        set levels [lmap point $points {expr {[string index [dict get $point case sel] $bit] ? $vdd : 0}}]
+        lappend lines "b$pin ${pin}_drive vss v = [sweep_table $levels]" "xbuffer_$pin $pin ${pin}_drive vdd vss sg13g2_buf_1"
+    }
+    foreach pin $tied_pins {
+        set levels [lmap point $points {expr {[dict get $point case pins $pin] eq "vdd" ? $vdd : 0}}]
+        set conductances [lmap point $points {expr {1.0 / ([dict get $point case pins $pin] eq "float" ? $float_ohms : $tie_ohms)}}]
+        lappend lines "btie_$pin tie_$pin vss v = [sweep_table $levels]" \
+            "bties_$pin tie_$pin $pin i = (v(tie_$pin) - v($pin)) * [sweep_table $conductances]"
+    }
+    set index 0
+    foreach net $candidates {
+        set currents [lmap point $points {
+            expr {[dict get $point net] ne $net ? 0 : [dict get $point direction] eq "into" ? $push_amps : -$push_amps}
+        }]
+        if {[lsort -unique $currents] eq "0"} {
+            continue
+        }
+        set node [spice_net $net]
+        set into "0.5 * (1 - tanh((v($node) - [expr {$vdd + $push_reach}]) / 0.05))"
+        set out "0.5 * (1 + tanh((v($node) + $push_reach) / 0.05))"
+        lappend lines "bpush[incr index] 0 $node i = max(pdcheck_amps, 0) * $into + min(pdcheck_amps, 0) * $out"
+        set lines [lreplace $lines end end [string map [list pdcheck_amps [sweep_table $currents]] [lindex $lines end]]]
+    }
+    return $lines
+}
+
+# A point is a case, with the net it pushes and its direction, or no net for the case's operating point
+proc sweep_deck {options netlists points printed candidates vdd output} {
+    set lines [deck_head $options $netlists "pdcheck power-down cases of [dict get $options top]"]
+    lappend lines {*}[supply_lines $options]
+    # The first point tries plain Newton, which fails on nearly every power-down case and costs about as much as
+    # the gmin stepping after it, so noopiter skips it. A node held only by leakage, once released from a push,
+    # can defeat every stepping. A 10 GOhm shunt on each node lets it converge, and a node that passes as held
+    # (under 2 MOhm) moves by 0.26 mV at most.
+    lappend lines {*}[sweep_lines $points $candidates $vdd] ".option noopiter rshunt=1e10" ".control" \
+        "set num_threads=1" "set numdgt=10" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
+        "dc vpoint 1 [llength $points] 1"
+    set vectors [lmap net $printed {format v(%s) [spice_net $net]}]
+    lappend lines "wrdata $output [join $vectors " "]" ".endc" ".end"
+    return $lines
+}
+
+proc active_deck {options netlists} {
+    set lines [deck_head $options $netlists "pdcheck active operating point of [dict get $options top]"]
+    lappend lines {*}[active_lines $options] ".control" "set num_threads=1" "op" \
+        "set filetype=ascii" "write active.raw" ".endc" ".end"
+    return $lines
+}
+
+# SCHEMATIC VIEW
+proc subckt_names {path} {
+    set names {}
+    foreach entry [logical_lines $path] {
+        set words [split_words [string tolower [lindex $entry 0]]]
+        if {[lindex $words 0] eq ".subckt"} {
+            lappend names [lindex $words 1]
+        }
+    }
+    return $names
+}
+
+# The netlist as given, less every subcircuit that a schematic netlist defines, which is included instead.
+# Include and library paths are made absolute, since the copy lives in another folder.
+proc write_schematic_view {options folder} {
+    set replaced {}
+    foreach path [dict get $options schematic] {
+        set names [subckt_names $path]
+        if {[llength $names] == 0} {
+            fail "the schematic netlist $path defines no subcircuit"
+        }
+        foreach name $names {
+            if {[dict exists $replaced $name]} {
+                fail "the subcircuit $name is defined in [dict get $replaced $name] and again in $path"
+            }
+            dict set replaced $name $path
+        }
+    }
+    set lines [list "* schematic view: [join [dict keys $replaced]] from the schematic netlists"]
+    foreach path [dict get $options schematic] {
+        lappend lines ".include \"$path\""
+    }
+    set dropped {}
+    foreach path [dict get $options netlist] {
+        set skipping 0
+        set number 0
+        foreach raw [split [read_text $path netlist] \n] {
+            incr number
+            set line [string trim [string map {\r ""} $raw]]
+            set words [regexp -all -inline {\S+} [string tolower $line]]
+            set first [lindex $words 0]
+            if {$first eq ".subckt" && [dict exists $replaced [lindex $words 1]]} {
+                set skipping 1
+                lappend dropped [lindex $words 1]
+            } elseif {$skipping} {
+                if {$first eq ".ends"} {
+                    set skipping 0
+                }
+            } elseif {$first in {.inc .include .lib} && [regexp {^(\S+)\s+("[^"]*"|'[^']*'|\S+)(.*)$} $line -> keyword target rest]} {
+                lappend lines "$keyword \"[resolve_path $target [file dirname $path]]\"$rest"
+            } else {
+                lappend lines $raw
+            }
+        }
+        if {$skipping} {
+            fail "$path: a .subckt has no .ends"
+        }
+    }
+    dict for {name path} $replaced {
+        if {$name ni $dropped} {
+            fail "the subcircuit $name of $path replaces none of the netlist [join [dict get $options netlist]]"
+        }
+    }
+    set target [file join $folder schematic.spice]
+    write_file $target $lines
+    return $target
+}
+
+# NGSPICE
+proc ngspice_command {options deck} {
+    set program [dict get $options ngspice]
+    if {[auto_execok $program] eq ""} {
+        fail "ngspice ('$program') is not on this machine"
+    }
+    # Line buffering keeps the case markers on stdout in step with the convergence notes on stderr.
+    set command [list $program -b $deck]
+    if {[auto_execok stdbuf] ne ""} {
+        set command [list stdbuf -oL {*}$command]
+    }
+    return $command
+}
+
+proc run_ngspice {options folder deck log} {
+    set problem [lindex [run_jobs $options [list [dict create folder $folder deck $deck log $log]] 1] 0]
+    if {$problem ne ""} {
+        fail $problem
+    }
+}
+
+# Runs every job (a folder, a deck and a log) with at most workers ngspice processes at once, each in its own
+# folder, and returns one problem text a job, empty where ngspice ran and exited 0.
+proc run_jobs {options jobs workers} {
+    global pool
+    array unset pool
+    set pool(running) 0
+    set queue {}
+    for {set index 0} {$index < [llength $jobs]} {incr index} {
+        lappend queue $index
+    }
+    while {[llength $queue] > 0 || $pool(running) > 0} {
+        while {[llength $queue] > 0 && $pool(running) < $workers} {
+            set queue [lassign $queue index]
+            start_job $options $index [lindex $jobs $index]
+        }
+        vwait pool(running)
+    }
+    set problems {}
+    for {set index 0} {$index < [llength $jobs]} {incr index} {
+        lappend problems $pool(problem,$index)
+    }
+    return $problems
+}
+
+proc start_job {options index job} {
+    global pool
+    set folder [dict get $job folder]
+    set deck [dict get $job deck]
+    set command [ngspice_command $options $deck]
+    set here [pwd]
+    cd $folder
+    set status [catch {open |[list {*}$command 2>@1] r} channel]
+    cd $here
+    if {$status} {
+        fail "ngspice could not run: $channel"
+    }
+    set pool(log,$index) [open [file join $folder [dict get $job log]] w]
+    set pool(job,$index) $job
+    fconfigure $channel -blocking 0 -translation binary
+    fileevent $channel readable [list job_output $channel $index]
+    incr pool(running)
+}
+
+# Copies ngspice's output into the job's log, and at its end records how ngspice exited
+proc job_output {channel index} {
+    global pool
+    puts -nonewline $pool(log,$index) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    close $pool(log,$index)
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message details]
+    set job $pool(job,$index)
+    set deck [file join [dict get $job folder] [dict get $job deck]]
+    set log [file join [dict get $job folder] [dict get $job log]]
+    if {$status && [lindex [dict get $details -errorcode] 0] ne "CHILDSTATUS"} {
+        set pool(problem,$index) "ngspice could not run on $deck: $message"
+    } elseif {$status} {
+        set pool(problem,$index) "ngspice failed on $deck (exit [lindex [dict get $details -errorcode] 2]); see $log"
+    } else {
+        set pool(problem,$index) ""
+    }
+    incr pool(running) -1
+}
+
+# SWEEPS
+# Runs each sweep (a view and its points) in a worker folder of its own. A sweep that stops at a point that does
+# not converge keeps the points it finished and goes on from that point, which is then solved afresh. Returns, by
+# view, the row of every point under its case index and pushed net, and the logs.
+proc run_sweeps {options plans sweeps name} {
+    global view
+    set rows {}
+    set logs {}
+    set pending {}
+    set worker 0
+    foreach sweep $sweeps {
+        if {[llength [dict get $sweep points]] > 0} {
+            lappend pending [dict merge $sweep [dict create worker [incr worker] attempt 1]]
+        }
+    }
+    while {[llength $pending] > 0} {
+        set jobs {}
+        foreach sweep $pending {
+            set plan [dict get $plans [dict get $sweep view]]
+            set folder [file join [dict get $plan folder] worker[dict get $sweep worker]]
+            set stem $name[dict get $sweep attempt]
+            file mkdir $folder
+            file delete [file join $folder $stem.txt]
+            write_file [file join $folder $stem.sp] [sweep_deck $options [dict get $plan netlists] [dict get $sweep points] \
+                [dict get $plan printed] [dict get $plan candidates] [dict get $plan vdd] $stem.txt]
+            lappend jobs [dict merge $sweep [dict create folder $folder deck $stem.sp log $stem.log table [file join $folder $stem.txt]]]
+        }
+        set pending {}
+        foreach job $jobs problem [run_jobs $options $jobs [dict get $options workers]] {
+            set view [dict get $job view]
+            set plan [dict get $plans $view]
+            set points [dict get $job points]
+            set table [read_sweep [dict get $job table] [lmap net [dict get $plan printed] {format v(%s) [spice_net $net]}]]
+            set log [file join [dict get $job folder] [dict get $job log]]
+            foreach point $points row $table {
+                if {$row ne ""} {
+                    dict set rows $view [list [dict get $point case index] [dict get $point net]] $row
+                }
+            }
+            set text [read_text $log "ngspice log"]
+            set first [lindex $points 0]
+            if {[llength $table] == [llength $points]} {
+                set problems [log_problems $text]
+                if {$problem ne ""} {
+                    fail "$problem"
+                }
+                if {[llength $problems] > 0} {
+                    fail "the sweep from case [dict get $first case index] ([case_text [dict get $first case]]) has a point that failed, [lindex $problems 0]; see $log"
+                }
+                dict lappend logs $view "pdcheck case [dict get $first case index]" $text
+                continue
+            }
+            set stopped [lindex $points [llength $table]]
+            if {[llength $table] == 0} {
+                set problems [concat [log_problems $text] [list $problem]]
+                fail "case [dict get $stopped case index] ([case_text [dict get $stopped case]]) has no valid operating point\
+                    [expr {[dict get $stopped net] eq "" ? "" : "with [dict get $stopped net] pushed"}], [lindex $problems 0]; see $log"
+            }
+            dict lappend logs $view "pdcheck case [dict get $first case index]" \
+                "this sweep stopped in case [dict get $stopped case index], which the next attempt of its worker solves afresh"
+            lappend pending [dict merge $job [dict create points [lrange $points [llength $table] end] \
+                attempt [expr {[dict get $job attempt] + 1}]]]
+        }
+        set view ""
+    }
+    return [dict create rows $rows logs $logs]
+}
