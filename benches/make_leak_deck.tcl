@@ -21,14 +21,22 @@ set phases {
     {pd 0 0 {x x x x}}
 }
 
-# name, instance path, model
+# name, device vector below xdut (a stacked secondary by its device on the core side)
 set devices {
-    {hv_pmos xesd0.xm2 sg13_hv_pmos}
-    {hv_nmos xesd0.xm1 sg13_hv_nmos}
-    {lv_pmos xesd0.xm4 sg13_lv_pmos}
-    {lv_nmos xesd0.xm3 sg13_lv_nmos}
-    {outer_nmos xmux.x0.xm1 sg13_lv_nmos}
-    {outer_pmos xmux.x0.xm2 sg13_lv_pmos}
+    {hv_pmos n.xesd0.xm2.nsg13_hv_pmos[ids]}
+    {hv_nmos n.xesd0.xm1.nsg13_hv_nmos[ids]}
+    {diode_vdd d.xesd0.xd1.diodevdd_2kv[id]}
+    {diode_vss d.xesd0.xd3.diodevss_2kv[id]}
+    {lv_pmos n.xesd0.xm5.nsg13_lv_pmos[ids]}
+    {lv_nmos n.xesd0.xm3.nsg13_lv_nmos[ids]}
+    {outer_nmos n.xmux.x0.xm1.nsg13_lv_nmos[ids]}
+    {outer_pmos n.xmux.x0.xm2.nsg13_lv_pmos[ids]}
+}
+
+# ngspice puts the kind letter of a flattened element ahead of its whole path, so xdut goes after it.
+proc device_vector {vector} {
+    set dot [string first . $vector]
+    return "[string range $vector 0 $dot]xdut.[string range $vector [expr {$dot + 1}] end]"
 }
 
 proc us {seconds} {
@@ -201,22 +209,22 @@ lappend lines ".meas tran i_pin_max_na param='[largest $case_figures]'"
 lappend lines ""
 
 # DEVICE SHARES
-lappend lines "* DEVICE SHARES OF PIN 0 AT 0 V, unselected beside a selected pin at vdd and selected"
+lappend lines "* DEVICE SHARES OF PIN 0, at 0 V unselected beside a selected pin at vdd, at 0 V selected, at vdd powered down"
 foreach device $devices {
-    lassign $device name path model
-    lappend lines ".save @n.xdut.$path.n$model\[ids\]"
+    lassign $device name vector
+    lappend lines ".save @[device_vector $vector]"
 }
 lappend lines ".save i(vin0) i(vin1) i(vin2) i(vin3)"
-foreach {case phase} {unselected uhi_b selected sel_a} {
+foreach {case phase level_index} {unselected uhi_b 0 selected sel_a 0 powerdown pd 4} {
     foreach step $steps {
-        if {[lindex $step 1] eq $phase && [lindex $step 5] == 0} {
+        if {[lindex $step 1] eq $phase && [lindex $step 5] == $level_index} {
             set start [lindex $step 0]
             break
         }
     }
     foreach device $devices {
-        lassign $device name path model
-        lappend lines ".meas tran d_${case}_$name avg @n.xdut.$path.n$model\[ids\]\
+        lassign $device name vector
+        lappend lines ".meas tran d_${case}_$name avg @[device_vector $vector]\
             from=[us [expr {$start + $settle}]] to=[us [expr {$start + $hold}]]"
         lappend lines ".meas tran share_${case}_${name}_na param='abs(d_${case}_$name)*1e9'"
     }

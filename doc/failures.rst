@@ -89,3 +89,60 @@ risen from 33 to 88 nA (powerdown bench at ff_hot on a copy of the design). The 
 inputs only (``BUFFER_PORTS_ARGS = -inputs``), which leaves the ctrl at about 36 nA and the path at
 54 nA against the 200 nA row. Removing the port buffers altogether is not possible, because ``pd_b``
 would then be a plain wire from ``en``, which a SPICE subcircuit cannot express.
+
+Pin leakage under local mismatch
+--------------------------------
+The pad cell as first built (hv NMOS 500/0.45 um and hv PMOS 360/0.4 um primaries, a 1.5 kOhm rppd
+1 um wide, and single 0.15/0.13 um lv secondaries) met the leak row at 3.35 nA at ff_hot. Over 30
+fixed-seed mismatch samples of the worst pin states at ff_hot, the largest pin current ranged from
+3.36 to 5.62 nA (mean 3.75, sigma 0.45), and sample 23 passed 5 nA with a pin at vdd in power-down
+(``signoff sim signoff/lucamux.toml leak_mismatch --corner ff_hot --samples 30`` on that cell). The
+single secondary NMOS has a threshold sigma of about 28 mV, which spreads its off-current over more
+than a decade. A longer device leaks more in this kit, so we stacked each secondary two high at
+0.3/0.13 um. Both primaries went down to 100 um, because the kit's ESD diodes now carry the pulse,
+and the rppd went to 2 um wide at 2.0 kOhm. Figures are at ff_hot on the esd_in schematic with the
+extracted core. Power-down current is from the powerdown bench, pin capacitance from ``signoff sim
+benches/datasheet.toml pin_cap``. The first cut's figures come from the same benches run with its
+netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Primaries
+     - rppd
+     - Secondaries
+     - Leak (nA)
+     - 30 samples worst / mean / sigma (nA)
+     - Power-down (nA)
+     - Pin, unselected / selected (fF)
+   * - first cut
+     - 500/0.45 and 360/0.4 um, no diodes
+     - 1/5.5 um, 1.5 kOhm
+     - one 0.15/0.13 um each
+     - 3.35
+     - 5.62 / 3.75 / 0.45
+     - 54.0
+     - 353 / 456
+   * - 1
+     - 100/0.45 and 100/0.4 um, two diodes each way
+     - 2/15 um, 2.0 kOhm
+     - two 0.3/0.13 um in series each
+     - 1.91
+     - 2.60 / 2.09 / 0.15
+     - 48.5
+     - 212 / 315
+
+The first attempt is kept. Its worst sample is an unselected pin at 0 V beside a selected pin at
+vdd, where the outer NMOS of the multiplexer carries most of the current. A second draw of 30
+samples (``--seed 2``) ranged from 1.86 to 2.78 nA.
+
+One diode pair in the pad cell
+------------------------------
+With one diode of each kind beside 100 um primaries, 1.2 A forced into the pad held it 9.0 V above
+its rail at tt, against 6.6 V for the kit's analog pad with the same diodes (a scratch DC deck of both
+pads with their rails grounded, not kept). The kit pad's clamps are 40 and 20 separate instances, and
+the model limits junction current per instance, so its hv PMOS takes a large share of the current. Two
+diodes of each kind bring the pad to 5.6 V at 1.2 A and to -4.3 V at -1.2 A, against 6.6 V and -6.8 V
+for the kit pad. The ESD benches at tt confirm it: the pad peak of esd_in is 0.63 to 0.95 of the kit
+pad's over the four zaps, and the rppd carries 0.85 to 1.17 mA/um.
