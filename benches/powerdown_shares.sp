@@ -35,7 +35,7 @@ cadc out 0 2p
 .save @n.xdut.xbuf.xout.xmser.nsg13_lv_nmos[ids]
 
 * PAD AND MUX LEAKERS, channel 0; the other three are alike
-.save @n.xdut.xesd0.xm2.nsg13_hv_pmos[ids] @n.xdut.xesd0.xm4.nsg13_lv_pmos[ids]
+.save @n.xdut.xesd0.xm2.nsg13_hv_pmos[ids] @n.xdut.xesd0.xm5.nsg13_lv_pmos[ids]
 .save @n.xdut.xmux.x0.xm3.nsg13_lv_nmos[ids] @n.xdut.xmux.x0.xm4.nsg13_lv_pmos[ids]
 
 .tran 5n 12u
@@ -55,7 +55,7 @@ cadc out 0 2p
 .meas tran i_mlink avg @n.xdut.xbuf.xcore.xmlink.nsg13_lv_pmos[ids] from=8u to=9u
 .meas tran i_mser avg @n.xdut.xbuf.xout.xmser.nsg13_lv_nmos[ids] from=8u to=9u
 .meas tran i_esd_hv avg @n.xdut.xesd0.xm2.nsg13_hv_pmos[ids] from=8u to=9u
-.meas tran i_esd_lv avg @n.xdut.xesd0.xm4.nsg13_lv_pmos[ids] from=8u to=9u
+.meas tran i_esd_lv avg @n.xdut.xesd0.xm5.nsg13_lv_pmos[ids] from=8u to=9u
 .meas tran i_inner_n avg @n.xdut.xmux.x0.xm3.nsg13_lv_nmos[ids] from=8u to=9u
 .meas tran i_inner_p avg @n.xdut.xmux.x0.xm4.nsg13_lv_pmos[ids] from=8u to=9u
 .meas tran share_mpr_na param='abs(i_mpr)*1e9'

@@ -146,3 +146,31 @@ the model limits junction current per instance, so its hv PMOS takes a large sha
 diodes of each kind bring the pad to 5.6 V at 1.2 A and to -4.3 V at -1.2 A, against 6.6 V and -6.8 V
 for the kit pad. The ESD benches at tt confirm it: the pad peak of esd_in is 0.63 to 0.95 of the kit
 pad's over the four zaps, and the rppd carries 0.85 to 1.17 mA/um.
+
+Kit antenna diode stalls the ESD zaps
+-------------------------------------
+The first zap deck with the kit's analog pad beside lucamux made no progress past 73 ps, at time steps
+near 10 fs (``signoff sim signoff/lucamux.toml esd_pos_vss --corner tt``, first cut of the deck). The
+stall is in the ``dantenna`` diode of the pad's secondary protection. Its ``darea`` model has
+nbv = 48.9, with which ngspice computes a breakdown voltage below 0 V, so the diode current jumps where
+it leaves its forward branch at -3 vt, and the model's 700 ns transit time turns the jump into a step
+of stored charge. The zap decks now set the transit time of ``darea`` to 0 before the run. Only the
+reference's secondary uses that model, and it carries microamps behind 110 kOhm of series resistance,
+so the pad and resistor figures do not rest on its stored charge. The same diode sits on the gate of
+the kit's supply clamp, which the bench model of the clamp leaves out.
+
+Clamp currents read from the far terminal
+-----------------------------------------
+The first zap run read each clamp's current as PSP's ``ide``. PSP gives its terminal currents in its
+own drain-source order, which turns when vds changes sign, so while a clamp conducts backwards ``ide``
+is the current of its far terminal and leaves out the junction at the pad. The lv PMOS secondary of
+``esd_in`` read 0.034 mA in the positive zap against vss while its series resistor carried 2.1 mA
+(``signoff sim signoff/lucamux.toml esd_pos_vss --corner tt``). The decks now take the larger peak of
+``ide`` and ``ise`` for every clamp, and that secondary reads 1.32 mA (4.4 mA/um).
+
+Zap run time
+------------
+With 50 ps steps over the whole 600 ns, a zap of lucamux and the reference pad took about 43 s at tt.
+The step is now capped at 1 ns instead. The truncation error keeps it near 50 ps over the rise (184
+points in the first 10 ns), a zap takes about 7 s, and the pad and resistor ratios agree with the
+50 ps run to three digits in every zap (``signoff sim signoff/lucamux.toml esd_* --corner tt``).
