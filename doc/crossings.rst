@@ -96,6 +96,11 @@ Every row holds at every crossing. The pin leakage peaks at 3.38 nA at ff_passiv
 ``ctrl`` was still the hand-written decode in that run. The routed ``ctrl`` that replaced it adds
 about 20 nA of power-down current at ff_hot (input path note), well inside the 200 nA row.
 
+After the pad cell was resized (two kit ESD diodes each way, 100 um hv primaries, 2 kOhm rppd, stacked
+secondaries), the leak bench was run once more at ff_passives_slow (``signoff sim crossings/crossings.toml
+leak --corner ff_passives_slow``, schematic): 1.93 nA worst, at a selected pin at 0 V (powered down
+1.53 nA, unselected 1.12 and 1.75 nA). The other benches of the table were not rerun with the new cell.
+
 We chose sf at 1.08 V and 70 C because slow NMOS, fast PMOS, low supply and heat leave the least headroom
 for the pair at 0.15 V in. There the pair keeps 0.22 V of Vsd, about 8 Ut, and the function error is
 0.11 mV against the 2 mV row. We ran fs at 1.08 V and 0 C because the slow PMOS pair needs the most Vsg

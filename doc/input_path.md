@@ -8,14 +8,19 @@ All figures below are from the schematic netlists (`make netlists`), simulated w
 
 | Device | Type | W/L (um) | Connection | Reason |
 |---|---|---|---|---|
-| M1 | sg13_hv_nmos, ng=50 | 500/0.45 | pad to vss, gate and source at vss | primary, width left by the leakage budget |
-| M2 | sg13_hv_pmos, ng=36 | 360/0.4 | pad to vdd, gate and source at vdd | primary, width left by the leakage budget |
-| R1 | rppd | 1/5.5 | pad to core | 1.5 kOhm nominal, limits the secondary current |
-| M3 | sg13_lv_nmos | 0.15/0.13 | core to vss, gate grounded | secondary, minimum size behind R1 |
-| M4 | sg13_lv_pmos | 0.15/0.13 | core to vdd, gate tied | secondary, minimum size behind R1 |
+| D1, D2 | diodevdd_2kv | kit cell | pad to vdd | pulse path; one diode of each kind left the pad 2.4 V above the kit's analog pad at 1.2 A |
+| D3, D4 | diodevss_2kv | kit cell | vss to pad | pulse path, as D1 and D2 |
+| M1 | sg13_hv_nmos, ng=10 | 100/0.45 | pad to vss, gate and source at vss | primary beside the diodes, 0.30 nA at ff_hot with the pin at vdd |
+| M2 | sg13_hv_pmos, ng=10 | 100/0.4 | pad to vdd, gate and source at vdd | primary beside the diodes, 0.51 nA at ff_hot with the pin at 0 V |
+| R1 | rppd | 2/15 | pad to core | 2.0 kOhm nominal, 1.3 mA/um with 5 V across it |
+| M3, M4 | sg13_lv_nmos | 0.3/0.13 each | core to vss, two in series, gates at vss | secondary, 0.07 nA at ff_hot |
+| M5, M6 | sg13_lv_pmos | 0.3/0.13 each | core to vdd, two in series, gates at vdd | secondary, 0.29 nA at ff_hot |
 
-The primaries are sized by leakage alone. Their ESD strength has not been verified, because the project has no
-ESD pulse benches yet, and the widths must be reviewed once a pulse model or bench exists.
+The kit's ESD diodes carry the pulse, since the kit's MOS junctions grow only linearly past a few mA a
+device, and the hv primaries stay as the specification asks, at a width set by leakage. The secondaries are
+stacked because a single minimum device spreads its off-current over more than a decade under local
+mismatch, and a longer one leaks more in this kit. The ESD benches judge the cell against the kit's analog
+pad (see the datasheet). The cell's history is in `doc/failures.rst`.
 
 ## tsw
 
@@ -50,7 +55,8 @@ Vds = 1.32 V, Vgs = 0) from a transient of single devices:
 | hv NMOS | 10/0.45 | 0.030 |
 | hv PMOS | 10/0.4 | 0.051 |
 
-The per-device pin currents were taken from a deck with four `esd_in` and one `mux4`, where an ammeter was
+The per-device table below belongs to the first cut of `esd_in` (500 and 360 um primaries, one 0.15/0.13 um
+secondary each way, 1.5 kOhm), and is kept because the switch shares in it still hold. The per-device pin currents were taken from a deck with four `esd_in` and one `mux4`, where an ammeter was
 placed in series with every device terminal on the pad, core and pin nodes. The pad was driven directly in
 steps of vdd/4 held 4 us, and each current is the average over the last 1.5 us of a step. `out` came from an
 ideal follower of `inp` (or was forced to vss with `inp` at vdd in power-down). That deck is not kept in the
@@ -92,24 +98,29 @@ held 10 us, and every pin current is averaged over the last 4 us of each step. T
 selected with its pin at 0 V, at vdd and swept, the same with channel 3 selected, and power-down with every
 pin swept. Besides `i_pin_max_na`, it prints the largest magnitude for each pin role.
 
-Run `signoff sim signoff/lucamux.toml leak --corner ff_hot` on the schematic (24 s of ngspice):
+Run `signoff sim signoff/lucamux.toml leak --corner ff_hot` (the resized `esd_in` schematic with the
+extracted core):
 
 | Figure | nA |
 |---|---|
-| i_pin_max_na | 3.27 |
-| i_selected_max_na | 3.27 |
-| i_unselected_sel_low_max_na | 2.63 |
-| i_unselected_sel_high_max_na | 3.19 |
-| i_unselected_sel_swept_max_na | 3.19 |
-| i_powerdown_max_na | 2.96 |
+| i_pin_max_na | 1.91 |
+| i_selected_max_na | 1.91 |
+| i_unselected_sel_low_max_na | 1.12 |
+| i_unselected_sel_high_max_na | 1.75 |
+| i_unselected_sel_swept_max_na | 1.75 |
+| i_powerdown_max_na | 1.53 |
 
-The largest current is at a selected pin held at 0 V. It is 0.46 nA above the per-device table because the
-buffer output stays 13 mV above `inp` there, which puts that voltage across the three unselected inner
-switches. The same 13 mV on `out` and on every unselected `mid` is the reason the unselected case with the
-selected pin at 0 V reads 2.63 nA against 2.96 nA in the table: it gives the outer NMOS a Vgs of -13 mV.
-The testbench also prints the share of each pad and outer-switch device of pin 0 at 0 V, once unselected
-beside a selected pin at vdd and once selected (`share_unselected_*_na`, `share_selected_*_na`). The
-full per-device split over every case is the table above.
+The largest current is at a selected pin held at 0 V: the hv PMOS primary (0.51 nA), the stacked lv PMOS
+(0.29 nA), and 0.96 nA through the selected switch, which is gate current of its NMOS halves and the
+leakage of the unselected inner switches on `inp`. In power-down with the pin at vdd, the outer NMOS of
+the channel carries 1.07 nA of the 1.53 nA. The first cut of the cell read 3.27 nA here on the schematic.
+
+The `leak_mismatch` testbench holds the worst pin states of this one (power-down at vdd, selected at 0 V,
+unselected at vdd and at 0 V beside a selected pin at 0 V, and unselected at 0 V beside a selected pin
+at vdd) for 4 us each, and CI runs it on 30 fixed-seed mismatch samples at ff_hot.
+The leak testbench also prints the share of each pad and outer-switch device of pin 0, at 0 V unselected
+beside a selected pin at vdd, at 0 V selected, and at vdd powered down (`share_unselected_*_na`,
+`share_selected_*_na`, `share_powerdown_*_na`).
 
 ## Power-down current by device
 
@@ -126,11 +137,11 @@ ff_hot. The shares are taken with every pin at 0 V (8 to 9 us). Currents in nA, 
 | CS-stage source, three units | 0.024 | 0.92 |
 | link switch `MLINK` | 0.001 | 0.05 |
 | feedback series switch `MSER` | 0.025 | 1.08 |
-| ESD clamps, lv and hv PMOS of four pads | 0.087 | 8.94 |
+| ESD clamps, hv PMOS and stacked lv PMOS of four pads | 0.039 | 3.18 |
 | inner mux switches of four channels | 0.10 | 4.57 |
-| rest: `ctrl`, the bias cell and every device not listed | 1.43 | 38.3 |
-| total supply current | 1.68 | 54.5 |
+| rest: `ctrl`, the bias cell and every device not listed | 1.46 | 38.5 |
+| total supply current | 1.67 | 48.9 |
 
-At ff_hot the devices not split out, the routed `ctrl` first among them, and the pad clamps carry most
-of the current. The buffer's PMOS
-mirror takes 1.6 nA, since `pg` is pulled to vdd and every device on it has zero Vsg.
+At ff_hot the devices not split out, the routed `ctrl` first among them, carry most of the current. The
+resized pad cell takes 3.2 nA where the first cut took 8.9 nA. The buffer's PMOS mirror takes 1.6 nA,
+since `pg` is pulled to vdd and every device on it has zero Vsg.
