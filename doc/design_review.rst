@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the plan, and
 a second review of the plan added R15 and R16. A third round, on the plan for drawing the core, the model
 and the logic, added R17 to R26; its reviewer also ran the power-down checker on an amplifier written
-after the published power-down example. Each line gives the failing case as it was worked, its severity,
+after the published power-down example. A fourth round, on the built design and on the plan beyond the
+specification (the faster checker, ESD pulse benches, leakage under mismatch and the 1.8 V
+electrode-bias channel), added R27 to R40. The bias channel is not built yet, so its four findings (R32
+to R34 and R37) name the rows that will cover them, and those rows stand in ``signoff/pending``. Each line gives the failing case as it was worked, its severity,
 the fix, and the test or run that covers it now. "Schematic" runs are ``signoff sim`` or ``signoff run``
 on the schematic netlists, "extracted" runs simulate the drawn ``buffer_core`` after extraction.
 
@@ -68,7 +71,9 @@ on the schematic netlists, "extracted" runs simulate the drawn ``buffer_core`` a
      - minor
      - None to the circuit. The wake and powerdown benches print the peak supply current and the charge
        into the selected pin at each change.
-     - Wake and powerdown benches: 0.2 to 0.6 mA peak over the corners and under 0.1 pC.
+     - Wake and powerdown benches (``signoff sim`` at tt, ss_cold and ff_hot, extracted core): 0.32 to
+       0.87 mA peak at wake and 0.24 to 0.63 mA at entry to power-down. Up to 0.135 pC leaves the selected
+       pin at wake, which is ``inp`` falling from vdd to the input, and under 0.001 pC moves at entry.
    * - R9
      - Slew and settling were budgeted too optimistically; at 1 MHz and 50 deg settling reaches about
        2.05 us.
@@ -182,3 +187,93 @@ on the schematic netlists, "extracted" runs simulate the drawn ``buffer_core`` a
      - minor
      - Accepted, since the 10 kOhm sources absorb the charge within the slew time.
      - The settle bench prints the charge into the newly selected pin.
+   * - R27
+     - Under local mismatch the leak row fails: 30 fixed-seed samples of the worst pin states at ff_hot
+       ranged from 3.21 to 5.62 nA, since a single 0.15/0.13 um secondary NMOS spreads its off-current over
+       more than a decade.
+     - serious
+     - Secondaries stacked two high at 0.3/0.13 um, narrower hv primaries beside the kit's ESD diodes.
+     - Row input_leakage_mismatch (every one of 30 samples under 5 nA at ff_hot, ``leak_mismatch`` bench).
+   * - R28
+     - Lengthening the lv secondaries to cut their mismatch would raise the nominal pin current to about
+       6.3 nA, because the lv threshold falls with length in this kit.
+     - serious
+     - Stacking instead of length; a resize is kept only when both leak rows pass.
+     - Rows input_leakage and input_leakage_mismatch.
+   * - R29
+     - Under 2 kV HBM the pad cell's pulse current went through 0.15 um lv secondaries (31 to 42 mA/um)
+       and a 1 um rppd, with more leakage and pin capacitance than the kit's analog pad.
+     - serious
+     - The kit's ESD diode pair, two of each, as the pulse path beside 100 um hv clamps, and a 2 kOhm rppd
+       2 um wide. The cell is judged against the kit's analog pad in the same run.
+     - Rows esd_pos_vss_pad, esd_neg_vss_pad, esd_pos_vdd_pad and esd_neg_vdd_pad with their ``_res``
+       rows, and the planted fault drop_esd_diodes, which fails esd_neg_vss_pad.
+   * - R30
+     - The kit's PSP junctions grow only linearly past IMAX, so MOS clamp and secondary currents at 1 A are
+       artefacts, and the IO library's own pad diodes carry only milliamps.
+     - serious
+     - The pulse path runs through the esd.lib diodes, which have a forward fit, in our cell and in the
+       reference pad. MOS clamp and secondary currents are printed, not judged.
+     - The ESD benches, which print every clamp device's current.
+   * - R31
+     - Replacing the checker's push by ``.tf`` or AC runs saves nothing, because each starts from a fresh
+       operating point.
+     - serious
+     - Nets that closed switches hold at the case's own operating point are not pushed. Every case is a
+       point of one DC sweep a worker, which starts from the point before, and the remaining nets are
+       pushed net by net across the cases. The budget is 60 s a corner for both views, 120 s with the
+       pull-up fault in.
+     - The checker's pushed and held counts and its time in the signoff log; checker tests
+       ``chain_of_switches_held``, ``switch_to_floating_node``, ``weak_switch_pushed``.
+   * - R32
+     - A transmission gate at the bias pin has about 180 kOhm at 0.9 V with 1.62 V of drive, so a 1 MOhm
+       divider behind it reads about 18% low.
+     - serious
+     - An hv NMOS foot switch under the lower arm and an hv NMOS tap switch, both at low channel voltage.
+     - Rows bias_gain_error and bias_settle, pending with the channel.
+   * - R33
+     - With vdd off, a cross-coupled level shifter keeps whatever state it reached when vdd_bias came up,
+       and one state turns the bias channel on while the chip sleeps.
+     - serious
+     - A vdd detector on vdd_bias that forces the drive low, shown by transients with vdd_bias first.
+     - Row bias_power_sequence, pending with the channel.
+   * - R34
+     - A gain row taken at 0.675 V would mostly measure the buffer's offset (0.47% of the reading).
+     - serious
+     - Gain as the slope between 0.9 V and the corner's top input, so the offset drops out.
+     - Rows bias_gain_error and bias_gain_sigma, pending with the channel.
+   * - R35
+     - CI spent two thirds of its 1596 s on one planted fault, with 17 minutes a view at ss_cold.
+     - serious
+     - As R31. The pull-up fault now costs one pushed net a case.
+     - The CI time in the README, and the checker's time a corner in the signoff log.
+   * - R36
+     - The overlap figures of R8 were out of date.
+     - minor
+     - Restated from the wake and powerdown benches' printed output (R8 above).
+     - Wake and powerdown benches.
+   * - R37
+     - The bias benches would drive the line to 1.8 V while vdd_bias is 1.62 V at ss_cold.
+     - minor
+     - The top input at each corner is the lower of 1.8 V and vdd_bias.
+     - Row device_ratings at ss_cold, pending with the channel.
+   * - R38
+     - A switch away from a pin at vdd settled in 1.5 to 1.8 us, close to 2 us, and no row held it.
+     - minor
+     - A row of our own at every corner, away from a pin at vdd and from one at 0 V, to a channel at
+       0.15 V.
+     - Rows settle_rail_vdd and settle_rail_gnd (``settle_rail`` bench).
+   * - R39
+     - The gate antenna diode of the kit's supply clamp stalls every HBM transient near 0.6 ns, positive
+       zaps crawl without capacitance at the pin, and the IO cells' substrate is not tied.
+     - minor
+     - A bench model of the supply clamp from the same kit parts without that diode, 1 pF at the pin,
+       ``sub!`` tied to vss, each stated in the benches.
+     - The ESD benches' run times in their logs.
+   * - R40
+     - Holding the pad cell's resistor current to the reference pad's simulated one would score a harder
+       secondary as worse, since the reference's secondary diodes barely conduct in the model.
+     - minor
+     - The resistor is held to the reference's design point, its pad peak less one diode drop across
+       584 Ohm and 1 um. Core-side peaks and secondary currents are printed, not judged.
+     - Rows esd_pos_vss_res, esd_neg_vss_res, esd_pos_vdd_res and esd_neg_vdd_res.
