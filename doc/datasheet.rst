@@ -31,7 +31,8 @@ Block diagram
    * - Block
      - Contents
    * - ``esd_in``
-     - hv gate-grounded NMOS and gate-tied PMOS primaries, a 1.5 kOhm rppd resistor, lv secondaries
+     - two kit ESD diodes to each rail as the pulse path, hv gate-grounded NMOS and gate-tied PMOS
+       primaries, a 2 kOhm rppd resistor, lv secondaries stacked two high
    * - ``tsw``
      - T-switch: two series NMOS with small PMOS, and an NMOS shunt from the middle node to ``out``
    * - ``bias``
@@ -90,10 +91,14 @@ Power-down (en = 0)
    ``d2``), ``iref`` and ``out`` to vss. The feedback series switch opens, so ``out`` and the ADC
    capacitor are not driven to the supply. The bias mirror's gate is pulled to vss. Every matched pair
    then has equal voltages at gate, drain, source and bulk for any state of the pins. The supply current
-   is a leakage current, at most 54 nA at ff_hot, most of it in ``ctrl`` and the pad clamps.
+   is a leakage current, under 50 nA at ff_hot, most of it in ``ctrl``.
 
 Changing sel while active makes the new switch before the old one breaks. The charge that flows into the
-newly selected pin is printed by the settle testbench (about 0.025 pC at tt).
+newly selected pin is printed by the settle testbench (about 0.025 pC at tt). After a switch away from a
+pin at vdd, ``inp`` falls from vdd to the new input, and 0.11 to 0.14 pC leaves the newly selected pin
+(``settle_rail``). At wake-up the selected pin gives up to 0.135 pC as ``inp`` falls from vdd, and the
+supply sees 0.32 to 0.87 mA for well under a microsecond; at entry to power-down the peak is 0.24 to
+0.63 mA and under 0.001 pC moves (wake and powerdown testbenches, every corner, extracted core).
 
 Electrical characteristics
 --------------------------
@@ -173,6 +178,117 @@ to 150 Hz. The output figure is all the noise that the 2 pF sees, which is what 
 estimate from ``.noise``, since ngspice has no periodic noise analysis. The off-isolation comes from an
 AC run with channel 1 unselected and driven, channel 0 selected. The schematic has no pad, package or
 substrate coupling, which will set the isolation of a real chip far below these figures.
+
+Input pins
+----------
+
+The pin figures below come from the resized ``esd_in`` schematic with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Pin capacitance of in0 at 0.275 V, selected
+     - 315 fF at tt, 315 fF at ff_hot
+     - ``signoff sim benches/datasheet.toml pin_cap``
+   * - Pin capacitance, unselected or powered down
+     - 211 fF at tt, 212 fF at ff_hot
+     - ``signoff sim benches/datasheet.toml pin_cap``
+   * - Pin leakage, 30 fixed-seed mismatch samples of the worst pin states at ff_hot
+     - 1.91 to 2.60 nA, mean 2.09 nA, sigma 0.15 nA
+     - ``signoff sim signoff/lucamux.toml leak_mismatch --corner ff_hot --samples 30``
+
+The selected figure includes the buffer input behind the closed switch, taken at 10 kHz, well inside
+the loop bandwidth. The kit's analog pad measures 293 fF in the same way. The mismatch row holds every
+one of 30 samples under 5 nA, on a short testbench of the worst pin states (power-down with the pin at
+vdd, selected at 0 V, unselected at vdd and at 0 V beside a selected pin at 0 V, and unselected at 0 V
+beside a selected pin at vdd). The worst sample is an unselected pin at 0 V beside a selected pin at vdd,
+where the outer NMOS of the channel carries most of the current.
+
+A switch away from a pin pulled to a rail (an electrode that came off) settles more slowly than a switch
+inside the input range, because the buffer must first leave the rail and then slew about 1 V. The
+``settle_rail`` rows hold both cases to 2 us at every corner, with the band of the settle rows. A switch
+away from a pin at vdd to a channel at 0.15 V is the slower, 1.48 to 1.78 us, with ss_cold the worst; a
+switch away from a pin at 0 V takes 0.51 to 0.57 us (``signoff sim signoff/lucamux.toml settle_rail``,
+each corner, extracted core).
+
+ESD
+---
+
+SPICE has no snapback, avalanche or failure model, so the testbenches cannot show that a clamp survives.
+They show where a 2 kV human-body-model pulse goes, and they judge ``esd_in`` against the kit's own
+analog pad, ``sg13g2_IOPadAnalog``, under the same models in the same run. The kit's MOS junctions grow
+only linearly beyond a few milliamps a device, so the pulse path of both cells is the kit's ESD diodes
+(``diodevdd_2kv``, ``diodevss_2kv``), which have a forward fit for pulse current. The reference pad is
+simulated with those diodes in place of its own pad diodes.
+
+The tester is 100 pF charged to 2 kV, 1.5 kOhm and 7.5 uH, with 1 pF from the pin to the tester's
+ground. Into a short it gives 1.22 A peak, 8.6 ns rise and 150 ns decay, inside the rows of 1.2 to
+1.48 A, 2 to 10 ns and 130 to 170 ns. Each zap hits in0 with the other rail floating, and the rest of
+lucamux unpowered.
+
+The supply network assumed around the pin is one supply clamp like the kit's ``sg13g2_IOPadVdd``
+between vdd and vss (an RC-triggered hv NMOS, 757/0.6 um), 100 pF of decoupling, and the substrate at
+vss. The bench model of the clamp is built from the kit's parts without the gate antenna diode of the
+kit cell, which stalls the transient, and at the width of the kit's CDL netlist, since its SPICE netlist
+lists fewer fingers.
+
+Figures at tt (``signoff sim signoff/lucamux.toml esd_* --corner tt``, ``esd_in`` schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Zap on in0
+     - Pad peak, esd_in / kit pad (V)
+     - Pad ratio (row: at most 1)
+     - rppd current, esd_in / kit design point (mA/um)
+     - Resistor ratio (row: at most 1)
+     - Core side to vss / vdd, esd_in (V)
+     - vdd to vss, esd_in (V)
+   * - positive against vss
+     - 12.2 / 12.9
+     - 0.95
+     - 1.05 / 20.9
+     - 0.05
+     - 8.1 / 1.0
+     - 7.1
+   * - negative against vss
+     - 4.3 / 6.9
+     - 0.63
+     - 0.85 / 10.6
+     - 0.08
+     - 1.0 / 1.0
+     - 0.01
+   * - positive against vdd
+     - 5.7 / 6.8
+     - 0.84
+     - 1.17 / 10.4
+     - 0.11
+     - 1.0 / 1.0
+     - 0.01
+   * - negative against vdd
+     - 11.8 / 13.6
+     - 0.86
+     - 0.85 / 22.1
+     - 0.04
+     - 1.0 / 8.4
+     - 7.5
+
+The pad peak of ``esd_in`` is judged against the kit pad's, since both conduct through the same diodes.
+The rppd current per um is judged against the kit pad's design point, its own pad peak less one diode
+drop across its 584 Ohm and 1 um secondary resistor. The kit pad's simulated resistor current (0.13 to
+0.19 mA/um) is no bound, because its secondary diodes barely conduct in the model, so a secondary that
+clamps harder would score worse. The core-side voltages, the secondary currents (the stacked lv PMOS
+carries an estimated 4.4 to 5.0 mA/um in the positive zaps) and the clamp currents rest on MOS
+junctions beyond their fitted range, so they are printed by the testbenches and not judged.
+
+The two zaps that cross into the other rail (positive against vss, negative against vdd) end in the
+supply clamp and put 7.1 to 7.5 V across vdd and vss at 1.2 A, with the kit pad at 7.0 to 7.2 V. That
+is the clamp's own on-current limit with its gate fully driven, far outside its fitted range and above
+what lv devices between the rails can take, so a chip that uses lucamux needs more clamp width or more
+supply pads than the network assumed here.
 
 Model
 -----
@@ -331,6 +447,8 @@ Section V.A. lucamux departs from it as follows.
   corner.
 - The checker takes node voltages from ngspice operating points of the whole circuit, over 972 boundary
   conditions a corner on the schematic and on the extracted core, in place of static voltage propagation.
+  It pushes 100 nA into every matched terminal's own net that no closed switch holds in the case's
+  operating point, and reports the net as floating when it moves more than 200 mV.
 
 Verification
 ------------
@@ -338,10 +456,14 @@ Verification
 ``make check`` runs the tool tests, the layout rules and ``signoff run`` on both configurations. Every
 row above is simulated at its corners there. The crossing corners of the ranges (sf and fs at 1.08 V,
 ss hot, ff at low supply, passives crossed against transistors) were run once outside CI on the
-schematic, and every row held there (``doc/crossings.rst``). Four planted faults are caught: a miswired
-unit of the drawn pair (lvs), a missing ``fb`` pull-up (pd_pairs on both views), an enlarged Miller
-capacitor (settling) and swapped sel bits in the RTL (the logic bench).
+schematic, and every row held there (``doc/crossings.rst``). The resized pad cell was run once more at
+ff_passives_slow, where the leak bench reads 1.93 nA. Five planted faults are caught: a miswired unit of
+the drawn pair (lvs), a missing ``fb`` pull-up (pd_pairs on both views), an enlarged Miller capacitor
+(settling), swapped sel bits in the RTL (the logic bench), and a pad cell without its ESD diodes (the pad
+peak of the negative zap against vss).
 
-Not verified: the ESD strength of the pad cell (no pulse bench exists), ageing itself (ngspice has no
-ageing model, so the power-down terminal difference stands in for it), and a checker group for cascoded
-mirrors (a listed miss of the checker's tests; lucamux has no cascode).
+Not verified: the ESD strength of the pad cell beyond the comparison with the kit's analog pad (SPICE
+has no failure model), ageing itself (ngspice has no ageing model, so the power-down terminal difference
+stands in for it), and a checker group for cascoded mirrors (a listed miss of the checker's tests;
+lucamux has no cascode). The 1.8 V electrode-bias channel that the specification names as later work is
+not built, and ``buffer_out`` and ``bias`` are not drawn.

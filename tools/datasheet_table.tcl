@@ -18,8 +18,8 @@ proc read_text {path} {
 }
 
 # LIMITS
-# Reads the [[spec]] tables of a locked limits file: name, min, max, unit, about, stretch
-proc read_limits {path} {
+# Reads the [[spec]] tables of a limits file or a configuration: name, min, max, unit, about, stretch
+proc read_limits {path {required 1}} {
     set rows {}
     set row {}
     foreach line [split [read_text $path] \n] {
@@ -50,7 +50,7 @@ proc read_limits {path} {
     if {[dict size $row]} {
         lappend rows $row
     }
-    if {![llength $rows]} {
+    if {![llength $rows] && $required} {
         fail "$path holds no \[\[spec\]\] row"
     }
     return $rows
@@ -116,6 +116,9 @@ set views {
     flow_setup "routed netlist"
     flow_hold "routed netlist"
     flow_violations "routed layout"
+    esd_network_peak "tester alone"
+    esd_network_rise "tester alone"
+    esd_network_decay "tester alone"
 }
 
 # TABLE
@@ -135,7 +138,8 @@ foreach config $configs {
     set name [file rootname [file tail $config]]
     set limits [file join [file dirname $config] $name.limits.toml]
     set values [read_values [file join build signoff $name spec values.csv]]
-    foreach row [read_limits $limits] {
+    # the locked rows first, then the configuration's own
+    foreach row [concat [read_limits $limits] [read_limits $config 0]] {
         set row_name [dict get $row name]
         if {![dict exists $values $row_name]} {
             fail "no value of $row_name in build/signoff/$name/spec/values.csv: run signoff run $config first"
@@ -149,7 +153,13 @@ foreach config $configs {
                 set typical $value
             }
         }
-        set limit [expr {[dict get $row max] ne "" ? "at most [dict get $row max]" : "at least [dict get $row min]"}]
+        if {[dict get $row min] ne "" && [dict get $row max] ne ""} {
+            set limit "[dict get $row min] to [dict get $row max]"
+        } elseif {[dict get $row max] ne ""} {
+            set limit "at most [dict get $row max]"
+        } else {
+            set limit "at least [dict get $row min]"
+        }
         set about [dict get $row about]
         if {[dict get $row stretch]} {
             append about " (stretch)"

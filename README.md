@@ -27,14 +27,14 @@ driven through 10 kOhm.
 the stock OpenROAD flow, whose SPICE view is generated from the routed netlist. Every bench of the models
 configuration simulates the extracted core, with the other leaves as schematics. Each figure is the worst
 over the corners of its row (tt 1.2 V 27 C, ss_cold 1.08 V 0 C, ff_hot 1.32 V 70 C) from one `make check`
-run on a clean clone, in which both configurations ended in SIGNOFF PASS. "lucamux" in the run column is
-`signoff run signoff/lucamux.toml` and "buffer_core" is `signoff run signoff/buffer_core.toml`. The
-datasheet (`doc/datasheet.rst`) gives min, typ and max for every row.
+run on a clean clone (`.ci/run`, 8 cores), in which both configurations ended in SIGNOFF PASS. "lucamux"
+in the run column is `signoff run signoff/lucamux.toml` and "buffer_core" is `signoff run
+signoff/buffer_core.toml`. The datasheet (`doc/datasheet.rst`) gives min, typ and max for every row.
 
 | Row | Limit | Worst figure | Corner | View | Run |
 |---|---|---|---|---|---|
 | Function error, typical (function_tt) | 2 mV | 0.088 mV | tt | extracted | lucamux |
-| Function error, every corner | 2 mV | 0.39 mV | ff_hot | extracted | lucamux |
+| Function error, every corner | 2 mV | 0.40 mV | ff_hot | extracted | lucamux |
 | Buffer offset sigma, 30 seeds | 2 mV | 0.71 mV | tt | extracted | buffer_core, lucamux |
 | Buffer offset sigma, stretch | 1 mV | 0.71 mV | tt | extracted | lucamux |
 | Matched-pair difference in power-down | 10 mV | 0.041 mV | ff_hot | schematic and extracted | lucamux |
@@ -44,8 +44,8 @@ datasheet (`doc/datasheet.rst`) gives min, typ and max for every row.
 | Loop phase margin, 2 pF | 50 deg min | 65.5 deg | ff_hot | extracted | lucamux |
 | Loop gain margin, 2 pF | 10 dB min | 16.0 dB | ss_cold | extracted | lucamux |
 | Active supply current, bias included | 40 uA | 14.6 uA | tt | extracted | lucamux |
-| Power-down supply current | 200 nA | 54.0 nA | ff_hot | extracted | lucamux |
-| Pin leakage, 0 V to vdd, every mode | 5 nA | 3.35 nA | ff_hot | extracted | lucamux |
+| Power-down supply current | 200 nA | 48.5 nA | ff_hot | extracted | lucamux |
+| Pin leakage, 0 V to vdd, every mode | 5 nA | 1.91 nA | ff_hot | extracted | lucamux |
 | Model settling against the transistors | 15% | 14.2% | ss_cold | model and extracted | lucamux |
 | Logic bench failures | 0 | 0 | tt | RTL and model | lucamux |
 | Unknown outputs after reset | 0 | 0 | tt | RTL | lucamux |
@@ -53,21 +53,48 @@ datasheet (`doc/datasheet.rst`) gives min, typ and max for every row.
 | Hold slack, slow and fast, 5% derate | 0 ns min | 40.1 ns | fast | routed netlist | lucamux |
 | Route violations | 0 | 0 | | routed layout | lucamux |
 
+Rows of our own, beyond the specification, in the same run:
+
+| Row | Limit | Worst figure | Corner | View | Run |
+|---|---|---|---|---|---|
+| Pin leakage, each of 30 mismatch samples of the worst pin states | 5 nA | 2.59 nA | ff_hot | extracted | lucamux |
+| Settling to 0.1% after a switch away from a pin at vdd, to 0.15 V | 2 us | 1.78 us | ss_cold | extracted | lucamux |
+| Settling to 0.1% after a switch away from a pin at 0 V, to 0.15 V | 2 us | 0.57 us | tt | extracted | lucamux |
+| HBM tester into a short: peak, rise, decay | 1.2 to 1.48 A, 2 to 10 ns, 130 to 170 ns | 1.22 A, 8.6 ns, 150 ns | tt | tester alone | lucamux |
+| ESD pad peak of esd_in over the kit's analog pad, worst of four zaps | 1 | 0.95 (positive against vss) | tt | esd_in schematic | lucamux |
+| ESD rppd current per um over the kit pad's design point, worst of four zaps | 1 | 0.11 (positive against vdd) | tt | esd_in schematic | lucamux |
+
 "Extracted" means the extracted `buffer_core` with `esd_in`, `tsw`, `bias` and `buffer_out` as
 schematics; signoff's own table words every row of a models configuration as "on the schematic". The
 offset bench of `signoff/buffer_core.toml` includes the schematics of `bias` and `buffer_out` from its
 deck, which signoff notes as kit devices in no layout. The pd_pairs row takes the worse of the schematic
 and the extracted netlist at each corner. The drawn core is 30.9 by 55.9 um (1727 um2), with 119 fF of
 extracted wiring capacitance. Our own LU.b and wide-metal spacing check (`make layout-rules`) finds no
-violation on its GDS, with the farthest N+ area 6.1 um from a substrate tie. All four planted faults are
-caught: `pair_unit_miswire` by lvs, `drop_fb_pullup` by pd_pairs, `miller_cap` by settle_up and
-`sel_swap` by the logic bench.
+violation on its GDS, with the farthest N+ area 6.1 um from a substrate tie. All five planted faults are
+caught: `pair_unit_miswire` by lvs, `drop_fb_pullup` by pd_pairs, `miller_cap` by settle_up, `sel_swap`
+by the logic bench and `drop_esd_diodes` by esd_neg_vss_pad.
+
+The pad cell `esd_in` carries a 2 kV human-body-model pulse through two of the kit's ESD diodes to each
+rail, beside 100 um hv MOS clamps, and the ESD benches judge it against the kit's own analog pad in the
+same run. SPICE has no snapback or failure model, so the benches compare the two cells under the same
+models and do not show that a clamp survives. The figures assume one kit-style supply clamp and 100 pF
+of decoupling between vdd and vss (datasheet, ESD). The two zaps that cross into the other rail put 7.1
+to 7.5 V across vdd and vss, the supply clamp's own limit, which a chip that uses lucamux must size for.
+
+The power-down checker runs every boundary case of a corner as a point of one DC sweep a worker, each
+point starting from the solution before it, and pushes only the matched nets that no closed switch
+holds. In the clean-clone run it took 20.0 to 21.4 s a corner for both views of 972 cases on 8 cores,
+with every candidate net held by switches, and 17.3 to 21.8 s with the pull-up fault in, where `fb` is
+pushed in every case. The budget is 60 s a corner and 120 s with the fault in. CI prints the checker's
+counts and times after the configurations.
 
 The model row has the least margin, at ss_cold, where the model cannot follow the switching kick and
-undershoot of the transistors' down step. `signoff/pending` holds one item, a listed miss of the
-checker's tests (cascoded mirrors, which lucamux does not use). The crossings of the ranges were run once
-on the schematic with `make crossings` and are in `doc/crossings.rst`. The ESD strength of the pad cell is
-not verified, since no ESD pulse bench exists yet.
+undershoot of the transistors' down step. The railed-pin settling has the least margin of our own rows,
+at ss_cold, where most of its 1.78 us is the buffer leaving the rail and slewing about 1 V.
+`signoff/pending` lists a listed miss of the checker's tests (cascoded mirrors, which lucamux does not
+use), and the later work of the specification not built yet: the 1.8 V electrode-bias channel with its
+cells and rows, and the drawings of `buffer_out` and `bias`. The crossings of the ranges were run once on
+the schematic with `make crossings` and are in `doc/crossings.rst`.
 
 ## Use
 
@@ -88,9 +115,9 @@ sign-off command installed on the machine, together with ngspice, xschem, Magic,
 OpenROAD with its flow scripts in `$FLOW_HOME`, tclsh, make, KLayout's Python module and the IHP SG13G2
 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed
 off. Both configurations end in SIGNOFF PASS today. One timed run of the whole CI (`.ci/run` on a clean
-clone, 8 cores) took 1424 s, within the 30 minutes that CI aims at. The planted faults take 956 s of it,
-most of that in the pull-up fault, since pd_pairs runs both views at every corner with the fault in. The
-OpenROAD flow on `ctrl` takes about 45 s. No run on a 2-core machine has been timed.
+clone with an empty HOME, 8 cores) took 187 s, within the 15 minutes that we aim at. signoff took 69 s for
+the rows of the models configuration and 42 s for its four planted faults. The OpenROAD flow on `ctrl`
+takes about 45 s of the rest.
 
 ## Ports
 
@@ -113,8 +140,8 @@ OpenROAD flow on `ctrl` takes about 45 s. No run on a 2-core machine has been ti
 | `flow/` | the script and settings that run the stock OpenROAD flow on `ctrl`, and the reader of its reports |
 | `model/` | the real-number SystemVerilog model of the path and its testbenches |
 | `layout/` | `buffer_core.tcl`, the Magic script that draws the core from the kit's device generators |
-| `benches/` | ngspice testbenches; `leak.sp` is written by `make_leak_deck.tcl`; `datasheet.toml` with its decks, outside CI |
-| `tools/` | `pdcheck.tcl`, the power-down stress-symmetry checker; `model_bench.tcl`, which fits and judges the model; `logic_bench.tcl`; `ctrl_spice.tcl`; `common.tcl`, the file and ngspice start-up procedures that both command benches share; `layout_rules.py`, LU.b and wide-metal spacing on a GDS; `layout_picture.py`; `datasheet_table.tcl` |
+| `benches/` | ngspice testbenches; `leak.sp` is written by `make_leak_deck.tcl`; the ESD zaps share `esd_zap.inc`, and their tester, supply clamp and reference pad are in `esd_environment.inc`, which the configuration includes; `datasheet.toml` with its decks, outside CI |
+| `tools/` | `pdcheck.tcl`, the power-down stress-symmetry checker, with its netlist and group reading, its cases and decks, and its results and report in `pdcheck/`; `model_bench.tcl`, which fits and judges the model; `logic_bench.tcl`; `ctrl_spice.tcl`; `common.tcl`, the file and ngspice start-up procedures that both command benches share; `layout_rules.py`, LU.b and wide-metal spacing on a GDS; `layout_picture.py`; `datasheet_table.tcl` |
 | `tests/` | tool tests, their netlists in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the models configuration, the analog configuration of `buffer_core`, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, outside CI |
