@@ -174,3 +174,22 @@ With 50 ps steps over the whole 600 ns, a zap of lucamux and the reference pad t
 The step is now capped at 1 ns instead. The truncation error keeps it near 50 ps over the rise (184
 points in the first 10 ns), a zap takes about 7 s, and the pad and resistor ratios agree with the
 50 ps run to three digits in every zap (``signoff sim signoff/lucamux.toml esd_* --corner tt``).
+
+Power-down checker on one worker under signoff
+----------------------------------------------
+The first parallel checker took its worker count from ``nproc``, and under signoff it ran on one worker
+and took 282 s for tt (``signoff sim signoff/lucamux.toml pdpairs --corner tt``). signoff sets
+OMP_NUM_THREADS to 1 for its simulators, and ``nproc`` reports that in place of the processors the
+process may use. The checker now asks ``nproc`` with that variable removed, so it still follows a
+``taskset`` pinning.
+
+Power-down checker dominated by fresh operating points
+------------------------------------------------------
+With held nets no longer pushed, eight workers still took 67 s for tt, because every case began its own
+DC analysis and so its own gmin stepping, about 130 ms of ngspice a case, against a few ms for a point
+that continues from the one before. Each worker now runs one DC sweep whose points are the cases, with
+the pin ties, select levels and pushes as tables of the swept point. On 40 cases the node voltages agreed
+with the fresh operating points to within 0.4 uV. A tt corner now takes about 15 s for both views. Under
+the pull-up fault a release of the pushed ``fb`` costs a gmin stepping, so the pushes run net by net
+across the cases, and the fault takes about 17 s at ss_cold instead of 164 s with a release after every
+case.
