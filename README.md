@@ -85,8 +85,9 @@ The power-down checker runs every boundary case of a corner as a point of one DC
 point starting from the solution before it, and pushes only the matched nets that no closed switch
 holds. In the clean-clone run it took 20.0 to 21.4 s a corner for both views of 972 cases on 8 cores,
 with every candidate net held by switches, and 17.3 to 21.8 s with the pull-up fault in, where `fb` is
-pushed in every case. The budget is 60 s a corner and 120 s with the fault in. CI prints the checker's
-counts and times after the configurations.
+pushed in every case. Pinned to two cores it took 19.8 to 21.5 s, and 26.9 to 27.3 s with the fault in.
+The budget is 60 s a corner and 120 s with the fault in. CI prints the checker's counts and times after
+the configurations.
 
 The model row has the least margin, at ss_cold, where the model cannot follow the switching kick and
 undershoot of the transistors' down step. The railed-pin settling has the least margin of our own rows,
@@ -117,7 +118,9 @@ kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed
 off. Both configurations end in SIGNOFF PASS today. One timed run of the whole CI (`.ci/run` on a clean
 clone with an empty HOME, 8 cores) took 187 s, within the 15 minutes that we aim at. signoff took 69 s for
 the rows of the models configuration and 42 s for its four planted faults. The OpenROAD flow on `ctrl`
-takes about 45 s of the rest.
+takes about 45 s of the rest. The same run pinned to two cores (`taskset -c 0,1 bash .ci/run`, clean
+clone, empty HOME) took 424 s, within the 30 minutes that CI aims at, with 239 s for the rows and 83 s
+for the faults.
 
 ## Ports
 
