@@ -50,7 +50,7 @@ same netlist with the --schematic subcircuits in place. Each view prints its wor
 matched pair as dv_schematic_mv and dv_extracted_mv, and dv_max_mv is the worse of the two.
 
 A matched terminal on a net that the other member does not share floats when the net moves more than
-[format %.0f [expr {$float_volts * 1e3}]] mV as [format %.0f [expr {$push_amps * 1e9}]] nA is forced into it in power-down, away from the rail it sits at. A net that
+[format %.0f [expr {$float_volts * 1e3}]] mV as [format %.0f [expr {$push_amps * 1e9}]] nA is forced into it or drawn out of it in power-down, away from the rail it sits at. A net that
 closed switches tie to a rail or to a tied pin in the case's own operating point is held and is not pushed.
 Floating terminals are listed and counted in floating_terminals, and any of them sets its view's figure to the
 supply in mV, since leakage alone can hold such a node anywhere between the rails."

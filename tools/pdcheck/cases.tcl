@@ -110,10 +110,10 @@ proc sweep_lines {points candidates vdd} {
             continue
         }
         set node [spice_net $net]
+        set amps [sweep_table $currents]
         set into "0.5 * (1 - tanh((v($node) - [expr {$vdd + $push_reach}]) / 0.05))"
         set out "0.5 * (1 + tanh((v($node) + $push_reach) / 0.05))"
-        lappend lines "bpush[incr index] 0 $node i = max(pdcheck_amps, 0) * $into + min(pdcheck_amps, 0) * $out"
-        set lines [lreplace $lines end end [string map [list pdcheck_amps [sweep_table $currents]] [lindex $lines end]]]
+        lappend lines "bpush[incr index] 0 $node i = max($amps, 0) * $into + min($amps, 0) * $out"
     }
     return $lines
 }
@@ -127,7 +127,7 @@ proc sweep_deck {options netlists points printed candidates vdd output} {
     # can defeat every stepping. A 10 GOhm shunt on each node lets it converge, and a node that passes as held
     # (under 2 MOhm) moves by 0.26 mV at most.
     lappend lines {*}[sweep_lines $points $candidates $vdd] ".option noopiter rshunt=1e10" ".control" \
-        "set num_threads=1" "set numdgt=10" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
+        "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         "dc vpoint 1 [llength $points] 1"
     set vectors [lmap net $printed {format v(%s) [spice_net $net]}]
     lappend lines "wrdata $output [join $vectors " "]" ".endc" ".end"
@@ -215,7 +215,7 @@ proc ngspice_command {options deck} {
     if {[auto_execok $program] eq ""} {
         fail "ngspice ('$program') is not on this machine"
     }
-    # Line buffering keeps the case markers on stdout in step with the convergence notes on stderr.
+    # Line buffering keeps ngspice's output in step with its convergence notes on stderr in the log.
     set command [list $program -b $deck]
     if {[auto_execok stdbuf] ne ""} {
         set command [list stdbuf -oL {*}$command]
