@@ -367,14 +367,14 @@ proc command_run {options} {
         set plan [dict get $plans $name]
         set top_ports [dict get $plan top_ports]
         set switch_devices [dict get $plan switch_devices]
-        set path [file join [dict get $plan folder] points.txt]
-        write_cases $path $cases [dict get $plan names] [dict get $operating rows $name] {}
-        set results [read_cases $path $cases [dict get $plan printed] [dict get $plan candidates]]
         dict set pushes $name {}
         set by_net {}
         foreach case $cases {
-            set needed [case_pushes $case [dict get $results [dict get $case index] values] \
-                [dict get $plan candidates] [dict get $plan vdd]]
+            set values {}
+            foreach net [dict get $plan printed] value [dict get $operating rows $name [list [dict get $case index] ""]] {
+                dict set values [spice_net $net] $value
+            }
+            set needed [case_pushes $case $values [dict get $plan candidates] [dict get $plan vdd]]
             if {[llength $needed] > 0} {
                 dict set pushes $name [dict get $case index] $needed
             }

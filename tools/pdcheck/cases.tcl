@@ -328,7 +328,7 @@ proc run_sweeps {options plans sweeps name} {
             set view [dict get $job view]
             set plan [dict get $plans $view]
             set points [dict get $job points]
-            set table [read_sweep [dict get $job table] [lmap net [dict get $plan printed] {format v(%s) [spice_net $net]}]]
+            set table [read_sweep [dict get $job table] [dict get $plan names]]
             set log [file join [dict get $job folder] [dict get $job log]]
             foreach point $points row $table {
                 if {$row ne ""} {
