@@ -3,8 +3,8 @@ package require Tcl 8.6
 
 # SETTINGS
 set subckt_name ctrl
-set subckt_pins {en sel1 sel0 on0 on1 on2 on3 on_b0 on_b1 on_b2 on_b3 pd pd_b vdd vss}
-set input_ports {en sel1 sel0}
+set subckt_pins {en sel2 sel1 sel0 on0 on1 on2 on3 on4 on_b0 on_b1 on_b2 on_b3 on_b4 pd pd_b vdd vss}
+set input_ports {en sel2 sel1 sel0}
 set supply_pins {VDD vdd VSS vss}
 
 proc fail {message} {
