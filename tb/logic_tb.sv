@@ -6,30 +6,31 @@ module logic_tb;
     localparam real SETTLE_LIMIT_NS = 2000.0;
     localparam real BAND            = 1.0e-3;   // settling band, as a fraction of the step
     localparam real VSS_TOLERANCE   = 1.0e-4;   // V, out in power-down
-    localparam logic [9:0] POWER_DOWN = 10'b0000_1111_10;   // {on3..on0, on_b3..on_b0, pd, pd_b}
+    localparam logic [11:0] POWER_DOWN = 12'b00000_11111_10;   // {on4..on0, on_b4..on_b0, pd, pd_b}
 
     real in0 = 0.15, in1 = 0.2333, in2 = 0.3167, in3 = 0.40;
-    logic en, sel1, sel0;
-    logic on0, on1, on2, on3, on_b0, on_b1, on_b2, on_b3, pd, pd_b;
+    logic en, sel2, sel1, sel0;
+    logic on0, on1, on2, on3, on4, on_b0, on_b1, on_b2, on_b3, on_b4, pd, pd_b;
     real out;
 
     int failures = 0;
     int unknown_outputs = 0;
 
     ctrl dut (
-        .en(en), .sel1(sel1), .sel0(sel0),
-        .on0(on0), .on1(on1), .on2(on2), .on3(on3),
-        .on_b0(on_b0), .on_b1(on_b1), .on_b2(on_b2), .on_b3(on_b3),
+        .en(en), .sel2(sel2), .sel1(sel1), .sel0(sel0),
+        .on0(on0), .on1(on1), .on2(on2), .on3(on3), .on4(on4),
+        .on_b0(on_b0), .on_b1(on_b1), .on_b2(on_b2), .on_b3(on_b3), .on_b4(on_b4),
         .pd(pd), .pd_b(pd_b)
     );
 
     // The offset is held at zero, so out settles onto the selected level itself.
+    // The model has no bias channel, so on4 stays out of it and its input node holds during codes 1xx.
     lucamux_model #(.VOS(0.0)) model (
         .in0(in0), .in1(in1), .in2(in2), .in3(in3),
         .on({on3, on2, on1, on0}), .pd(pd), .out(out)
     );
 
-    wire logic [9:0] outputs = {on3, on2, on1, on0, on_b3, on_b2, on_b1, on_b0, pd, pd_b};
+    wire logic [11:0] outputs = {on4, on3, on2, on1, on0, on_b4, on_b3, on_b2, on_b1, on_b0, pd, pd_b};
 
     // HELPERS
     function automatic real level(int code);
@@ -57,7 +58,7 @@ module logic_tb;
     // Unknown bits count apart from wrong ones, so a reset problem shows as such.
     task automatic check_power_down_outputs(string situation);
         int unknown = 0;
-        for (int bit_index = 0; bit_index < 10; bit_index++)
+        for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
             if ($isunknown(outputs[bit_index]))
                 unknown++;
         unknown_outputs += unknown;
@@ -72,12 +73,13 @@ module logic_tb;
         judge(magnitude(out) <= VSS_TOLERANCE, $sformatf("%s: out %.6f V at vss", situation, out));
     endtask
 
-    task automatic check_decode(int code);
-        logic [3:0] on_expected;
-        logic [9:0] expected;
-        on_expected = 4'b0001 << code;
+    // Codes 1xx close the bias channel alone, whatever sel1 and sel0 hold.
+    task automatic check_decode(logic [2:0] code);
+        logic [4:0] on_expected;
+        logic [11:0] expected;
+        on_expected = code[2] === 1'b1 ? 5'b10000 : 5'b00001 << code[1:0];
         expected = {on_expected, ~on_expected, 2'b01};
-        judge(outputs === expected, $sformatf("sel %0d decode: outputs %b, expected %b", code, outputs, expected));
+        judge(outputs === expected, $sformatf("sel %b decode: outputs %b, expected %b", code, outputs, expected));
     endtask
 
     // Selects a channel on a whole nanosecond and samples out a quarter nanosecond after each model step.
@@ -89,10 +91,10 @@ module logic_tb;
         step = magnitude(target - from_level);
         if (enable_now)
             en = 1'b1;
-        {sel1, sel0} = code[1:0];
+        {sel2, sel1, sel0} = {1'b0, code[1:0]};
         last_outside_ns = -1.0;
         #0.75;
-        check_decode(code);
+        check_decode({1'b0, code[1:0]});
         for (int n = 0; n < SLOT_NS; n++) begin
             if (!(magnitude(out - target) <= BAND * step))
                 last_outside_ns = n + 0.75;
@@ -120,8 +122,7 @@ module logic_tb;
     initial begin
         // RESET, sel unknown
         en = 1'b0;
-        sel1 = 1'bx;
-        sel0 = 1'bx;
+        {sel2, sel1, sel0} = 3'bxxx;
         #10;
         check_power_down_outputs("reset with sel unknown");
         #(SLOT_NS);
@@ -129,11 +130,19 @@ module logic_tb;
         check_out_at_vss("reset with sel unknown");
 
         // POWER-DOWN AT EVERY CODE
-        for (int code = 0; code < 4; code++) begin
-            {sel1, sel0} = code[1:0];
+        for (int code = 0; code < 8; code++) begin
+            {sel2, sel1, sel0} = code[2:0];
             #10;
-            check_power_down_outputs($sformatf("power-down, sel %0d", code));
-            check_out_at_vss($sformatf("power-down, sel %0d", code));
+            check_power_down_outputs($sformatf("power-down, sel %b", code[2:0]));
+            check_out_at_vss($sformatf("power-down, sel %b", code[2:0]));
+        end
+
+        // POWER-DOWN WITH sel2 UNKNOWN
+        for (int code = 0; code < 4; code++) begin
+            {sel2, sel1, sel0} = {1'bx, code[1:0]};
+            #10;
+            check_power_down_outputs($sformatf("power-down, sel x%b", code[1:0]));
+            check_out_at_vss($sformatf("power-down, sel x%b", code[1:0]));
         end
 
         // WAKE, THEN EACH CHANNEL IN TURN
@@ -141,14 +150,26 @@ module logic_tb;
         foreach (codes[index])
             select_and_settle(codes[index], level(index == 0 ? 0 : codes[index - 1]), 1'b0);
 
+        // BIAS CODES
+        for (int code = 4; code < 8; code++) begin
+            {sel2, sel1, sel0} = code[2:0];
+            #10;
+            check_decode(code[2:0]);
+        end
+        {sel1, sel0} = 2'bxx;
+        #10;
+        check_decode({sel2, sel1, sel0});
+
+        // The step back is taken from the level of channel 3, which out holds through the bias codes.
+        select_and_settle(1, level(3), 1'b0);
+
         // BACK TO POWER-DOWN
         en = 1'b0;
         #10;
-        check_power_down_outputs("power-down from sel 3");
+        check_power_down_outputs("power-down from sel 1");
         #(SLOT_NS);
-        check_out_at_vss("power-down from sel 3");
-        sel1 = 1'bx;
-        sel0 = 1'bx;
+        check_out_at_vss("power-down from sel 1");
+        {sel2, sel1, sel0} = 3'bxxx;
         #10;
         check_power_down_outputs("power-down, sel unknown again");
         check_out_at_vss("power-down, sel unknown again");
