@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES   := esd_in tsw bias buffer_core buffer_out
+LEAVES   := esd_in esd_hv ediv lshv tsw bias buffer_core buffer_out
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG   := signoff/lucamux.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

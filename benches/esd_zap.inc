@@ -4,13 +4,14 @@
 .global sub!
 
 * DEVICE UNDER TEST, the rest of lucamux unpowered and its other pins open
+* Each deck ties the tester to the zapped pin through vpin and names that pin in the variable pin.
 xhbm tester hbm_tester vzap={vzap}
-vpin tester in0 0
-xdut in0 in1 in2 in3 out ibias en sel1 sel0 vdd vss lucamux
+xdut in0 in1 in2 in3 ebias out ibias en sel2 sel1 sel0 vdd vdd_bias vss lucamux
 cadc out vss 2p
 * The supply clamp of either chip models sg13g2_IOPadVdd without the gate antenna diode that stalls
-* the zap, and at the width of the kit's CDL, which its SPICE netlist lacks
+* the zap, and at the width of the kit's CDL, which its SPICE netlist lacks. Each supply domain has one.
 xrails vdd vss chip_rails
+xrails_bias vdd_bias vss chip_rails
 
 * REFERENCE, the kit's analog pad on a chip of its own
 xhbm_ref tester_ref hbm_tester vzap={vzap}
@@ -24,18 +25,38 @@ vsub sub! vss_ref 0
 .tran 50p 600n 0 1n uic
 
 .control
-* PAD CELL DEVICES, names and drawn widths as in the esd_in schematic
-* Its diodes are not probed, so that the bench still runs with them taken out.
-set e_res = n.xdut.xesd0.xr1.nr1
-set e_res_w_um = 2
-set e_prim_n = n.xdut.xesd0.xm1.nsg13_hv_nmos
-set e_prim_n_w_um = 100
-set e_prim_p = n.xdut.xesd0.xm2.nsg13_hv_pmos
-set e_prim_p_w_um = 100
-set e_sec_n = n.xdut.xesd0.xm3.nsg13_lv_nmos
-set e_sec_n_w_um = 0.3
-set e_sec_p = n.xdut.xesd0.xm5.nsg13_lv_pmos
-set e_sec_p_w_um = 0.3
+* PAD CELL DEVICES, by the zapped pin, names and drawn widths as in the esd_in and esd_hv schematics
+* Their diodes are not probed, so that the bench still runs with them taken out.
+strcmp pin_vs_in0 $pin in0
+strcmp pin_vs_ebias $pin ebias
+if $pin_vs_in0 = 0
+  set e_core = xdut.p0
+  set e_rail = vdd
+  set e_res = n.xdut.xesd0.xr1.nr1
+  set e_res_w_um = 2
+  set e_prim_n = n.xdut.xesd0.xm1.nsg13_hv_nmos
+  set e_prim_n_w_um = 100
+  set e_prim_p = n.xdut.xesd0.xm2.nsg13_hv_pmos
+  set e_prim_p_w_um = 100
+  set e_sec_n = n.xdut.xesd0.xm3.nsg13_lv_nmos
+  set e_sec_n_w_um = 0.3
+  set e_sec_p = n.xdut.xesd0.xm5.nsg13_lv_pmos
+  set e_sec_p_w_um = 0.3
+end
+if $pin_vs_ebias = 0
+  set e_core = xdut.pad_b
+  set e_rail = vdd_bias
+  set e_res = n.xdut.xesd4.xr1.nr1
+  set e_res_w_um = 2
+  set e_prim_n = n.xdut.xesd4.xm1.nsg13_hv_nmos
+  set e_prim_n_w_um = 100
+  set e_prim_p = n.xdut.xesd4.xm2.nsg13_hv_pmos
+  set e_prim_p_w_um = 100
+  set e_sec_n = n.xdut.xesd4.xm3.nsg13_hv_nmos
+  set e_sec_n_w_um = 2
+  set e_sec_p = n.xdut.xesd4.xm4.nsg13_hv_pmos
+  set e_sec_p_w_um = 2
+end
 
 * REFERENCE DEVICES, one finger of each clamp
 set r_res = n.xref.xsecond.xr.nr1
@@ -44,7 +65,7 @@ set r_prim_n_w_um = 4.4
 set r_prim_p = n.xref.xpclamp.xclamp_g1_r0.nsg13_hv_pmos
 set r_prim_p_w_um = 6.66
 
-save v(in0) v(xdut.p0) v(vdd) v(vss) i(vpin) v(pad_ref) v(core_ref) v(vdd_ref) v(vss_ref) i(vpin_ref)
+save v($pin) v($e_core) v($e_rail) v(vss) i(vpin) v(pad_ref) v(core_ref) v(vdd_ref) v(vss_ref) i(vpin_ref)
 save @{$e_res}[ibody] @{$r_res}[ibody]
 save @{$e_prim_n}[ide] @{$e_prim_n}[ise] @{$e_prim_p}[ide] @{$e_prim_p}[ise]
 save @{$e_sec_n}[ide] @{$e_sec_n}[ise] @{$e_sec_p}[ide] @{$e_sec_p}[ise]
@@ -65,13 +86,14 @@ define larger(a, b) (a + b + abs(a - b)) / 2
 define peak(a) vecmax(abs(a))
 
 * VOLTAGES, each pad against the grounded rail
-let e_pad_v = peak(v(in0))
+* For ebias, vdd in a figure's name stands for vdd_bias, the supply of its pad cell.
+let e_pad_v = peak(v($pin))
 let r_pad_v = peak(v(pad_ref))
-let e_core_vss_v = peak(v(xdut.p0) - v(vss))
-let e_core_vdd_v = peak(v(xdut.p0) - v(vdd))
+let e_core_vss_v = peak(v($e_core) - v(vss))
+let e_core_vdd_v = peak(v($e_core) - v($e_rail))
 let r_core_vss_v = peak(v(core_ref) - v(vss_ref))
 let r_core_vdd_v = peak(v(core_ref) - v(vdd_ref))
-let e_rails_v = peak(v(vdd) - v(vss))
+let e_rails_v = peak(v($e_rail) - v(vss))
 let r_rails_v = peak(v(vdd_ref) - v(vss_ref))
 let e_pin_a = peak(i(vpin))
 let r_pin_a = peak(i(vpin_ref))

@@ -37,7 +37,13 @@ xbuf_sel0 sel0 sel0_src vdd_drv 0 sg13g2_buf_1
 * BENCH REFERENCE, STOPPED IN POWER-DOWN
 ibias vdd ibias pwl(0 0 4u 0 4.001u 2u)
 
-xdut in0 in1 in2 in3 out ibias en sel1 sel0 vdd 0 lucamux
+* ELECTRODE-BIAS LINE near the middle of its supply, sel2 low
+vvdd_bias vdd_bias 0 {vdd_bias}
+vline line 0 0.9
+rline line ebias 10k
+xbuf_sel2 sel2 0 vdd_drv 0 sg13g2_buf_1
+
+xdut in0 in1 in2 in3 ebias out ibias en sel2 sel1 sel0 vdd vdd_bias 0 lucamux
 
 .save i(vin0) i(vin1) i(vin2) i(vin3)
 .tran 20n 28u

@@ -65,6 +65,9 @@ proc pwl {pairs} {
         }
         set last $value
     }
+    if {[llength $points] == 1} {
+        return "dc [lindex $points 0 1]"
+    }
     return "pwl([join $points " "])"
 }
 
@@ -134,12 +137,13 @@ lappend lines ""
 
 # CONTROLS
 lappend lines "* CONTROLS THROUGH KIT BUFFERS"
-foreach {name initial} {en {{vdd}} sel1 0 sel0 0} {
+foreach {name initial} {en {{vdd}} sel2 0 sel1 0 sel0 0} {
     set pairs [list 0 $initial]
     foreach step $steps {
         lassign $step start tag enable select
         switch $name {
             en {set high $enable}
+            sel2 {set high 0}
             sel1 {set high [expr {$select & 2}]}
             sel0 {set high [expr {$select & 1}]}
         }
@@ -158,7 +162,12 @@ foreach step $steps {
 }
 lappend lines "ibias vdd ibias [pwl $pairs]"
 lappend lines ""
-lappend lines "xdut in0 in1 in2 in3 out ibias en sel1 sel0 vdd vss lucamux"
+lappend lines "* ELECTRODE-BIAS LINE near the middle of its supply"
+lappend lines "vvdd_bias vdd_bias 0 {vdd_bias}"
+lappend lines "vline line 0 0.9"
+lappend lines "rline line ebias 10k"
+lappend lines ""
+lappend lines "xdut in0 in1 in2 in3 ebias out ibias en sel2 sel1 sel0 vdd vdd_bias vss lucamux"
 lappend lines ""
 lappend lines ".tran 20n [us $stop]"
 lappend lines ""
