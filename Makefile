@@ -72,7 +72,7 @@ leak-deck:
 	tclsh benches/make_leak_deck.tcl benches/leak.sp
 
 # Crossings of the ranges, outside CI; each bench at every crossing corner
-CROSSING_BENCHES := function settle wake stability powerdown leak
+CROSSING_BENCHES := function settle wake stability powerdown leak bias_gain
 crossings: netlists
 	@mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \

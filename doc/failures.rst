@@ -193,3 +193,30 @@ with the fresh operating points to within 0.4 uV. A tt corner now takes about 15
 the pull-up fault a release of the pushed ``fb`` costs a gmin stepping, so the pushes run net by net
 across the cases, and the fault takes about 17 s at ss_cold instead of 164 s with a release after every
 case.
+
+t_in afloat while vdd is down
+-----------------------------
+The first cut of the bias channel tied ``t_in`` to vss with an lv NMOS driven by ``on_b4`` from ``ctrl``,
+as planned. With vdd at 0 V that gate is dead too, ``tap_sw`` is off and nothing holds ``t_in``. In a
+scratch transient of the power sequence with the line at vdd_bias, ``t_in`` drifted to 27 to 71 mV before
+vdd came up and to 0.10 V after it went down (tt, ss_cold, ff_hot). The tie is now an hv NMOS driven by
+``g4_b`` of the level shifter, which is high in every state where the channel is off, vdd down included,
+and ``t_in`` stays within 2 mV in the ``bias_sequence`` bench.
+
+Detector trip spread
+--------------------
+With a 0.3/0.45 um hv NMOS as the detector's pull-down, ``low`` fell at vdd = 0.48 V at ff_hot and 0.64 V
+at ss_cold (scratch DC sweep of ``lshv`` alone), so the bias channel could follow ``ctrl`` from a vdd at
+which ``ctrl`` barely holds a level. A 10 um long device moves the trip to 0.69 to 0.71 V at the three
+corners, since the long device's threshold varies less and the pull-up's current sets the trip just above
+it.
+
+Line current in the first power-sequence window
+-----------------------------------------------
+The copy of the sequence bench that selects the bias channel was first judged while vdd was below 0.6 V.
+At tt the channel turns off as vdd falls through 0.68 V, and the divider's string recharges from the
+line through its upper arm with a time constant of about 0.1 us. At the start of the window the line
+current was still 4.59 nA against the 5 nA row (``signoff sim signoff/lucamux.toml bias_sequence --corner
+tt``). That window had no reason behind its 0.6 V. It is now 0.5 V, the threshold of ctrl's lv devices,
+below which ``ctrl`` holds no level and only the detector keeps the channel off. The line current there
+is 0.04 to 0.44 nA over the corners.

@@ -5,6 +5,8 @@
 * SUPPLY
 vvdd vdd 0 {vdd}
 vvss vss 0 0
+vvdd_bias vdd_bias 0 {vdd_bias}
+vline line 0 0.9
 vhigh high 0 {vdd}
 
 * SWEPT PIN VOLTAGE
@@ -22,7 +24,9 @@ xsel_sel1 sel_sel1 0 vdd vss sg13g2_buf_1
 xsel_sel0 sel_sel0 0 vdd vss sg13g2_buf_1
 isel vdd sel_ibias 2u
 csel sel_out vss 2p
-xsel sel_in0 sel_in1 sel_in2 sel_in3 sel_out sel_ibias sel_en sel_sel1 sel_sel0 vdd vss lucamux
+xsel_sel2 sel_sel2 0 vdd vss sg13g2_buf_1
+xsel sel_in0 sel_in1 sel_in2 sel_in3 sel_ebias sel_out sel_ibias sel_en sel_sel2 sel_sel1 sel_sel0 vdd vdd_bias vss lucamux
+rsel_line line sel_ebias 10k
 
 * UNSELECTED BESIDE A SELECTED PIN AT 0 V: in0 to in2 swept, in3 selected
 vulo_meter pin ulo_drive0 0
@@ -35,7 +39,9 @@ xulo_sel1 ulo_sel1 high vdd vss sg13g2_buf_1
 xulo_sel0 ulo_sel0 high vdd vss sg13g2_buf_1
 iulo vdd ulo_ibias 2u
 culo ulo_out vss 2p
-xulo ulo_in0 ulo_in1 ulo_in2 ulo_in3 ulo_out ulo_ibias ulo_en ulo_sel1 ulo_sel0 vdd vss lucamux
+xulo_sel2 ulo_sel2 0 vdd vss sg13g2_buf_1
+xulo ulo_in0 ulo_in1 ulo_in2 ulo_in3 ulo_ebias ulo_out ulo_ibias ulo_en ulo_sel2 ulo_sel1 ulo_sel0 vdd vdd_bias vss lucamux
+rulo_line line ulo_ebias 10k
 
 * UNSELECTED BESIDE A SELECTED PIN AT VDD
 vuhi_meter pin uhi_drive0 0
@@ -48,7 +54,9 @@ xuhi_sel1 uhi_sel1 high vdd vss sg13g2_buf_1
 xuhi_sel0 uhi_sel0 high vdd vss sg13g2_buf_1
 iuhi vdd uhi_ibias 2u
 cuhi uhi_out vss 2p
-xuhi uhi_in0 uhi_in1 uhi_in2 uhi_in3 uhi_out uhi_ibias uhi_en uhi_sel1 uhi_sel0 vdd vss lucamux
+xuhi_sel2 uhi_sel2 0 vdd vss sg13g2_buf_1
+xuhi uhi_in0 uhi_in1 uhi_in2 uhi_in3 uhi_ebias uhi_out uhi_ibias uhi_en uhi_sel2 uhi_sel1 uhi_sel0 vdd vdd_bias vss lucamux
+ruhi_line line uhi_ebias 10k
 
 * POWERED DOWN: every pin swept, reference stopped
 vpd_meter pin pd_drive0 0
@@ -61,7 +69,9 @@ xpd_sel1 pd_sel1 0 vdd vss sg13g2_buf_1
 xpd_sel0 pd_sel0 0 vdd vss sg13g2_buf_1
 ipd vdd pd_ibias 0
 cpd pd_out vss 2p
-xpd pd_in0 pd_in1 pd_in2 pd_in3 pd_out pd_ibias pd_en pd_sel1 pd_sel0 vdd vss lucamux
+xpd_sel2 pd_sel2 0 vdd vss sg13g2_buf_1
+xpd pd_in0 pd_in1 pd_in2 pd_in3 pd_ebias pd_out pd_ibias pd_en pd_sel2 pd_sel1 pd_sel0 vdd vdd_bias vss lucamux
+rpd_line line pd_ebias 10k
 
 .dc vlevel 0 1 0.005
 

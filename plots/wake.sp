@@ -24,7 +24,13 @@ xben en en_src vdd_drv 0 sg13g2_buf_1
 xbs0 sel0 sel0_src vdd_drv 0 sg13g2_buf_1
 xbs1 sel1 sel1_src vdd_drv 0 sg13g2_buf_1
 
-xdut in0 in1 in2 in3 out ibias en sel1 sel0 vdd 0 lucamux
+* ELECTRODE-BIAS LINE near the middle of its supply, sel2 low
+vvdd_bias vdd_bias 0 {vdd_bias}
+vline line 0 0.9
+rline line ebias 10k
+xbs2 sel2 0 vdd_drv 0 sg13g2_buf_1
+
+xdut in0 in1 in2 in3 ebias out ibias en sel2 sel1 sel0 vdd vdd_bias 0 lucamux
 cadc out 0 2p
 
 .tran 2n 17u
