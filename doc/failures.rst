@@ -219,4 +219,4 @@ line through its upper arm with a time constant of about 0.1 us. At the start of
 current was still 4.59 nA against the 5 nA row (``signoff sim signoff/lucamux.toml bias_sequence --corner
 tt``). That window had no reason behind its 0.6 V. It is now 0.5 V, the threshold of ctrl's lv devices,
 below which ``ctrl`` holds no level and only the detector keeps the channel off. The line current there
-is 0.04 to 0.44 nA over the corners.
+is 0.03 to 0.44 nA over the corners.
