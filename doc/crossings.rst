@@ -135,3 +135,50 @@ extreme with 30 samples on the schematic:
 
 The sigma moves by less than 1% over the corners, because both the pair and the load mirror shares are
 set by threshold mismatch. The extracted core is judged at tt by ``signoff/buffer_core.toml``.
+
+Electrode-bias channel
+----------------------
+
+The channel's shortest testbench, ``bias_gain`` (20 us), was run once at every crossing with
+``signoff sim crossings/crossings.toml bias_gain`` after the channel was built, with the extracted core
+and the channel's leaves as schematics. The crossing corners carry vdd_bias crossed against vdd: its
+bottom (1.62 V) beside vdd at 1.32 V or at cold, its top (1.98 V) beside vdd at 1.08 V. The top input is
+the lower of 1.8 V and vdd_bias. The gain row held at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, vdd, vdd_bias, temperature, passives
+     - Gain deviation from 2/9 (%)
+     - Line current at the top input (uA)
+   * - ss_hot_low
+     - ss, 1.08 V, 1.62 V, 70 C, wcs
+     - +0.26
+     - 1.29
+   * - ff_hot_low
+     - ff, 1.08 V, 1.98 V, 70 C, bcs
+     - -0.17
+     - 1.74
+   * - ff_cold_high
+     - ff, 1.32 V, 1.62 V, 0 C, bcs
+     - -0.23
+     - 1.59
+   * - sf_hot_low
+     - sf, 1.08 V, 1.98 V, 70 C, typical
+     - -0.06
+     - 1.57
+   * - fs_cold_low
+     - fs, 1.08 V, 1.62 V, 0 C, typical
+     - -0.18
+     - 1.43
+   * - ss_passives_fast
+     - ss, 1.08 V, 1.62 V, 0 C, bcs
+     - -0.01
+     - 1.59
+   * - ff_passives_slow
+     - ff, 1.32 V, 1.98 V, 70 C, wcs
+     - -0.20
+     - 1.43
+
+The other crossing testbenches were not rerun with the channel in place.

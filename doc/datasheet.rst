@@ -19,11 +19,15 @@ Block diagram
     in0 ─[esd_in]─┐
     in1 ─[esd_in]─┤   mux4: 4 x tsw          buffer
     in2 ─[esd_in]─┼──────────── inp ──► buffer_core ──► buffer_out ──┬──► out ── 2 pF (ADC)
-    in3 ─[esd_in]─┘   unselected middle       pair, mirrors,  CS, Cc, Rz,  │
-                      nodes shunted to out    PD switches     PD switches  │
-                                         fb ◄── series switch ◄────────────┘
+    in3 ─[esd_in]─┘              ▲   pair, mirrors,  CS, Cc, Rz,    │
+                                 │   PD switches     PD switches    │
+    ebias ─[esd_hv]─ pad_b ─[ediv]─ t_in ─[tsw]     fb ◄── series switch ◄──┘
+                               ▲ g4, g4_b
+    sel2 ─┐             on4 ───┤
+    sel1 ─┼─[ctrl]──── on_b4 ─[lshv]  (vdd to vdd_bias, vdd detector)
+    sel0 ─┤             on0..3, on_b0..3 to mux4, pd and pd_b to the buffer and bias
+    en ───┘
     ibias ──[bias]── iref ──► PMOS mirror of buffer_core
-    en, sel1, sel0 ──[ctrl]── on0..3, on_b0..3, pd, pd_b
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +37,18 @@ Block diagram
    * - ``esd_in``
      - two kit ESD diodes to each rail as the pulse path, hv gate-grounded NMOS and gate-tied PMOS
        primaries, a 2 kOhm rppd resistor, lv secondaries stacked two high
+   * - ``esd_hv``
+     - pad cell of ``ebias`` on vdd_bias and vss: two kit ESD diodes to each rail, hv primaries, a 2 kOhm
+       rppd resistor and hv secondaries
+   * - ``ediv``
+     - 2/9 divider of nine equal rppd units (1.13 MOhm at tt), an hv foot switch under the lower arm, an
+       hv ``tap_sw`` from ``tap`` to ``t_in`` and an hv tie of ``t_in`` to vss while the channel is off
+   * - ``lshv``
+     - level shifter from vdd to vdd_bias with outputs ``g4`` and ``g4_b``, and a detector of vdd on
+       vdd_bias that holds ``g4`` low while vdd is down
    * - ``tsw``
-     - T-switch: two series NMOS with small PMOS, and an NMOS shunt from the middle node to ``out``
+     - T-switch: two series NMOS with small PMOS, and an NMOS shunt from the middle node to ``out``; four
+       in ``mux4`` and a fifth from ``t_in``
    * - ``bias``
      - series switch and 1:1 NMOS mirror from the bench reference ``ibias``
    * - ``buffer_core``
@@ -42,8 +56,8 @@ Block diagram
    * - ``buffer_out``
      - NMOS common-source stage, Miller capacitor with its rppd zero resistor, feedback series switch
    * - ``ctrl``
-     - decode of en, sel1 and sel0 into the switch drives, in SystemVerilog, through the stock OpenROAD
-       flow; its SPICE view is generated from the routed netlist (14 kit cells)
+     - decode of en, sel2, sel1 and sel0 into the switch drives, in SystemVerilog, through the stock
+       OpenROAD flow; its SPICE view is generated from the routed netlist (19 kit cells)
 
 The leaf schematics are in ``doc/plots/`` as pictures (``schematic_*.png``), and the layout of
 ``buffer_core`` is ``doc/buffer_core_layout.png``.
@@ -60,6 +74,9 @@ Pins
    * - in0 to in3
      - analog in
      - channel pins, 0.15 to 0.40 V, driven through 10 kOhm
+   * - ebias
+     - analog in
+     - electrode-bias line, 0 V to vdd_bias, read from 0.675 to 1.8 V through 10 kOhm
    * - out
      - analog out
      - buffer output, loaded by the ADC's 2 pF
@@ -69,12 +86,15 @@ Pins
    * - en
      - digital in
      - 1 active, 0 power-down
-   * - sel1, sel0
+   * - sel2, sel1, sel0
      - digital in
-     - selected channel, binary
+     - selected channel: 0xx the binary channel 0 to 3, 1xx the electrode-bias channel
    * - vdd, vss
      - supply
      - 1.08 to 1.32 V
+   * - vdd_bias
+     - supply
+     - 1.62 to 1.98 V, the electrode-bias domain, may be up while vdd is off
 
 Modes
 -----
@@ -290,6 +310,143 @@ is the clamp's own on-current limit with its gate fully driven, far outside its 
 what lv devices between the rails can take, so a chip that uses lucamux needs more clamp width or more
 supply pads than the network assumed here.
 
+Electrode-bias channel
+----------------------
+
+A fifth channel reads the chip's electrode-bias line, which a driver elsewhere on the chip holds near the
+middle of the 1.8 V supply ``vdd_bias``. The line may sit anywhere from 0 V to vdd_bias, also while vdd
+is off, so nothing that ``ebias`` can reach is an lv device. ``esd_hv`` protects the pin on vdd_bias and
+vss. Behind it, ``ediv`` divides the line by 2/9 (0.675 to 1.8 V onto 0.15 to 0.40 V) with nine equal
+rppd units, and both of its switches sit where the voltage is low: an hv foot switch under the lower arm
+and an hv ``tap_sw`` from ``tap`` to ``t_in``. A fifth T-switch passes ``t_in`` to ``inp``. ``lshv``
+turns ``on4`` from ``ctrl`` into ``g4`` and ``g4_b``, which swing to vdd_bias and drive the hv switches
+with the whole of vdd_bias.
+
+Selected (en = 1, sel2 = 1)
+   The string draws under 2 uA from the line. The foot switch's on-resistance counts in the lower arm and
+   is sized so that the ratio is 2/9 with the 10 kOhm source and the pad's 2 kOhm in the upper arm. A
+   source other than 10 kOhm moves the gain by -0.08 to -0.10% per kOhm above it (``bias_gain`` with 20
+   kOhm, tt, ss_cold and ff_hot). Readings below 0.675 V clip at the buffer's lower end, which shows a
+   bias driver stuck low.
+
+Unselected or powered down
+   The foot switch and ``tap_sw`` are open, so the string carries only leakage and ``tap`` follows the
+   line. An hv NMOS driven by ``g4_b`` ties ``t_in`` to vss. When the channel is selected again,
+   ``tap_sw`` passes the charge of ``tap`` onto ``inp``, which peaks at 0.52 to 0.63 V before the divider
+   and the buffer settle.
+
+vdd down
+   ``ctrl`` holds no level then, and a cross-coupled level shifter would keep any state. A detector of
+   vdd built from hv devices on vdd_bias forces ``g4`` low until vdd passes 0.69 to 0.71 V, and it draws
+   2.4 nA from vdd_bias at ff_hot with vdd up. With the channel selected, ``g4`` rose as vdd passed 0.75
+   to 0.76 V and fell as it came down through 0.64 to 0.68 V (``bias_sequence``).
+
+Figures (``signoff sim signoff/lucamux.toml BENCH --corner C``, extracted core with the channel's leaves
+as schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gain error, slope from 0.9 V to the top input against 2/9
+     - 1%
+     - -0.15%
+     - -0.06%
+     - -0.18%
+   * - gain deviation sigma, 30 fixed-seed samples
+     - 0.3%
+     - 0.12%
+     -
+     -
+   * - settling to 0.1%, channel 0 at 0.15 V to the bias channel
+     - 2 us
+     - 0.60 us
+     - 0.65 us
+     - 0.68 us
+   * - settling to 0.1%, the bias channel to channel 0 at 0.15 V
+     - 2 us
+     - 0.55 us
+     - 0.56 us
+     - 0.59 us
+   * - ebias current, selected, line at 1.98 V
+     - 2.5 uA
+     -
+     -
+     - 1.92 uA
+   * - ebias current, unselected or powered down, 0 V to vdd_bias
+     - 5 nA
+     -
+     -
+     - 0.60 nA
+   * - vdd_bias current in power-down
+     - 50 nA
+     -
+     -
+     - 3.1 nA
+   * - power sequence, largest ``g4`` while vdd is down
+     - 100 mV
+     - 0.04 mV
+     - 0.17 mV
+     - 0.03 mV
+   * - power sequence, largest ``t_in``
+     - 10 mV
+     - 0.99 mV
+     - 1.5 mV
+     - 0.61 mV
+   * - power sequence, largest line current
+     - 5 nA
+     - 0.03 nA
+     - 0.04 nA
+     - 0.44 nA
+
+The top input is the lower of 1.8 V and vdd_bias at each corner, 1.62 V at ss_cold, so that no bench
+drives the line past its own supply. The gain is the slope between 0.9 V and the top input, so the
+buffer's offset drops out of it. In the 30 samples at tt the deviation ranged from -0.40 to +0.09%.
+
+The power sequence brings vdd_bias and the line to their maximum in 1 us, then ramps vdd up over 10 us,
+holds it and ramps it down over 10 us. Three copies of lucamux see the same supplies: en low, en high with
+channel 0, and en high with the bias channel. In the first two ``ctrl`` never selects the channel, and
+they are judged while vdd is below 1.08 V. The third is judged while vdd is below 0.5 V, the threshold of
+``ctrl``'s lv devices, because the channel is meant to follow ``ctrl`` once ``ctrl`` drives a level.
+Below 1.08 V at ss_cold, the bottom of the range is also the corner's supply, so no detector could hold a
+selected channel off up to it and still let it work there.
+
+The four zaps of the ESD testbenches run on ``ebias`` against vdd_bias and vss, with vdd and the other
+rail floating, and the kit's analog pad on the same rails of its own chip as the reference. Each domain
+has its own supply clamp and 100 pF. Figures at tt (``signoff sim signoff/lucamux.toml esd_bias_* --corner
+tt``, ``esd_hv`` schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Zap on ebias
+     - Pad peak, esd_hv / kit pad (V)
+     - Pad ratio (row: at most 1)
+     - Resistor ratio (row: at most 1)
+   * - positive against vss
+     - 12.3 / 12.9
+     - 0.95
+     - 0.03
+   * - negative against vss
+     - 4.3 / 6.9
+     - 0.63
+     - 0.05
+   * - positive against vdd_bias
+     - 5.7 / 6.8
+     - 0.84
+     - 0.07
+   * - negative against vdd_bias
+     - 11.9 / 13.6
+     - 0.87
+     - 0.03
+
+The crossings of the ranges were run once on the channel's gain testbench, with vdd_bias crossed against
+vdd (``doc/crossings.rst``). The worst gain error there is 0.26% at ss_hot_low.
+
 Model
 -----
 
@@ -366,9 +523,9 @@ that follows it, which is why its down step settles early at ss_cold and ff_hot.
 Logic
 -----
 
-``rtl/ctrl.sv`` decodes en, sel1 and sel0. With en low every output is in its power-down state whatever
+``rtl/ctrl.sv`` decodes en, sel2, sel1 and sel0, and codes 1xx select the electrode-bias channel. With en low every output is in its power-down state whatever
 sel holds, also when sel is unknown. The Icarus bench ``tb/logic_tb.sv`` runs ``ctrl`` with the model:
-each sel code settles ``out`` to its channel's level within 2 us, en low puts every output in power-down
+each of the eight sel codes decodes to its own switch drives, each code 0xx settles ``out`` to its channel's level within 2 us, en low puts every output in power-down
 and ``out`` at 0 V, and with sel unknown and en low no output is unknown. The stock OpenROAD flow
 (``flow/run.sh``, platform ihp-sg13g2, a virtual 10 MHz clock with 20 ns input and output delays, slow
 and fast corners with a 5% derate) routes it on a 160 um die. The flow buffers the inputs only, to keep
