@@ -6,8 +6,8 @@ a second review of the plan added R15 and R16. A third round, on the plan for dr
 and the logic, added R17 to R26; its reviewer also ran the power-down checker on an amplifier written
 after the published power-down example. A fourth round, on the built design and on the plan beyond the
 specification (the faster checker, ESD pulse benches, leakage under mismatch and the 1.8 V
-electrode-bias channel), added R27 to R40. The bias channel is not built yet, so its four findings (R32
-to R34 and R37) name the rows that will cover them, and those rows stand in ``signoff/pending``. Each line gives the failing case as it was worked, its severity,
+electrode-bias channel), added R27 to R40. The bias channel's four findings (R32 to R34 and R37) are
+covered by its own rows since it was built. Each line gives the failing case as it was worked, its severity,
 the fix, and the test or run that covers it now. "Schematic" runs are ``signoff sim`` or ``signoff run``
 on the schematic netlists, "extracted" runs simulate the drawn ``buffer_core`` after extraction.
 
@@ -230,18 +230,22 @@ on the schematic netlists, "extracted" runs simulate the drawn ``buffer_core`` a
        divider behind it reads about 18% low.
      - serious
      - An hv NMOS foot switch under the lower arm and an hv NMOS tap switch, both at low channel voltage.
-     - Rows bias_gain_error and bias_settle, pending with the channel.
+     - Rows bias_gain_error (at most 0.18% at every corner) and bias_settle_up, bias_settle_down (0.55
+       to 0.68 us), ss_cold included.
    * - R33
      - With vdd off, a cross-coupled level shifter keeps whatever state it reached when vdd_bias came up,
        and one state turns the bias channel on while the chip sleeps.
      - serious
      - A vdd detector on vdd_bias that forces the drive low, shown by transients with vdd_bias first.
-     - Row bias_power_sequence, pending with the channel.
+       ``t_in`` is tied by an hv NMOS from ``g4_b``, since the planned lv tie from ``ctrl`` is dead
+       while vdd is down.
+     - Rows bias_sequence_g4, bias_sequence_t_in and bias_sequence_line; the planted fault
+       ``drop_vdd_detector`` fails bias_sequence_g4.
    * - R34
      - A gain row taken at 0.675 V would mostly measure the buffer's offset (0.47% of the reading).
      - serious
      - Gain as the slope between 0.9 V and the corner's top input, so the offset drops out.
-     - Rows bias_gain_error and bias_gain_sigma, pending with the channel.
+     - Rows bias_gain_error and bias_gain_sigma (0.12% over 30 samples at tt).
    * - R35
      - CI spent two thirds of its 1596 s on one planted fault, with 17 minutes a view at ss_cold.
      - serious
@@ -256,7 +260,8 @@ on the schematic netlists, "extracted" runs simulate the drawn ``buffer_core`` a
      - The bias benches would drive the line to 1.8 V while vdd_bias is 1.62 V at ss_cold.
      - minor
      - The top input at each corner is the lower of 1.8 V and vdd_bias.
-     - Row device_ratings at ss_cold, pending with the channel.
+     - The channel's benches drive the line to the lower of 1.8 V and vdd_bias; the device-rating rows
+       at ss_cold.
    * - R38
      - A switch away from a pin at vdd settled in 1.5 to 1.8 us, close to 2 us, and no row held it.
      - minor

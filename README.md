@@ -11,15 +11,20 @@ equal terminal voltages whatever the pins do and ageing cannot build offset.
  in0 ─[esd_in]─┐
  in1 ─[esd_in]─┤   mux4: 4 x tsw          buffer
  in2 ─[esd_in]─┼──────────── inp ──► buffer_core ──► buffer_out ──┬──► out ── 2 pF (ADC)
- in3 ─[esd_in]─┘   unselected middle       pair, mirrors,  CS, Cc, Rz,  │
-                   nodes shunted to out    PD switches     PD switches  │
-                                      fb ◄── series switch ◄────────────┘
+ in3 ─[esd_in]─┘              ▲   pair, mirrors,  CS, Cc, Rz,    │
+                              │   PD switches     PD switches    │
+ ebias ─[esd_hv]─ pad_b ─[ediv]─ t_in ─[tsw]     fb ◄── series switch ◄──┘
+                            ▲ g4, g4_b
+ sel2 ─┐             on4 ───┤
+ sel1 ─┼─[ctrl]──── on_b4 ─[lshv]  (vdd to vdd_bias, vdd detector)
+ sel0 ─┤             on0..3, on_b0..3 to mux4, pd and pd_b to the buffer and bias
+ en ───┘
  ibias ──[bias]── iref ──► PMOS mirror of buffer_core
- en, sel1, sel0 ──[ctrl]── on0..3, on_b0..3, pd, pd_b
 ```
-
 The supply is 1.08 to 1.32 V from 0 to 70 C. The input range is 0.15 to 0.40 V, and each channel is
-driven through 10 kOhm.
+driven through 10 kOhm. A fifth channel reads the chip's electrode-bias line in the 1.8 V domain
+`vdd_bias` through a 2/9 divider, with its switches at the divider's low end and a level shifter whose
+detector of vdd holds the channel off while vdd is down.
 
 ## Results
 
@@ -127,17 +132,19 @@ for the faults.
 | Port | Direction | Function |
 |---|---|---|
 | in0 to in3 | analog in | channel pins, 0.15 to 0.40 V |
+| ebias | analog in | electrode-bias line, 0 V to vdd_bias, read from 0.675 to 1.8 V |
 | out | analog out | buffer output, loaded by the ADC's 2 pF |
 | ibias | current in | bench reference, 2 uA into the pin while active, stopped in power-down |
 | en | digital in | 1 active, 0 power-down |
-| sel1, sel0 | digital in | selected channel |
+| sel2, sel1, sel0 | digital in | selected channel: 0xx channel 0 to 3, 1xx the electrode-bias channel |
 | vdd, vss | supply | 1.08 to 1.32 V |
+| vdd_bias | supply | 1.62 to 1.98 V, may be up while vdd is off |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: `esd_in`, `tsw`, `bias`, `buffer_core`, `buffer_out` |
+| `xschem/` | leaf cells: `esd_in`, `esd_hv`, `ediv`, `lshv`, `tsw`, `bias`, `buffer_core`, `buffer_out` |
 | `spice/` | levels above: `mux4`, `buffer`, `lucamux`; `ctrl`, generated from the routed netlist; the matched groups of the power-down checker |
 | `rtl/`, `tb/` | `ctrl` in SystemVerilog and its Icarus testbench around the model |
 | `flow/` | the script and settings that run the stock OpenROAD flow on `ctrl`, and the reader of its reports |
