@@ -3,7 +3,7 @@ package require Tcl 8.6
 set work build/plots
 set pictures doc/plots
 set corners {tt ss_cold ff_hot}
-set leaves {esd_in tsw bias buffer_core buffer_out}
+set leaves {esd_in esd_hv ediv lshv tsw bias buffer_core buffer_out}
 set largest_png 150000
 
 proc fail {message} {
