@@ -8,7 +8,7 @@ file delete -force $work
 file mkdir $work
 
 # The tool makes its own start-up folder from the kit, and no signoff setting may leak in.
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER SPICE_USERINIT_DIR} {
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VDD_BIAS SIGNOFF_CORNER SPICE_USERINIT_DIR} {
     unset -nocomplain env($name)
 }
 
@@ -62,19 +62,48 @@ proc group_worst {output group} {
     return ""
 }
 
-# A run that needs ngspice can start early and be judged when it finishes.
+# A run that needs ngspice can start early and be judged when it finishes. At most two runs of two workers go at
+# once, so the file never has more than four ngspice processes.
+set most_runs 2
+set waiting {}
+set running {}
+set finished {}
+
 proc start {name arguments} {
-    global tool work running
-    set errors [file join $work $name.stderr.txt]
-    dict set running $name [list [open |[list tclsh $tool {*}$arguments 2> $errors] r] $errors]
+    global waiting
+    lappend waiting $name $arguments
+    launch
 }
 
-proc finish {name} {
-    global running
+proc launch {} {
+    global tool work waiting running most_runs
+    while {[dict size $running] < $most_runs && [llength $waiting] > 0} {
+        set waiting [lassign $waiting name arguments]
+        set errors [file join $work $name.stderr.txt]
+        dict set running $name [list [open |[list tclsh $tool {*}$arguments 2> $errors] r] $errors]
+    }
+}
+
+proc collect {name} {
+    global running finished
     lassign [dict get $running $name] channel errors
     set output [string trimright [read $channel] \n]
     set status [catch {close $channel}]
-    return [list $status $output [read_text $errors]]
+    dict unset running $name
+    dict set finished $name [list $status $output [read_text $errors]]
+    launch
+}
+
+proc finish {name} {
+    global running finished
+    while {![dict exists $finished $name]} {
+        if {[dict exists $running $name]} {
+            collect $name
+        } else {
+            collect [lindex [dict keys $running] 0]
+        }
+    }
+    return [dict get $finished $name]
 }
 
 # Two workers a run, since most runs below start at once
@@ -238,6 +267,44 @@ lassign [tool [list analyse --netlist $cases/pdcheck_measure.spice --groups $cas
     --active $cases/pdcheck_measure_active.txt --cases [file join $work every.txt]]] status output message
 check every_case_by_default [expr {!$status && [regexp {: 972 power-down cases, 2 groups, 5 candidate nets} $output]
     && [regexp -line {^pushes: 4860 pushed, 0 held by switches$} $output]}] "$output $message"
+
+# BIAS-CHANNEL PINS
+# The same hand-made top with ebias, sel2 and vdd_bias has eight select codes and six tied pins, and ebias tied
+# high sits at vdd_bias.
+set lines {}
+set index 0
+foreach code {000 001 010 011 100 101 110 111} {
+    foreach in0 {vss vdd float} {
+        foreach in1 {vss vdd float} {
+            foreach in2 {vss vdd float} {
+                foreach in3 {vss vdd float} {
+                    foreach ibias {vss vdd float} {
+                        foreach ebias {vss vdd_bias float} {
+                            incr index
+                            lappend lines {*}[case_lines $index \
+                                "sel $code in0 $in0 in1 $in1 in2 $in2 in3 $in3 ibias $ibias ebias $ebias" $quiet {}]
+                        }
+                    }
+                }
+            }
+        }
+    }
+}
+lappend lines "pdcheck done $index"
+write_lines [file join $work every_bias.txt] $lines
+set bias_options [list --netlist $cases/pdcheck_measure_bias.spice --groups $cases/pdcheck_measure_groups.txt \
+    --active $cases/pdcheck_measure_bias_active.txt --cases [file join $work every_bias.txt]]
+lassign [tool [list analyse {*}$bias_options --vdd-bias 1.8]] status output message
+check every_bias_case_by_default [expr {!$status && [regexp {: 5832 power-down cases, 2 groups, 5 candidate nets} $output]
+    && [regexp -line {^pushes: 29160 pushed, 0 held by switches$} $output]}] "$output $message"
+
+lassign [tool [list analyse {*}$bias_options]] status output message
+check vdd_bias_level_needed [expr {$status && [regexp {has a vdd_bias pin, so the level of that supply is needed} $message]
+    && [figure $output] eq ""}] "status $status: $message"
+
+lassign [tool [list analyse {*}$bias_options --vdd-bias 1.8 --select 00,01]] status output message
+check select_code_width [expr {$status && [regexp {select code '00' does not have one bit for each of the select pins sel2 sel1 sel0} $message]}] \
+    "status $status: $message"
 
 # BROKEN OPERATING POINTS
 set good [case_file good {1 {} 2 {}}]
@@ -549,6 +616,117 @@ lassign [finish weak_switch] status output message
 check weak_switch_pushed [expr {!$status && [regexp -line {^pushed: xamp.o1 in 32 cases$} $output]
     && [regexp -line {^floating: group load_mirror, xamp.o1 \(drain of xamp.xm4\) moves} $output] && [figure $output] >= 1200}] \
     "$output $message"
+
+# DEVICE RATINGS
+# Each bias top adds one rated device to the clean amplifier, whose own devices see vdd at most (0.96 of 1.25 V).
+proc bias_simulation {name top arguments} {
+    global cases work
+    return [list --top $top --include $cases/pdcheck_bias_top.spice --netlist $cases/pdcheck_clean.spice \
+        --header $cases/pdcheck_header.spice --groups $cases/pdcheck_groups.txt --dir [file join $work $name] \
+        --vdd-bias 1.8 --workers 2 {*}$arguments]
+}
+
+proc rating_deck_run {name decks arguments} {
+    global cases work
+    set options [list ratings --top rated --include $cases/pdcheck_ratings_top.spice --netlist $cases/pdcheck_clean.spice \
+        --header $cases/pdcheck_header.spice --dir [file join $work $name] --vdd 1.2 --vdd-bias 1.8 --workers 2]
+    foreach deck $decks {
+        lappend options --deck $cases/$deck
+    }
+    return [concat $options $arguments]
+}
+
+proc near {value expected} {
+    return [expr {$value ne "" && abs($value - $expected) <= 0.02 * $expected}]
+}
+
+start ebias_tied_high [bias_simulation ebias_tied_high lucamux_ebias {--select 000,100 --states vss,vdd}]
+start over_rated [bias_simulation over_rated lucamux_over {--select 000 --states vss}]
+start over_rated_swapped [bias_simulation over_rated_swapped lucamux_over_swapped {--select 000 --states vss}]
+start hv_within_rating [bias_simulation hv_within_rating lucamux_hv {--select 000 --states vss}]
+start transient_ratings [rating_deck_run transient_ratings {pdcheck_ratings_ramp.sp pdcheck_ratings_cell.sp} {}]
+
+# The lv NMOS on ebias sees 1.8 V, 1.44 of its 1.25 V, in the cases with ebias tied to vdd_bias.
+lassign [finish ebias_tied_high] status output message
+check ebias_tie_to_vdd_bias [expr {!$status && [near [figure $output rating_ratio] 1.44]
+    && [regexp {: 128 power-down cases} $output]
+    && [regexp -line {^rating worst: \S+ view, xrated \(sg13_lv_nmos\) sees 1\.8000 V from drain \(ebias at 1\.8000 V\) .* ebias vdd_bias\)$} $output]}] \
+    "$output $message"
+
+lassign [finish over_rated] status output message
+set over [figure $output rating_ratio]
+check over_rating_known_answer [expr {!$status && [near $over 1.44]
+    && [regexp -line {^rating worst: \S+ view, xrated \(sg13_lv_nmos\) sees 1\.8000 V from drain \(vdd_bias at 1\.8000 V\) to source/bulk \(vss at 0\.0000 V\)} $output]}] \
+    "$output $message"
+
+lassign [finish over_rated_swapped] status output message
+set swapped [figure $output rating_ratio]
+check over_rating_source_first [expr {!$status && [near $swapped 1.44] && $over ne "" && abs($swapped - $over) < 1e-6
+    && [regexp -line {^rating worst: \S+ view, xrated \(sg13_lv_nmos\) sees 1\.8000 V from source \(vdd_bias at 1\.8000 V\) to drain/bulk \(vss at 0\.0000 V\)} $output]}] \
+    "$output $message"
+
+lassign [finish hv_within_rating] status output message
+set value [figure $output rating_ratio]
+check hv_device_within_rating [expr {!$status && [near $value [expr {1.8 / 1.85}]] && $value < 1
+    && [regexp -line {^rating worst: \S+ view, xrated \(sg13_hv_nmos\) sees 1\.8000 V} $output]}] "$output $message"
+
+# The ramp puts 1.5 V on the lv NMOS at 1 us, 1.2 of its rating. The other deck puts 1.4 V on the inverter's
+# input, so a device of a kit cell is the worst at 1.12. The ramp deck's .save must not keep nodes out.
+lassign [finish transient_ratings] status output message
+check transient_known_peak [expr {!$status && [near [figure $output rating_ratio_pdcheck_ratings_ramp] 1.2]
+    && [regexp -line {^rating pdcheck_ratings_ramp, rated to vdd: xdut\.xlv \(sg13_lv_nmos\) sees 1\.5000 V .* at 1e-06 s$} $output]
+    && [regexp -line {^rating pdcheck_ratings_ramp, rated to vdd_bias: xdut\.xhv \(sg13_hv_nmos\) sees 1\.5000 V .*, 0\.8108 of 1\.850 V} $output]}] \
+    "$output $message"
+check transient_cell_device [expr {!$status && [near [figure $output rating_ratio_pdcheck_ratings_cell] 1.12]
+    && [regexp -line {^rating pdcheck_ratings_cell, rated to vdd: xdut\.xinv\.x[np]0 \(sg13_lv_[np]mos\) sees 1\.4000 V} $output]}] "$output $message"
+
+# Broken results of the ramp deck, read back with --raw
+proc raw_variant {name changes} {
+    global work
+    set handle [open [file join $work transient_ratings netlist pdcheck_ratings_ramp ratings.raw] rb]
+    set data [read $handle]
+    close $handle
+    set handle [open [file join $work $name.raw] wb]
+    puts -nonewline $handle [apply [list data $changes] $data]
+    close $handle
+    return [file join $work $name.raw]
+}
+
+proc ramp_ratings {raw} {
+    return [tool [rating_deck_run raw_read pdcheck_ratings_ramp.sp [list --raw $raw]]]
+}
+
+lassign [ramp_ratings [raw_variant raw_same {set data}]] status output message
+check raw_read_back [expr {!$status && [near [figure $output rating_ratio_pdcheck_ratings_ramp] 1.2]}] "$output $message"
+
+lassign [ramp_ratings [raw_variant raw_missing_node {string map [list "\tv(a)\t" "\tv(q)\t"] $data}]] status output message
+check raw_missing_node [expr {$status && [regexp {has no voltage for the node a, the drain of xdut\.xlv} $message]
+    && [figure $output rating_ratio_pdcheck_ratings_ramp] eq ""}] "status $status: $message"
+
+lassign [ramp_ratings [raw_variant raw_truncated {string range $data 0 end-100}]] status output message
+check raw_truncated [expr {$status && [regexp {truncated} $message]}] "status $status: $message"
+
+lassign [ramp_ratings [raw_variant raw_no_header {string map [list "Binary:" "Values:"] $data}]] status output message
+check raw_garbled [expr {$status && [regexp {garbled} $message]}] "status $status: $message"
+
+# A NaN in place of the value of v(a), the second vector, at the first point
+lassign [ramp_ratings [raw_variant raw_nan {
+    set start [expr {[string first "Binary:\n" $data] + 8}]
+    string replace $data $start+8 $start+15 [binary format c8 {0 0 0 0 0 0 -8 127}]
+}]] status output message
+check raw_not_a_number [expr {$status && [regexp {holds a value that is no number} $message]}] "status $status: $message"
+
+lassign [tool [list ratings --top rated --include $cases/pdcheck_ratings_top.spice --netlist $cases/pdcheck_clean.spice \
+    --vdd 1.2 --deck $cases/pdcheck_ratings_ramp.sp --raw [raw_variant raw_no_bias {set data}]]] status output message
+check hv_rating_needs_level [expr {$status && [regexp {xhv is a sg13_hv_nmos, rated to vdd_bias, and no vdd_bias level is known} $message]}] \
+    "status $status: $message"
+
+write_lines [file join $work no_instance.sp] {"* no instance of the top cell" "vvdd vdd 0 1.2" ".tran 1n 10n" ".end"}
+lassign [tool [list ratings --top rated --include $cases/pdcheck_ratings_top.spice --netlist $cases/pdcheck_clean.spice \
+    --header $cases/pdcheck_header.spice --dir [file join $work no_instance] --vdd 1.2 --vdd-bias 1.8 \
+    --deck [file join $work no_instance.sp]]] \
+    status output message
+check deck_without_instance [expr {$status && [regexp {no instance of the top cell rated} $message]}] "status $status: $message"
 
 lassign [simulate no_workers pdcheck_clean.spice {--workers 0}] status output message
 check workers_positive [expr {$status && [regexp {workers '0' is no positive whole number} $message]}] "status $status: $message"

@@ -2,7 +2,7 @@
 package require Tcl 8.6
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
-foreach part {netlist cases results} {
+foreach part {netlist cases results ratings} {
     source [file join $here pdcheck $part.tcl]
 }
 
@@ -10,16 +10,22 @@ foreach part {netlist cases results} {
 set mos_models {sg13_lv_nmos n sg13_lv_pmos p sg13_hv_nmos n sg13_hv_pmos p}
 set passive_models {rppd rsil rhigh cap_cmim cap_rfcmim dantenna dpantenna}
 set logic_outputs {x y q q_n qn gclk}
-set bench_pins {in0 in1 in2 in3 out ibias en sel1 sel0 vdd vss}
-set tied_pins {in0 in1 in2 in3 ibias}
+set known_pins {in0 in1 in2 in3 ebias out ibias en sel2 sel1 sel0 vdd vdd_bias vss}
+set optional_pins {ebias sel2 vdd_bias}
+set tie_supplies {in0 vdd in1 vdd in2 vdd in3 vdd ibias vdd ebias vdd_bias}   ;# tied pins, each with the supply of its high tie
+set select_bits {sel2 sel1 sel0}
+set supply_pins {vdd vdd_bias}
 set tie_ohms 1
 set float_ohms 1e9
 set on_margin 0.3   ;# gate drive past the diffusion that counts as a closed switch
+set switch_volts 0.1   ;# most across a closed switch in the active point
 set source_tolerance 1e-3
 set push_amps 100e-9   ;# forced into or out of each own net of a matched terminal that no switch holds
 set float_volts 0.2    ;# movement under push_amps that marks a net as floating (2 MOhm)
 set push_reach 0.5     ;# the forced current fades out this far beyond either rail
 set view_names {schematic extracted}
+set rated_supplies {sg13_lv_nmos vdd sg13_lv_pmos vdd sg13_hv_nmos vdd_bias sg13_hv_pmos vdd_bias}
+set rating_margin 0.05   ;# allowed above the supply between any two terminals of a device
 
 # A switch holds its net from this gate drive on. The per-square resistances are the worst measured at the ss
 # corner and 0 C at that drive (lv 19 and 44 kOhm, hv 26 and 92 kOhm for NMOS and PMOS), rounded up.
@@ -37,13 +43,20 @@ proc fail {message} {
 }
 
 proc usage {} {
-    global push_amps float_volts
+    global push_amps float_volts rating_margin
     puts stderr "usage: tclsh tools/pdcheck.tcl \[run|groups|analyse\] --top CELL --include FILE --groups FILE \[options\]
-  --header FILE --netlist FILE --dir DIR --vdd VOLTS --corner NAME   (default: the SIGNOFF_* environment)
-  --schematic FILE   (run, repeatable) its subcircuits replace those of the same name in the schematic view
+       tclsh tools/pdcheck.tcl ratings --top CELL --include FILE --deck DECK \[--deck DECK ...\] \[options\]
+  --header FILE --netlist FILE --dir DIR --vdd VOLTS --vdd-bias VOLTS --corner NAME   (default: the SIGNOFF_* environment)
+  --schematic FILE   (run and ratings, repeatable) its subcircuits replace those of the same name in the schematic view
   --stdcells FILE --esd FILE --controls NETS --select CODES --states STATES --bias-current AMPS --ngspice PATH
-  --workers N   (run, default: the processors this process may use) ngspice processes at once
+  --workers N   (run and ratings, default: the processors this process may use) ngspice processes at once
   analyse only: --active RAWFILE --cases FILE \[--log FILE\]
+  ratings only: --raw FILE   (repeatable, one a deck) the deck's binary results, read instead of running it
+
+The bench connects the ports of the top cell by name. It needs in0 in1 in2 in3 out ibias en sel1 sel0 vdd vss,
+and drives ebias, sel2 and vdd_bias where the top cell has them. In power-down, in0 to in3, ibias and ebias are
+each tied to vss, to their own supply (vdd_bias for ebias, vdd for the others) or to 1 GOhm, under every select
+code of the select pins by default. A top cell with a vdd_bias pin never runs without the level of that supply.
 
 run checks two views, each in its own folders under DIR: extracted, the netlist as given, and schematic, the
 same netlist with the --schematic subcircuits in place. Each view prints its worst terminal difference of any
@@ -53,7 +66,14 @@ A matched terminal on a net that the other member does not share floats when the
 [format %.0f [expr {$float_volts * 1e3}]] mV as [format %.0f [expr {$push_amps * 1e9}]] nA is forced into it or drawn out of it in power-down, away from the rail it sits at. A net that
 closed switches tie to a rail or to a tied pin in the case's own operating point is held and is not pushed.
 Floating terminals are listed and counted in floating_terminals, and any of them sets its view's figure to the
-supply in mV, since leakage alone can hold such a node anywhere between the rails."
+supply in mV, since leakage alone can hold such a node anywhere between the rails.
+
+Every MOS device of the top cell is rated, those inside the kit's standard cells included: an lv device may see
+vdd and an hv device vdd_bias between any two of its terminals, plus [format %.0f [expr {$rating_margin * 1e3}]] mV. run prints rating_ratio, the largest
+such voltage over that allowance, of any device in any power-down case of either view. ratings runs each DECK,
+a transient testbench with one or more instances of the top cell and no .control block, with the corner's header
+and netlists, drops its .save and .lib lines, and prints rating_ratio_NAME for DECK NAME.sp over every instance
+and time point. It rates the netlist as given, and with --schematic both views, as run does."
     exit 2
 }
 
@@ -71,16 +91,18 @@ proc processors {} {
 proc parse_options {arguments} {
     global env
     set options [dict create command run top lucamux include {} netlist {} schematic {} groups "" header "" dir "" \
-        vdd "" corner "" stdcells "" esd "" controls {on0 on1 on2 on3 on_b0 on_b1 on_b2 on_b3 pd pd_b} \
-        select {00 01 10 11} states {vss vdd float} bias_current 2u active_level 0.3 ngspice ngspice active "" \
-        cases "" log "" workers ""]
+        vdd "" vdd_bias "" corner "" stdcells "" esd "" \
+        controls {on0 on1 on2 on3 on4 on_b0 on_b1 on_b2 on_b3 on_b4 pd pd_b g4 g4_b} \
+        select {} states {vss vdd float} bias_current 2u active_level 0.3 ngspice ngspice active "" \
+        cases "" log "" workers "" deck {} raw {}]
     if {[llength $arguments] > 0 && [string index [lindex $arguments 0] 0] ne "-"} {
         set arguments [lassign $arguments command]
-        if {$command ni {run groups analyse}} {
+        if {$command ni {run groups analyse ratings}} {
             usage
         }
         dict set options command $command
     }
+    set command [dict get $options command]
     set netlists {}
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments flag]
@@ -89,13 +111,14 @@ proc parse_options {arguments} {
         }
         set arguments [lassign $arguments value]
         switch -- $flag {
-            --include - --schematic { dict lappend options [string range $flag 2 end] $value }
+            --include - --schematic - --deck - --raw { dict lappend options [string range $flag 2 end] $value }
             --netlist { lappend netlists $value }
             --controls - --select - --states {
                 dict set options [string range $flag 2 end] [split [string map {, " "} $value]]
             }
             --bias-current { dict set options bias_current $value }
             --active-level { dict set options active_level $value }
+            --vdd-bias { dict set options vdd_bias $value }
             --top - --groups - --header - --dir - --vdd - --corner - --stdcells - --esd - --ngspice - --active - --cases - --log - --workers {
                 dict set options [string range $flag 2 end] $value
             }
@@ -104,7 +127,7 @@ proc parse_options {arguments} {
     }
 
     # environment defaults
-    foreach {key name} {header SIGNOFF_HEADER dir SIGNOFF_DIR vdd SIGNOFF_VDD corner SIGNOFF_CORNER} {
+    foreach {key name} {header SIGNOFF_HEADER dir SIGNOFF_DIR vdd SIGNOFF_VDD vdd_bias SIGNOFF_VDD_BIAS corner SIGNOFF_CORNER} {
         if {[dict get $options $key] eq "" && [info exists env($name)]} {
             dict set options $key $env($name)
         }
@@ -129,7 +152,7 @@ proc parse_options {arguments} {
             dict set options $key [file normalize [dict get $options $key]]
         }
     }
-    foreach key {include netlist schematic} {
+    foreach key {include netlist schematic deck raw} {
         dict set options $key [lmap path [dict get $options $key] {file normalize $path}]
     }
 
@@ -141,6 +164,12 @@ proc parse_options {arguments} {
     } elseif {![string is integer -strict [dict get $options workers]] || [dict get $options workers] < 1} {
         fail "--workers '[dict get $options workers]' is no positive whole number"
     }
+    foreach {key flag} {vdd --vdd vdd_bias --vdd-bias} {
+        set volts [dict get $options $key]
+        if {$volts ne "" && (![string is double -strict $volts] || $volts <= 0)} {
+            fail "$flag '$volts' is no positive number of volts"
+        }
+    }
     if {[dict get $options stdcells] eq ""} {
         fail "no standard-cell netlist: give --stdcells or set PDK_ROOT"
     }
@@ -148,8 +177,8 @@ proc parse_options {arguments} {
         fail "no ESD library: give --esd or set PDK_ROOT"
     }
     foreach code [dict get $options select] {
-        if {$code ni {00 01 10 11}} {
-            fail "select code '$code' is not one of 00 01 10 11"
+        if {![regexp {^[01]+$} $code]} {
+            fail "select code '$code' is not a string of 0 and 1"
         }
     }
     foreach state [dict get $options states] {
@@ -157,19 +186,40 @@ proc parse_options {arguments} {
             fail "pin state '$state' is not one of vss vdd float"
         }
     }
-    if {[dict get $options command] ne "run" && [llength [dict get $options schematic]] > 0} {
-        fail "--schematic applies to run only"
+    if {$command ni {run ratings} && [llength [dict get $options schematic]] > 0} {
+        fail "--schematic applies to run and ratings only"
     }
-    if {[dict get $options command] ne "groups" && [dict get $options groups] eq ""} {
+    if {$command ne "ratings" && [llength [dict get $options deck]] + [llength [dict get $options raw]] > 0} {
+        fail "--deck and --raw apply to ratings only"
+    }
+    if {$command ni {groups ratings} && [dict get $options groups] eq ""} {
         fail "no group list: give --groups"
     }
-    if {[dict get $options command] eq "analyse"} {
+    if {$command eq "analyse"} {
         foreach key {active cases} {
             if {[dict get $options $key] eq ""} {
                 fail "analyse needs --$key"
             }
         }
-    } elseif {[dict get $options command] eq "run" || [dict get $options active] eq ""} {
+    } elseif {$command eq "ratings"} {
+        set decks [llength [dict get $options deck]]
+        if {$decks == 0} {
+            fail "ratings needs a --deck"
+        }
+        if {[llength [dict get $options raw]] > 0 && [llength [dict get $options raw]] != $decks} {
+            fail "ratings has [llength [dict get $options raw]] --raw files for $decks decks"
+        }
+        if {[dict get $options vdd] eq ""} {
+            fail "ratings needs the corner's supply: give --vdd or set SIGNOFF_VDD"
+        }
+        if {[llength [dict get $options raw]] == 0} {
+            foreach {key text} {header "no model header: give --header or set SIGNOFF_HEADER" dir "no work folder: give --dir or set SIGNOFF_DIR"} {
+                if {[dict get $options $key] eq ""} {
+                    fail $text
+                }
+            }
+        }
+    } elseif {$command eq "run" || [dict get $options active] eq ""} {
         if {[dict get $options header] eq ""} {
             fail "no model header: give --header or set SIGNOFF_HEADER"
         }
@@ -182,7 +232,7 @@ proc parse_options {arguments} {
 
 # VIEWS
 proc read_design {options netlists} {
-    global subckts global_params global_nets loaded top_ports devices logic_cells known_nets
+    global subckts global_params global_nets loaded top_ports devices logic_cells known_nets port_nodes
     set subckts {}
     set global_params {}
     set global_nets {}
@@ -200,6 +250,10 @@ proc read_design {options netlists} {
     if {[llength $devices] == 0} {
         fail "the top cell [dict get $options top] holds no transistor"
     }
+    set port_nodes {}
+    foreach net $top_ports {
+        dict set port_nodes $net $net
+    }
     set known_nets {}
     foreach net $top_ports {
         dict set known_nets $net 1
@@ -216,30 +270,103 @@ proc read_design {options netlists} {
     }
 }
 
-# The netlist read, its active operating point and the groups found after the power-up transformation
-proc study_view {options netlists folder} {
+# The bench pins of the top cell: its tied pins, select bits and supplies, and the level of each tie
+proc bench_setup {options} {
+    global top_ports known_pins optional_pins tie_supplies select_bits supply_pins bench_pins tied_pins select_pins \
+        rails tie_levels
+    set top [dict get $options top]
+    set needed [lmap pin $known_pins {if {$pin in $optional_pins} continue; set pin}]
+    set unknown [lmap port $top_ports {if {$port in $known_pins} continue; set port}]
+    set absent [lmap pin $needed {if {$pin in $top_ports} continue; set pin}]
+    if {[llength $unknown] > 0 || [llength $absent] > 0 || [llength [lsort -unique $top_ports]] < [llength $top_ports]} {
+        fail "the top cell $top has the ports [join $top_ports], and the bench connects [join $needed] by name,\
+            with [join $optional_pins] where the top cell has them"
+    }
+    set bench_pins $top_ports
+    set tied_pins [lmap {pin supply} $tie_supplies {if {$pin ni $top_ports} continue; set pin}]
+    set select_pins [lmap pin $select_bits {if {$pin ni $top_ports} continue; set pin}]
+    set rails [lmap pin [concat $supply_pins vss] {if {$pin ni $top_ports} continue; set pin}]
+    foreach pin $tied_pins {
+        if {[dict get $tie_supplies $pin] ni $top_ports} {
+            fail "the top cell $top has $pin, which is tied to [dict get $tie_supplies $pin], and no [dict get $tie_supplies $pin] pin"
+        }
+    }
+    check_bias_level $options
+    set width [llength $select_pins]
+    foreach code [dict get $options select] {
+        if {[string length $code] != $width} {
+            fail "select code '$code' does not have one bit for each of the select pins [join $select_pins]"
+        }
+    }
+    set tie_levels {}
+    foreach pin $tied_pins {
+        dict set tie_levels $pin [dict get $tie_supplies $pin]
+    }
+}
+
+proc check_bias_level {options} {
+    global top_ports
+    if {"vdd_bias" in $top_ports && [dict get $options vdd_bias] eq ""} {
+        fail "the top cell [dict get $options top] has a vdd_bias pin, so the level of that supply is needed:\
+            give --vdd-bias or set SIGNOFF_VDD_BIAS"
+    }
+}
+
+# Every code of the select pins, or those given
+proc select_codes {options} {
+    global select_pins
+    if {[llength [dict get $options select]] > 0} {
+        return [dict get $options select]
+    }
+    set codes {{}}
+    foreach pin $select_pins {
+        set codes [concat {*}[lmap code $codes {list ${code}0 ${code}1}]]
+    }
+    return $codes
+}
+
+# The deck of the active operating point of the design read, in the view's folder, as a job to run
+proc active_job {options netlists folder} {
+    file mkdir $folder
+    file delete [file join $folder active.raw]
+    write_file [file join $folder active.sp] [active_deck $options $netlists]
+    return [dict create folder $folder deck active.sp log active.log]
+}
+
+# The netlist read, its active operating point and the groups found after the power-up transformation. The
+# operating point is run here unless it was run already.
+proc study_view {options netlists folder {done 0}} {
     global top_ports
     read_design $options $netlists
+    bench_setup $options
     if {[dict get $options active] ne ""} {
         set voltages [read_raw [dict get $options active]]
     } else {
-        file mkdir $folder
-        file delete [file join $folder active.raw]
-        write_file [file join $folder active.sp] [active_deck $options $netlists]
-        run_ngspice $options $folder active.sp active.log
+        if {!$done} {
+            set job [active_job $options $netlists $folder]
+            run_ngspice $options $folder [dict get $job deck] [dict get $job log]
+        }
         check_active_log [file join $folder active.log]
         set voltages [read_raw [file join $folder active.raw]]
     }
     set vdd [dict get $options vdd]
-    set measured [active_voltage $voltages [lindex $top_ports 9]]
+    set measured [active_voltage $voltages vdd]
     if {$vdd eq ""} {
         set vdd $measured
     } elseif {abs($vdd - $measured) > 1e-3} {
         fail "the supply is $measured V in the active operating point, and $vdd V was given"
     }
+    set vdd_bias [dict get $options vdd_bias]
+    if {"vdd_bias" in $top_ports} {
+        set measured [active_voltage $voltages vdd_bias]
+        if {abs($vdd_bias - $measured) > 1e-3} {
+            fail "vdd_bias is $measured V in the active operating point, and $vdd_bias V was given"
+        }
+    }
     set units [power_up $voltages [dict get $options controls]]
     global switch_devices
-    return [dict create vdd $vdd found [recognise $units $voltages] top_ports $top_ports switch_devices $switch_devices]
+    return [dict create vdd $vdd vdd_bias $vdd_bias found [recognise $units $voltages] top_ports $top_ports \
+        switch_devices $switch_devices]
 }
 
 # The listed groups, the nets to print and the own nets to push
@@ -265,7 +392,7 @@ proc plan_view {options study} {
         }
     }
     return [dict merge $study [dict create groups $groups nets [lsort -unique $nets] terminals $terminals \
-        candidates $candidates printed [lsort -unique $printed]]]
+        candidates $candidates printed [lsort -unique $printed] holders [holding_switches [dict get $study switch_devices]]]]
 }
 
 # MAIN
@@ -284,7 +411,7 @@ proc command_groups {options} {
 
 proc command_analyse {options} {
     set plan [plan_view $options [study_view $options [dict get $options netlist] ""]]
-    set cases [case_list [dict get $options select] [dict get $options states]]
+    set cases [case_list [select_codes $options] [dict get $options states]]
     if {[dict get $options log] ne ""} {
         check_cases_log [dict get $options log] $cases
     }
@@ -329,14 +456,14 @@ proc write_cases {path cases names rows pushes} {
 }
 
 proc command_run {options} {
-    global view view_names top_ports switch_devices
+    global view view_names top_ports port_nodes
     set started [clock milliseconds]
     file mkdir [dict get $options dir]
     spice_environment $options
-    set cases [case_list [dict get $options select] [dict get $options states]]
 
-    # netlists and groups, one view after the other
-    set plans {}
+    # active operating points of both views at once
+    set jobs {}
+    set views {}
     foreach name $view_names {
         set view $name
         set folder [file join [dict get $options dir] $name]
@@ -345,18 +472,44 @@ proc command_run {options} {
         if {$name eq "schematic" && [llength [dict get $options schematic]] > 0} {
             set netlists [list [write_schematic_view $options $folder]]
         }
-        set plan [plan_view $options [study_view $options $netlists $folder]]
-        set names [lmap net [dict get $plan printed] {format v(%s) [spice_net $net]}]
-        dict set plans $name [dict merge $plan [dict create folder $folder netlists $netlists names $names]]
+        read_design $options $netlists
+        bench_setup $options
+        lappend jobs [active_job $options $netlists $folder]
+        dict set views $name [dict create folder $folder netlists $netlists]
+    }
+    foreach name $view_names problem [run_jobs $options $jobs [dict get $options workers]] {
+        set view $name
+        if {$problem ne ""} {
+            fail $problem
+        }
+    }
+
+    # netlists, groups and rated devices, one view after the other
+    set plans {}
+    foreach name $view_names {
+        set view $name
+        set folder [dict get $views $name folder]
+        set netlists [dict get $views $name netlists]
+        set plan [plan_view $options [study_view $options $netlists $folder 1]]
+        set nodes [lmap net [dict get $plan printed] {spice_net $net}]
+        set names [lmap node $nodes {format v(%s) $node}]
+        set rating [rating_plan [rated_devices [dict get $plan vdd] [dict get $plan vdd_bias]] \
+            [list [dict create name xdut ports $port_nodes prefix ""]]]
+        dict set plans $name [dict merge $plan [dict create folder $folder netlists $netlists nodes $nodes names $names \
+            rating $rating]]
+        if {$top_ports ne [dict get $plans [lindex $view_names 0] top_ports]} {
+            fail "the top cell has the ports [join $top_ports] here and [join [dict get $plans [lindex $view_names 0] top_ports]] in the [lindex $view_names 0] view"
+        }
     }
     set view ""
+    set cases [case_list [select_codes $options] [dict get $options states]]
 
     # operating point of every case
     set points {}
     foreach name $view_names {
         dict set points $name [lmap case $cases {dict create case $case net "" direction ""}]
     }
-    set operating [run_sweeps $options $plans [view_sweeps $options $points] points]
+    set operating [run_sweeps $options $plans [view_sweeps $options $points] points 1]
     set first_pass [clock milliseconds]
 
     # The nets that no switch holds are pushed net by net across the cases, since releasing a floating net costs
@@ -365,16 +518,14 @@ proc command_run {options} {
     foreach name $view_names {
         set view $name
         set plan [dict get $plans $name]
-        set top_ports [dict get $plan top_ports]
-        set switch_devices [dict get $plan switch_devices]
         dict set pushes $name {}
         set by_net {}
         foreach case $cases {
             set values {}
-            foreach net [dict get $plan printed] value [dict get $operating rows $name [list [dict get $case index] ""]] {
-                dict set values [spice_net $net] $value
+            foreach node [dict get $plan nodes] value [dict get $operating rows $name [list [dict get $case index] ""]] {
+                dict set values $node $value
             }
-            set needed [case_pushes $case $values [dict get $plan candidates] [dict get $plan vdd]]
+            set needed [case_pushes $case $values $plan]
             if {[llength $needed] > 0} {
                 dict set pushes $name [dict get $case index] $needed
             }
@@ -385,13 +536,12 @@ proc command_run {options} {
         dict set points $name [concat {*}[dict values $by_net]]
     }
     set view ""
-    set pushing [run_sweeps $options $plans [view_sweeps $options $points] pushes]
+    set pushing [run_sweeps $options $plans [view_sweeps $options $points] pushes 0]
     set second_pass [clock milliseconds]
 
     # one case file and one log a view
     foreach name $view_names {
         set plan [dict get $plans $name]
-        set top_ports [dict get $plan top_ports]
         set rows [dict get $operating rows $name]
         set logs [dict get $operating logs $name]
         if {[dict exists $pushing rows $name]} {
@@ -408,8 +558,6 @@ proc command_run {options} {
     foreach name $view_names {
         set view $name
         set plan [dict get $plans $name]
-        set top_ports [dict get $plan top_ports]
-        set switch_devices [dict get $plan switch_devices]
         set folder [dict get $plan folder]
         set results [read_cases [file join $folder pdcases.txt] $cases [dict get $plan printed] [dict get $plan candidates]]
         set summary [summarise $plan $cases $results]
@@ -425,6 +573,113 @@ proc command_run {options} {
     }
     puts "floating_terminals = [tcl::mathfunc::max {*}[dict values $floating]]"
     puts [format "dv_max_mv = %.6g" [tcl::mathfunc::max {*}[dict values $figures]]]
+
+    # device ratings
+    set worst {}
+    foreach name $view_names {
+        dict for {supply entry} [dict get $operating ratings $name] {
+            set case [dict get $entry case]
+            puts "rating, $name view, rated to $supply: [rating_text $entry] at case [dict get $case index] ([case_text $case])"
+            if {$worst eq "" || [dict get $entry ratio] > [dict get $worst ratio]} {
+                set worst [dict merge $entry [dict create view $name]]
+            }
+        }
+    }
+    puts "rating worst: [dict get $worst view] view, [rating_text $worst] at case [dict get $worst case index] ([case_text [dict get $worst case]])"
+    puts [format "rating_ratio = %.6g" [dict get $worst ratio]]
+}
+
+# RATINGS COMMAND
+# Each deck a job in each view, in folders of its own
+proc command_ratings {options} {
+    global view view_names
+    set started [clock milliseconds]
+    set raws [dict get $options raw]
+    set names {}
+    foreach deck [dict get $options deck] {
+        set name [regsub -all {[^A-Za-z0-9_]} [file rootname [file tail $deck]] _]
+        if {$name in $names} {
+            fail "two decks are named $name"
+        }
+        lappend names $name
+    }
+    set views [list netlist]
+    if {[llength [dict get $options schematic]] > 0} {
+        if {[llength $raws] > 0} {
+            fail "--raw reads the results of one view, so it takes no --schematic"
+        }
+        set views $view_names
+    }
+    if {[llength $raws] == 0} {
+        file mkdir [dict get $options dir]
+        spice_environment $options
+    }
+
+    # decks, one view after the other
+    set jobs {}
+    set plans {}
+    foreach name $views {
+        set view [expr {$name eq "netlist" ? "" : $name}]
+        set netlists [dict get $options netlist]
+        set folder ""
+        if {[llength $raws] == 0} {
+            set folder [file join [dict get $options dir] $name]
+            file mkdir $folder
+        }
+        if {$name eq "schematic"} {
+            set netlists [list [write_schematic_view $options $folder]]
+        }
+        read_design $options $netlists
+        check_bias_level $options
+        set rated [rated_devices [dict get $options vdd] [dict get $options vdd_bias]]
+        foreach deck [dict get $options deck] deck_name $names raw [expr {[llength $raws] > 0 ? $raws : [lrepeat [llength $names] ""]}] {
+            set bench [read_deck $deck $options]
+            set plan [rating_plan $rated [dict get $bench instances]]
+            if {$raw eq ""} {
+                set work [file join $folder $deck_name]
+                file mkdir $work
+                file delete [file join $work ratings.raw]
+                write_file [file join $work ratings.sp] [rating_deck $options $netlists $bench]
+                set raw [file join $work ratings.raw]
+                lappend jobs [dict create folder $work deck ratings.sp log ratings.log]
+            }
+            dict set plans $name $deck_name [dict create plan $plan raw $raw deck $deck]
+        }
+    }
+    set view ""
+    if {[llength $jobs] > 0} {
+        foreach job $jobs problem [run_jobs $options $jobs [dict get $options workers]] {
+            set log [file join [dict get $job folder] [dict get $job log]]
+            if {$problem ne ""} {
+                fail $problem
+            }
+            set problems [rating_log_problems [read_text $log "ngspice log"]]
+            if {[llength $problems] > 0} {
+                fail "the testbench [dict get $job folder] failed, [lindex $problems 0]; see $log"
+            }
+        }
+    }
+
+    # worst of each deck over its views
+    foreach deck_name $names {
+        set worst {}
+        foreach name $views {
+            set view [expr {$name eq "netlist" ? "" : $name}]
+            set entry [dict get $plans $name $deck_name]
+            set label [expr {$view eq "" ? "" : ", $view view"}]
+            foreach rating [rate_raw [dict get $entry plan] [dict get $entry raw] time] {
+                puts [format "rating %s%s, rated to %s: %s at %.6g s" $deck_name $label [dict get $rating supply] \
+                    [rating_text $rating] [dict get $rating scale]]
+                if {$worst eq "" || [dict get $rating ratio] > [dict get $worst ratio]} {
+                    set worst $rating
+                }
+            }
+        }
+        set view ""
+        puts [format "rating_ratio_%s = %.6g" $deck_name [dict get $worst ratio]]
+    }
+    puts [format "pdcheck ratings time: %.1f s for %d decks on %s" [expr {([clock milliseconds] - $started) / 1e3}] \
+        [llength $names] [expr {[llength $views] > 1 ? "both views" : "the netlist as given"}]]
 }
 
 proc main {arguments} {
@@ -439,6 +694,7 @@ proc main {arguments} {
         }
         analyse { command_analyse $options }
         run { command_run $options }
+        ratings { command_ratings $options }
     }
 }
 

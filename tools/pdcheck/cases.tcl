@@ -1,6 +1,7 @@
 # CASES
+# A pin tied high sits at its own supply, which the case names
 proc case_list {select states} {
-    global tied_pins
+    global tied_pins tie_levels
     set cases {}
     set index 0
     set combinations {{}}
@@ -8,7 +9,7 @@ proc case_list {select states} {
         set next {}
         foreach combination $combinations {
             foreach state $states {
-                lappend next [concat $combination [list $pin $state]]
+                lappend next [concat $combination [list $pin [expr {$state eq "vdd" ? [dict get $tie_levels $pin] : $state}]]]
             }
         }
         set combinations $next
@@ -33,13 +34,19 @@ proc case_text {case} {
 # DECKS
 proc supply_lines {options} {
     global bench_pins
-    return [list "vsupply vdd 0 {vdd}" "vground vss 0 0" "xdut [join $bench_pins " "] [dict get $options top]" "cload out vss 2p"]
+    set lines [list "vsupply vdd 0 {vdd}" "vground vss 0 0"]
+    if {"vdd_bias" in $bench_pins} {
+        lappend lines "vsupply_bias vdd_bias 0 [dict get $options vdd_bias]"
+    }
+    lappend lines "xdut [join $bench_pins " "] [dict get $options top]" "cload out vss 2p"
+    return $lines
 }
 
 proc active_lines {options} {
-    global tied_pins tie_ohms float_ohms
+    global tied_pins select_pins tie_ohms float_ohms
     set lines [supply_lines $options]
-    foreach pin {en sel1 sel0} level [list "{vdd}" 0 0] {
+    foreach pin [concat en $select_pins] {
+        set level [expr {$pin eq "en" ? "{vdd}" : 0}]
         lappend lines "v$pin ${pin}_drive vss dc $level" "xbuffer_$pin $pin ${pin}_drive vdd vss sg13g2_buf_1"
     }
     foreach pin $tied_pins {
@@ -87,16 +94,19 @@ proc sweep_table {values} {
 # values come from tables of the swept point number: select levels, pin ties, and the current forced into or out
 # of each candidate net. The forced current fades out push_reach beyond a rail, so a floating node stops there
 # instead of running away.
-proc sweep_lines {points candidates vdd} {
-    global tied_pins tie_ohms float_ohms push_amps push_reach
+proc sweep_lines {points candidates vdd vdd_bias} {
+    global tied_pins select_pins tie_ohms float_ohms push_amps push_reach
+    set volts [dict create vss 0 float 0 vdd $vdd vdd_bias $vdd_bias]
     set lines [list "vpoint pdcheck_point 0 dc 1"]
     lappend lines "ven en_drive vss dc 0" "xbuffer_en en en_drive vdd vss sg13g2_buf_1"
-    foreach pin {sel1 sel0} bit {0 1} {
+    set bit 0
+    foreach pin $select_pins {
         set levels [lmap point $points {expr {[string index [dict get $point case sel] $bit] ? $vdd : 0}}]
         lappend lines "b$pin ${pin}_drive vss v = [sweep_table $levels]" "xbuffer_$pin $pin ${pin}_drive vdd vss sg13g2_buf_1"
+        incr bit
     }
     foreach pin $tied_pins {
-        set levels [lmap point $points {expr {[dict get $point case pins $pin] eq "vdd" ? $vdd : 0}}]
+        set levels [lmap point $points {dict get $volts [dict get $point case pins $pin]}]
         set conductances [lmap point $points {expr {1.0 / ([dict get $point case pins $pin] eq "float" ? $float_ohms : $tie_ohms)}}]
         lappend lines "btie_$pin tie_$pin vss v = [sweep_table $levels]" \
             "bties_$pin tie_$pin $pin i = (v(tie_$pin) - v($pin)) * [sweep_table $conductances]"
@@ -118,19 +128,25 @@ proc sweep_lines {points candidates vdd} {
     return $lines
 }
 
-# A point is a case, with the net it pushes and its direction, or no net for the case's operating point
-proc sweep_deck {options netlists points printed candidates vdd output} {
-    set lines [deck_head $options $netlists "pdcheck power-down cases of [dict get $options top]"]
+# A point is a case, with the net it pushes and its direction, or no net for the case's operating point. The
+# sweeps of operating points also write every node, in binary, for the device ratings.
+proc sweep_deck {options plan points output rated} {
+    set lines [deck_head $options [dict get $plan netlists] "pdcheck power-down cases of [dict get $options top]"]
     lappend lines {*}[supply_lines $options]
     # The first point tries plain Newton, which fails on nearly every power-down case and costs about as much as
     # the gmin stepping after it, so noopiter skips it. A node held only by leakage, once released from a push,
     # can defeat every stepping. A 10 GOhm shunt on each node lets it converge, and a node that passes as held
     # (under 2 MOhm) moves by 0.26 mV at most.
-    lappend lines {*}[sweep_lines $points $candidates $vdd] ".option noopiter rshunt=1e10" ".control" \
+    lappend lines {*}[sweep_lines $points [dict get $plan candidates] [dict get $plan vdd] [dict get $plan vdd_bias]] \
+        ".option noopiter rshunt=1e10" ".control" \
         "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         "dc vpoint 1 [llength $points] 1"
-    set vectors [lmap net $printed {format v(%s) [spice_net $net]}]
-    lappend lines "wrdata $output [join $vectors " "]" ".endc" ".end"
+    set vectors [lmap net [dict get $plan printed] {format v(%s) [spice_net $net]}]
+    lappend lines "wrdata $output.txt [join $vectors " "]"
+    if {$rated} {
+        lappend lines "set filetype=binary" "write $output.raw"
+    }
+    lappend lines ".endc" ".end"
     return $lines
 }
 
@@ -299,11 +315,13 @@ proc job_output {channel index} {
 # SWEEPS
 # Runs each sweep (a view and its points) in a worker folder of its own. A sweep that stops at a point that does
 # not converge keeps the points it finished and goes on from that point, which is then solved afresh. Returns, by
-# view, the row of every point under its case index and pushed net, and the logs.
-proc run_sweeps {options plans sweeps name} {
+# view, the row of every point under its case index and pushed net, the logs and, for rated sweeps, the worst
+# device of each supply rating with its case.
+proc run_sweeps {options plans sweeps name rated} {
     global view
     set rows {}
     set logs {}
+    set ratings {}
     set pending {}
     set worker 0
     foreach sweep $sweeps {
@@ -318,10 +336,10 @@ proc run_sweeps {options plans sweeps name} {
             set folder [file join [dict get $plan folder] worker[dict get $sweep worker]]
             set stem $name[dict get $sweep attempt]
             file mkdir $folder
-            file delete [file join $folder $stem.txt]
-            write_file [file join $folder $stem.sp] [sweep_deck $options [dict get $plan netlists] [dict get $sweep points] \
-                [dict get $plan printed] [dict get $plan candidates] [dict get $plan vdd] $stem.txt]
-            lappend jobs [dict merge $sweep [dict create folder $folder deck $stem.sp log $stem.log table [file join $folder $stem.txt]]]
+            file delete [file join $folder $stem.txt] [file join $folder $stem.raw]
+            write_file [file join $folder $stem.sp] [sweep_deck $options $plan [dict get $sweep points] $stem $rated]
+            lappend jobs [dict merge $sweep [dict create folder $folder deck $stem.sp log $stem.log \
+                table [file join $folder $stem.txt] raw [file join $folder $stem.raw]]]
         }
         set pending {}
         foreach job $jobs problem [run_jobs $options $jobs [dict get $options workers]] {
@@ -333,6 +351,20 @@ proc run_sweeps {options plans sweeps name} {
             foreach point $points row $table {
                 if {$row ne ""} {
                     dict set rows $view [list [dict get $point case index] [dict get $point net]] $row
+                }
+            }
+            if {$rated && [llength $table] > 0} {
+                foreach rating [rate_raw [dict get $plan rating] [dict get $job raw] v-sweep] {
+                    if {[dict get $rating count_points] != [llength $table]} {
+                        fail "the results file [dict get $job raw] has [dict get $rating count_points] points,\
+                            and its sweep table [llength $table]"
+                    }
+                    dict set rating case [dict get [lindex $points [dict get $rating point]] case]
+                    set supply [dict get $rating supply]
+                    if {![dict exists $ratings $view $supply]
+                            || [dict get $rating ratio] > [dict get $ratings $view $supply ratio]} {
+                        dict set ratings $view $supply $rating
+                    }
                 }
             }
             set text [read_text $log "ngspice log"]
@@ -361,5 +393,5 @@ proc run_sweeps {options plans sweeps name} {
         }
         set view ""
     }
-    return [dict create rows $rows logs $logs]
+    return [dict create rows $rows logs $logs ratings $ratings]
 }

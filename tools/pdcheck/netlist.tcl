@@ -52,6 +52,9 @@ proc evaluate {text scope where} {
 # NETLIST READING
 proc split_words {text} {
     regsub -all {\s*=\s*} $text = text
+    if {[string first "\{" $text] < 0 && [string first ' $text] < 0} {
+        return [regexp -all -inline {\S+} $text]
+    }
     set words {}
     set word ""
     set depth 0
@@ -135,9 +138,6 @@ proc load_netlist {path origin} {
     foreach entry [logical_lines $path] {
         lassign $entry line file number
         set where "$file:$number"
-        if {$origin eq "stdcell" && [string index $line 0] ne "."} {
-            continue
-        }
         set words [split_words [string tolower $line]]
         set first [lindex $words 0]
         switch -glob -- $first {
@@ -208,15 +208,15 @@ proc split_parameter {word} {
 }
 
 # FLATTENING
+# Devices of the kit's standard cells go to cell_devices, which only the ratings read, since the power-up
+# transformation treats each standard cell as one logic gate.
 proc flatten {top} {
-    global subckts global_params devices logic_cells net_names rails
+    global subckts global_params devices cell_devices logic_cells ground
     if {![dict exists $subckts $top]} {
         fail "the top cell $top is defined in none of the netlists read"
     }
     set ports [dict get $subckts $top ports]
-    if {[llength $ports] != 11} {
-        fail "the top cell $top has [llength $ports] ports, and the bench connects 11 (in0 in1 in2 in3 out ibias en sel1 sel0 vdd vss)"
-    }
+    set ground [expr {"vss" in $ports ? "vss" : "0"}]
     set scope {}
     dict for {name text} $global_params {
         dict set scope $name [evaluate $text $scope "global parameter $name"]
@@ -225,16 +225,16 @@ proc flatten {top} {
     foreach port $ports {
         dict set map $port $port
     }
-    set rails [list [lindex $ports 9] [lindex $ports 10]]
     set devices {}
+    set cell_devices {}
     set logic_cells {}
-    expand $top "" $map $scope {} [list $top]
+    expand $top "" $map $scope {} [list $top] devices
 }
 
 proc net_of {name prefix map} {
-    global rails global_nets
+    global ground global_nets
     if {$name in {0 gnd!}} {
-        return [lindex $rails 1]
+        return $ground
     }
     if {[dict exists $map $name]} {
         return [dict get $map $name]
@@ -257,8 +257,8 @@ proc port_nets {where name model ports nodes prefix map} {
     return $nets
 }
 
-proc expand {cell prefix map scope overrides stack} {
-    global subckts mos_models passive_models devices logic_cells
+proc expand {cell prefix map scope overrides stack sink} {
+    global subckts mos_models passive_models logic_cells
     set definition [dict get $subckts $cell]
     set local $scope
     dict for {name text} [dict get $definition defaults] {
@@ -302,11 +302,12 @@ proc expand {cell prefix map scope overrides stack} {
                     foreach terminal {d g s b} node $nodes {
                         lappend terminals $terminal [net_of $node $prefix $map]
                     }
-                    lappend devices [dict create path $path model $model polarity [dict get $mos_models $model] \
+                    lappend ::$sink [dict create path $path model $model polarity [dict get $mos_models $model] \
                         {*}$terminals w [expr {[dict get $values w] * [dict get $values m]}] l [dict get $values l]]
                 } elseif {$letter eq "x" && [dict exists $subckts $model] && [dict get $subckts $model origin] eq "stdcell"} {
                     set pins [port_nets $where $name $model [dict get $subckts $model ports] $nodes $prefix $map]
                     lappend logic_cells [dict create path $path cell $model pins $pins]
+                    expand $model $path. $pins $scope {} [linsert $stack end $model] cell_devices
                 } elseif {$letter eq "x" && [dict exists $subckts $model]} {
                     if {$model in $stack} {
                         fail "$where: $model instantiates itself"
@@ -316,7 +317,7 @@ proc expand {cell prefix map scope overrides stack} {
                     foreach {key text} $parameters {
                         dict set given $key [evaluate $text $local "$where $name $key"]
                     }
-                    expand $model $path. $child $scope $given [linsert $stack end $model]
+                    expand $model $path. $child $scope $given [linsert $stack end $model] $sink
                 } elseif {$letter eq "x" && $model in $passive_models} {
                     continue
                 } else {
@@ -334,11 +335,14 @@ proc expand {cell prefix map scope overrides stack} {
 }
 
 # NGSPICE NAMES
+# A port of the top cell is the node that the deck connects to it, and ground is node 0.
 proc spice_net {net} {
-    global top_ports bench_pins
-    set index [lsearch -exact $top_ports $net]
-    if {$index >= 0} {
-        return [lindex $bench_pins $index]
+    global port_nodes
+    if {[dict exists $port_nodes $net]} {
+        return [dict get $port_nodes $net]
+    }
+    if {$net eq "0"} {
+        return 0
     }
     return xdut.$net
 }
@@ -370,7 +374,7 @@ proc gate_drive {polarity gate drain source} {
 }
 
 proc power_up {voltages controls} {
-    global devices logic_cells logic_outputs rails on_margin parent switches switch_devices
+    global devices logic_cells logic_outputs rails on_margin switch_volts parent switches switch_devices
     array unset parent
     set control_nets $controls
     foreach cell $logic_cells {
@@ -381,9 +385,11 @@ proc power_up {voltages controls} {
         }
     }
 
-    # switches: closed ones merge their diffusions, open ones go
+    # switches: closed ones merge their diffusions, open ones and loads go
     # A switch is closed when its gate is on_margin past its lower (NMOS) or higher (PMOS) diffusion in the active
     # point. The margin lies below every kit threshold, so a switch that conducts only weakly still counts as closed.
+    # A device driven that far with more than switch_volts across it is a load, such as the long devices of a
+    # ratioed detector gated by a supply, and joins nothing.
     set switches {}
     set switch_devices {}
     set kept {}
@@ -396,17 +402,21 @@ proc power_up {voltages controls} {
             continue
         }
         lappend switch_devices $device
-        set drive [gate_drive [dict get $device polarity] [active_voltage $voltages $g] \
-            [active_voltage $voltages $d] [active_voltage $voltages $s]]
-        if {$drive > $on_margin} {
+        set drain [active_voltage $voltages $d]
+        set source [active_voltage $voltages $s]
+        set drive [gate_drive [dict get $device polarity] [active_voltage $voltages $g] $drain $source]
+        if {$drive > $on_margin && abs($drain - $source) > $switch_volts} {
+            lappend switches [list [dict get $device path] load $drive]
+        } elseif {$drive > $on_margin} {
             union $d $s
             lappend switches [list [dict get $device path] closed $drive]
         } else {
             lappend switches [list [dict get $device path] open $drive]
         }
     }
-    if {[find [lindex $rails 0]] eq [find [lindex $rails 1]]} {
-        fail "the closed switches of the active operating point join vdd and vss"
+    set roots [lmap rail $rails {find $rail}]
+    if {[llength [lsort -unique $roots]] < [llength $roots]} {
+        fail "the closed switches of the active operating point join two of the supplies [join $rails {, }]"
     }
 
     # dummies and parallel units

@@ -4,11 +4,18 @@ proc read_raw {path} {
     if {[string trim $text] eq ""} {
         fail "the active operating-point file $path is empty"
     }
+    # string searches, since a regular expression that spans the file takes seconds on a large one
+    set listing [string first "\nVariables:" $text]
+    set table [string first "\nValues:" $text]
     if {![regexp -line {^No\. Variables:\s*([0-9]+)\s*$} $text -> count]
         || ![regexp -line {^No\. Points:\s*1\s*$} $text]
-        || ![regexp {\nVariables:\s*\n(.*)\nValues:\s*\n(.*)$} $text -> names numbers]} {
+        || $listing < 0 || $table < $listing
+        || ![regexp {^\nVariables:[ \t\r]*\n} [string range $text $listing $table] heading]
+        || ![regexp {^\nValues:[ \t\r]*\n} [string range $text $table end] values_heading]} {
         fail "the active operating-point file $path is garbled (no single-point ascii raw header)"
     }
+    set names [string range $text [expr {$listing + [string length $heading]}] $table-1]
+    set numbers [string range $text [expr {$table + [string length $values_heading]}] end]
     set variables {}
     foreach line [split [string trim $names] \n] {
         if {![regexp {^\s*[0-9]+\s+(\S+)\s+\S+\s*$} $line -> name]} {
@@ -197,10 +204,25 @@ proc read_cases {path cases printed candidates} {
         if {$line eq ""} {
             continue
         }
-        set where "$path:$number"
         if {$done ne ""} {
-            fail "$where: the power-down operating-point file is garbled (text after its last line)"
+            fail "$path:$number: the power-down operating-point file is garbled (text after its last line)"
         }
+        # scan reads a voltage line several times faster than a regular expression
+        if {[scan [string tolower $line] {v(%[^)])[%d] = %s%s} name point value extra] == 3} {
+            set key $name\[$point\]
+            if {$current eq "" || !$named} {
+                fail "$path:$number: a voltage outside any case or before its pushed nets: the file is garbled"
+            }
+            if {![string is double -strict $value] || [string match *n* $value]} {
+                fail "$path:$number: case $current has the value '$value' for $key"
+            }
+            if {![dict exists $wanted $key]} {
+                fail "$path:$number: case $current has $key, which this run did not ask for"
+            }
+            dict set values $key $value
+            continue
+        }
+        set where "$path:$number"
         if {[regexp {^pdcheck case ([0-9]+) (.*)$} $line -> index description]} {
             if {$current ne ""} {
                 fail "$where: case $current has no end, so the file is truncated or garbled"
@@ -267,17 +289,6 @@ proc read_cases {path cases printed candidates} {
                 fail "$where: the power-down operating-point file is garbled at '$line'"
             }
             set points $value
-        } elseif {[regexp {^v\(([^)]+)\)(\[[0-9]+\])\s*=\s*(\S+)$} [string tolower $line] -> name point value]} {
-            if {$current eq "" || !$named} {
-                fail "$where: a voltage outside any case or before its pushed nets: the file is garbled"
-            }
-            if {![string is double -strict $value] || [regexp {nan|inf} $value]} {
-                fail "$where: case $current has the value '$value' for $name$point"
-            }
-            if {![dict exists $wanted $name$point]} {
-                fail "$where: case $current has $name$point, which this run did not ask for"
-            }
-            dict set values $name$point $value
         } else {
             fail "$where: the power-down operating-point file is garbled at '[string range $line 0 60]'"
         }
@@ -304,30 +315,38 @@ proc read_cases {path cases printed candidates} {
 # A net is held in a case when closed switches tie it to a rail or to a tied pin in that case's own operating
 # point. A switch holds only with the drive and size to keep its net within a quarter of float_volts under
 # push_amps. Chains are followed without adding up their resistance, since they are two switches long at most.
-proc holding_switch {device values} {
+# Returns the switches big enough to hold, each with its nodes and the drive it needs.
+proc holding_switches {switch_devices} {
     global hold_drive hold_square_ohms push_amps float_volts
-    set model [dict get $device model]
-    foreach terminal {g d s} {
-        set $terminal [dict get $values [spice_net [dict get $device $terminal]]]
+    set holders {}
+    foreach device $switch_devices {
+        set model [dict get $device model]
+        set ohms [expr {[dict get $hold_square_ohms $model] * [dict get $device l] / [dict get $device w]}]
+        if {$ohms * $push_amps <= $float_volts / 4} {
+            lappend holders [list [dict get $device polarity] [dict get $hold_drive $model] \
+                {*}[lmap terminal {g d s} {spice_net [dict get $device $terminal]}] [dict get $device d] [dict get $device s]]
+        }
     }
-    set drive [gate_drive [dict get $device polarity] $g $d $s]
-    set ohms [expr {[dict get $hold_square_ohms $model] * [dict get $device l] / [dict get $device w]}]
-    return [expr {$drive >= [dict get $hold_drive $model] && $ohms * $push_amps <= $float_volts / 4}]
+    return $holders
 }
 
-proc held_nets {case values} {
-    global switch_devices rails top_ports tied_pins bench_pins
+proc held_nets {case values holders} {
+    global rails
     set links {}
-    foreach device $switch_devices {
-        if {[holding_switch $device $values]} {
-            dict lappend links [dict get $device d] [dict get $device s]
-            dict lappend links [dict get $device s] [dict get $device d]
+    foreach holder $holders {
+        lassign $holder polarity drive g d s drain source
+        set g [dict get $values $g]
+        set d [dict get $values $d]
+        set s [dict get $values $s]
+        if {$polarity eq "n" ? $g - ($d < $s ? $d : $s) >= $drive : ($d > $s ? $d : $s) - $g >= $drive} {
+            dict lappend links $drain $source
+            dict lappend links $source $drain
         }
     }
     set queue $rails
     dict for {pin state} [dict get $case pins] {
         if {$state ne "float"} {
-            lappend queue [lindex $top_ports [lsearch -exact $bench_pins $pin]]
+            lappend queue $pin
         }
     }
     set held {}
@@ -345,10 +364,11 @@ proc held_nets {case values} {
 }
 
 # The candidate nets that a case must push, each away from the rail it sits at
-proc case_pushes {case values candidates vdd} {
-    set held [held_nets $case $values]
+proc case_pushes {case values plan} {
+    set held [held_nets $case $values [dict get $plan holders]]
+    set vdd [dict get $plan vdd]
     set pushes {}
-    foreach net $candidates {
+    foreach net [dict get $plan candidates] {
         if {![dict exists $held $net]} {
             lappend pushes $net [expr {[dict get $values [spice_net $net]] < $vdd / 2 ? "into" : "out"}]
         }
@@ -357,13 +377,11 @@ proc case_pushes {case values candidates vdd} {
 }
 
 # MEASUREMENT
-# Drain and source are an unordered pair, so the diffusions are compared in the pairing that matches best.
-proc compare_devices {first second values} {
-    foreach device [list $first $second] prefix {a b} {
-        foreach terminal {g d s b} {
-            set ${prefix}_$terminal [dict get $values [spice_net [dict get $device $terminal]]]
-        }
-    }
+# Drain and source are an unordered pair, so the diffusions are compared in the pairing that matches best. Each
+# member is given as its voltages at g d s b.
+proc compare_devices {first second} {
+    lassign $first a_g a_d a_s a_b
+    lassign $second b_g b_d b_s b_b
     set straight [expr {max(abs($a_d - $b_d), abs($a_s - $b_s))}]
     set crossed [expr {max(abs($a_d - $b_s), abs($a_s - $b_d))}]
     if {$crossed < $straight} {
@@ -392,20 +410,39 @@ proc measure {groups cases results} {
     set report {}
     foreach group $groups {
         set members [group_devices $group]
+        set nodes [lmap device $members {lmap terminal {g d s b} {spice_net [dict get $device $terminal]}}]
+        set count [llength $members]
         set worst [dict create dv -1.0]
         foreach case $cases {
             set values [dict get $results [dict get $case index] values]
-            for {set i 0} {$i < [llength $members]} {incr i} {
-                for {set j [expr {$i + 1}]} {$j < [llength $members]} {incr j} {
-                    set first [lindex $members $i]
-                    set second [lindex $members $j]
-                    lassign [compare_devices $first $second $values] first_terminal second_terminal dv
+            set levels [lmap four $nodes {lmap node $four {dict get $values $node}}]
+            # the largest difference first, and its terminals only where it is a new worst
+            for {set i 0} {$i < $count} {incr i} {
+                lassign [lindex $levels $i] a_g a_d a_s a_b
+                for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                    lassign [lindex $levels $j] b_g b_d b_s b_b
+                    set dd [expr {$a_d > $b_d ? $a_d - $b_d : $b_d - $a_d}]
+                    set ss [expr {$a_s > $b_s ? $a_s - $b_s : $b_s - $a_s}]
+                    set ds [expr {$a_d > $b_s ? $a_d - $b_s : $b_s - $a_d}]
+                    set sd [expr {$a_s > $b_d ? $a_s - $b_d : $b_d - $a_s}]
+                    set straight [expr {$dd > $ss ? $dd : $ss}]
+                    set crossed [expr {$ds > $sd ? $ds : $sd}]
+                    set dv [expr {$crossed < $straight ? $crossed : $straight}]
+                    set gg [expr {$a_g > $b_g ? $a_g - $b_g : $b_g - $a_g}]
+                    set bb [expr {$a_b > $b_b ? $a_b - $b_b : $b_b - $a_b}]
+                    set dv [expr {$gg > $dv ? ($gg > $bb ? $gg : $bb) : ($dv > $bb ? $dv : $bb)}]
                     if {$dv > [dict get $worst dv]} {
-                        set worst [dict create dv $dv case $case \
-                            terminal "[dict get $first path] $first_terminal against [dict get $second path] $second_terminal"]
+                        lassign [compare_devices [lindex $levels $i] [lindex $levels $j]] first_terminal second_terminal dv
+                        set worst [dict create dv $dv case $case first $i second $j \
+                            terminals [list $first_terminal $second_terminal]]
                     }
                 }
             }
+        }
+        if {[dict exists $worst case]} {
+            lassign [dict get $worst terminals] first_terminal second_terminal
+            dict set worst terminal "[dict get [lindex $members [dict get $worst first]] path] $first_terminal against\
+                [dict get [lindex $members [dict get $worst second]] path] $second_terminal"
         }
         dict set report [dict get $group name] $worst
     }
@@ -434,7 +471,7 @@ proc count_pushes {plan cases results} {
     set nets {}
     foreach case $cases {
         set result [dict get $results [dict get $case index]]
-        set needed [case_pushes $case [dict get $result values] [dict get $plan candidates] [dict get $plan vdd]]
+        set needed [case_pushes $case [dict get $result values] $plan]
         foreach {net direction} $needed {
             if {![dict exists $result pushed $net]} {
                 fail "case [dict get $case index] ([case_text $case]): the net $net is held by no switch and was not pushed"
