@@ -13,10 +13,15 @@ module lucamux_model #(
     parameter real SR       = 0.89e6,   // V/s
     parameter real R_SOURCE = 10.0e3,   // Ohm, each pin's source
     parameter real R_SWITCH = 16.0e3,   // Ohm, closed T-switch near 0.40 V
-    parameter real C_INPUT  = 0.3e-12   // F, buffer input node
+    parameter real C_INPUT  = 0.3e-12,  // F, buffer input node
+    parameter real G_BIAS   = 0.2220,   // bias divider ratio, tap over the line's source
+    parameter real R_BIAS   = 196.2e3,  // Ohm, divider's Thevenin resistance at tap, the line's source included
+    parameter real C_BIAS   = 246e-15,  // F, input node, t_in and tap together, as the closed divider drives them
+    parameter real C_TAP    = 102e-15   // F, the part of C_BIAS that follows the line while the channel is open
 ) (
     input  real        in0, in1, in2, in3,
-    input  logic [3:0] on,   // on[k] closes channel k
+    input  real        ebias,   // bias line at its source
+    input  logic [4:0] on,      // on[k] closes channel k, on[4] the bias channel
     input  logic       pd,
     output real        out
 );
@@ -25,12 +30,15 @@ module lucamux_model #(
     localparam real MID_RANGE = 0.275;              // V, centre of the 0.15 to 0.40 V input range
 
     real vos, k_up, p2_up, k_down, p2_down, slew_rate, r_source, r_switch, c_input;
-    real k, p2;      // the set in use
-    real vin;        // buffer input node
-    real rate;       // d(out)/dt, after the second pole
-    real level;      // buffer output while active
+    real g_bias, r_bias, c_bias, c_tap;
+    real k, p2;          // the set in use
+    real vin;            // buffer input node
+    real rate;           // d(out)/dt, after the second pole
+    real level;          // buffer output while active
+    real tap;            // divider tap
+    logic bias_closed;   // on[4] at the last active update
     real pins [0:3];
-    real conductance, target, decay_middle, vin_start;
+    real conductance, capacitance, target, decay_middle, vin_start, tap_decay;
 
     // EQUATIONS
     function automatic real slew_limit(real drive);
@@ -71,6 +79,10 @@ module lucamux_model #(
         r_source = R_SOURCE;
         r_switch = R_SWITCH;
         c_input = C_INPUT;
+        g_bias = G_BIAS;
+        r_bias = R_BIAS;
+        c_bias = C_BIAS;
+        c_tap = C_TAP;
         void'($value$plusargs("model_vos=%f", vos));
         void'($value$plusargs("model_k_up=%f", k_up));
         void'($value$plusargs("model_p2_up=%f", p2_up));
@@ -80,17 +92,28 @@ module lucamux_model #(
         void'($value$plusargs("model_r_source=%f", r_source));
         void'($value$plusargs("model_r_switch=%f", r_switch));
         void'($value$plusargs("model_c_input=%f", c_input));
+        void'($value$plusargs("model_g_bias=%f", g_bias));
+        void'($value$plusargs("model_r_bias=%f", r_bias));
+        void'($value$plusargs("model_c_bias=%f", c_bias));
+        void'($value$plusargs("model_c_tap=%f", c_tap));
 
         // RK4 needs p2 STEP and K STEP well below its limit of 2.8, and 0.5 keeps it accurate.
         if (p2_up * STEP > 0.5 || p2_down * STEP > 0.5 || k_up * STEP > 0.5 || k_down * STEP > 0.5)
             $fatal(1, "lucamux_model: K or p2 over 5e8 rad/s is too fast for the %.1f ns step", STEP_NS);
         if (slew_rate <= 0.0 || r_source + r_switch <= 0.0 || c_input < 0.0)
             $fatal(1, "lucamux_model: SR and the channel resistance must be positive, and C_INPUT not negative");
+        if (g_bias <= 0.0 || g_bias >= 1.0 || r_bias <= 0.0 || c_bias <= 0.0 || c_tap < 0.0 || c_tap > c_bias)
+            $fatal(1, "lucamux_model: G_BIAS must lie between 0 and 1, R_BIAS and C_BIAS be positive, and C_TAP within C_BIAS");
+
+        // An open channel leaves tap on the line through the upper arm, R_BIAS / G_BIAS, with the foot switch off.
+        tap_decay = c_tap > 0.0 ? $exp(-STEP * g_bias / (r_bias * c_tap)) : 0.0;
 
         // START AT VSS
         vin = 0.0;
         rate = 0.0;
         level = 0.0;
+        tap = 0.0;
+        bias_closed = 1'b0;
         k = k_down;
         p2 = p2_down;
         out = 0.0;
@@ -108,22 +131,37 @@ module lucamux_model #(
                 rate = 0.0;
                 level = 0.0;
                 out = 0.0;
+                bias_closed = 1'b0;
+                tap = ebias + (tap - ebias) * tap_decay;
             end else begin
+                // BIAS CHANNEL CLOSING
+                // tap_sw is far faster than the divider, so tap shares its charge with the input node at once.
+                if (on[4] && !bias_closed)
+                    vin = vin + c_tap / c_bias * (tap - vin);
+                bias_closed = on[4];
+
                 // SELECTED CHANNEL
-                // The pin's source and its closed switch charge the input node. Several closed switches
-                // share it, and with none closed the node holds.
+                // The pin's source and its closed switch charge the input node, and the closed divider its
+                // Thevenin source G_BIAS ebias behind R_BIAS. Several closed switches share the node, and with
+                // none closed it holds.
                 pins = '{in0, in1, in2, in3};
                 conductance = 0.0;
                 target = 0.0;
+                capacitance = c_input;
                 foreach (pins[channel])
                     if (on[channel]) begin
                         conductance += 1.0 / (r_source + r_switch);
                         target += pins[channel] / (r_source + r_switch);
                     end
+                if (on[4]) begin
+                    conductance += 1.0 / r_bias;
+                    target += g_bias * ebias / r_bias;
+                    capacitance = c_bias;
+                end
                 vin_start = vin;
                 if (conductance > 0.0) begin
                     target = target / conductance;
-                    decay_middle = c_input > 0.0 ? $exp(-0.5 * STEP * conductance / c_input) : 0.0;
+                    decay_middle = capacitance > 0.0 ? $exp(-0.5 * STEP * conductance / capacitance) : 0.0;
                     vin = target + (vin_start - target) * decay_middle * decay_middle;
 
                     // LOOP SET
@@ -136,6 +174,9 @@ module lucamux_model #(
                     advance_loop(vin, vin, vin);
                 end
                 out = level;
+
+                // TAP
+                tap = on[4] ? vin : ebias + (tap - ebias) * tap_decay;
             end
             #(STEP_NS);
         end

@@ -2,12 +2,12 @@
 `timescale 1ns / 1ps
 
 module lucamux_model_powerdown_tb;
-    real in0, in1, in2, in3, out;
-    logic [3:0] on;
+    real in0, in1, in2, in3, ebias, out;
+    logic [4:0] on;
     logic pd;
     real samples [0:9999];   // samples[n] is out at n + 0.5 ns, just after the model update
 
-    lucamux_model dut (.in0(in0), .in1(in1), .in2(in2), .in3(in3), .on(on), .pd(pd), .out(out));
+    lucamux_model dut (.in0(in0), .in1(in1), .in2(in2), .in3(in3), .ebias(ebias), .on(on), .pd(pd), .out(out));
 
     // STIMULUS
     initial begin
@@ -15,25 +15,27 @@ module lucamux_model_powerdown_tb;
         in1 = 0.15;
         in2 = 0.275;
         in3 = 0.275;
+        ebias = 1.8;
         pd = 1'b0;
-        on = 4'b0001;
+        on = 5'b00001;
 
         // power-down as ctrl drives it, then inputs and switches that must be ignored
         #5000 pd = 1'b1;
-        on = 4'b0000;
-        #500 on = 4'b0010;
+        on = 5'b00000;
+        #500 on = 5'b10010;
         in0 = 0.20;
         in1 = 0.35;
+        ebias = 0.9;
 
         // wake-up on channel 0
         #500 pd = 1'b0;
-        on = 4'b0001;
+        on = 5'b00001;
 
         // unknown power-down, then unknown switches
         #3000 pd = 1'bx;
         #100 pd = 1'b0;
-        #400 on = 4'bx001;
-        #100 on = 4'b0001;
+        #400 on = 5'bx0001;
+        #100 on = 5'b00001;
     end
 
     initial begin

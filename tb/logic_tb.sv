@@ -7,8 +7,10 @@ module logic_tb;
     localparam real BAND            = 1.0e-3;   // settling band, as a fraction of the step
     localparam real VSS_TOLERANCE   = 1.0e-4;   // V, out in power-down
     localparam logic [11:0] POWER_DOWN = 12'b00000_11111_10;   // {on4..on0, on_b4..on_b0, pd, pd_b}
+    localparam real BIAS_RATIO      = 2.0 / 9.0;
 
     real in0 = 0.15, in1 = 0.2333, in2 = 0.3167, in3 = 0.40;
+    real ebias = 1.35;   // V, the bias line, which the divider brings to 0.30 V
     logic en, sel2, sel1, sel0;
     logic on0, on1, on2, on3, on4, on_b0, on_b1, on_b2, on_b3, on_b4, pd, pd_b;
     real out;
@@ -23,22 +25,23 @@ module logic_tb;
         .pd(pd), .pd_b(pd_b)
     );
 
-    // The offset is held at zero, so out settles onto the selected level itself.
-    // The model has no bias channel, so on4 stays out of it and its input node holds during codes 1xx.
-    lucamux_model #(.VOS(0.0)) model (
-        .in0(in0), .in1(in1), .in2(in2), .in3(in3),
-        .on({on3, on2, on1, on0}), .pd(pd), .out(out)
+    // The offset is held at zero and the ratio at its design value, so out settles onto the selected level itself.
+    lucamux_model #(.VOS(0.0), .G_BIAS(BIAS_RATIO)) model (
+        .in0(in0), .in1(in1), .in2(in2), .in3(in3), .ebias(ebias),
+        .on({on4, on3, on2, on1, on0}), .pd(pd), .out(out)
     );
 
     wire logic [11:0] outputs = {on4, on3, on2, on1, on0, on_b4, on_b3, on_b2, on_b1, on_b0, pd, pd_b};
 
     // HELPERS
+    // Codes 4 to 7 select the bias channel, which settles at BIAS_RATIO times the line.
     function automatic real level(int code);
         case (code)
             0: return in0;
             1: return in1;
             2: return in2;
-            default: return in3;
+            3: return in3;
+            default: return BIAS_RATIO * ebias;
         endcase
     endfunction
 
@@ -91,10 +94,10 @@ module logic_tb;
         step = magnitude(target - from_level);
         if (enable_now)
             en = 1'b1;
-        {sel2, sel1, sel0} = {1'b0, code[1:0]};
+        {sel2, sel1, sel0} = code[2:0];
         last_outside_ns = -1.0;
         #0.75;
-        check_decode({1'b0, code[1:0]});
+        check_decode(code[2:0]);
         for (int n = 0; n < SLOT_NS; n++) begin
             if (!(magnitude(out - target) <= BAND * step))
                 last_outside_ns = n + 0.75;
@@ -151,7 +154,9 @@ module logic_tb;
             select_and_settle(codes[index], level(index == 0 ? 0 : codes[index - 1]), 1'b0);
 
         // BIAS CODES
-        for (int code = 4; code < 8; code++) begin
+        // The bias channel settles from channel 3, and out holds its level through the other bias codes.
+        select_and_settle(4, level(3), 1'b0);
+        for (int code = 5; code < 8; code++) begin
             {sel2, sel1, sel0} = code[2:0];
             #10;
             check_decode(code[2:0]);
@@ -159,9 +164,10 @@ module logic_tb;
         {sel1, sel0} = 2'bxx;
         #10;
         check_decode({sel2, sel1, sel0});
+        judge(magnitude(out - level(4)) <= BAND * magnitude(level(4) - level(3)),
+              $sformatf("bias codes: out %.6f V, %.4f of the %.4f V line", out, BIAS_RATIO, ebias));
 
-        // The step back is taken from the level of channel 3, which out holds through the bias codes.
-        select_and_settle(1, level(3), 1'b0);
+        select_and_settle(1, level(4), 1'b0);
 
         // BACK TO POWER-DOWN
         en = 1'b0;

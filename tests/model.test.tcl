@@ -192,6 +192,22 @@ proc settling_time {error_command band horizon} {
     return [expr {0.5 * ($inside + $outside)}]
 }
 
+# The bias channel: the input node jumps to tap's shared charge, excess above its final value, and then decays
+# with tau. Out is the loop's step response plus excess tau times the impulse response of the loop behind that
+# pole, whose unit-gain step response has the residues given.
+proc bias_error {loop_poles loop_residues poles residues step excess tau t} {
+    set error 0.0
+    foreach pole $loop_poles residue $loop_residues {
+        set term [c_mul $residue [c_exp [list [expr {[lindex $pole 0] * $t}] [expr {[lindex $pole 1] * $t}]]]]
+        set error [expr {$error + $step * [lindex $term 0]}]
+    }
+    foreach pole $poles residue $residues {
+        set term [c_mul [c_mul $residue $pole] [c_exp [list [expr {[lindex $pole 0] * $t}] [expr {[lindex $pole 1] * $t}]]]]
+        set error [expr {$error + $excess * $tau * [lindex $term 0]}]
+    }
+    return [expr {abs($error)}]
+}
+
 proc expected_settling {kind parameters step} {
     set band [expr {1e-3 * $step}]
     set horizon 4.9e-6
@@ -199,6 +215,12 @@ proc expected_settling {kind parameters step} {
         lassign $parameters k p2 tau
         set poles [closed_loop_poles $k $p2 $tau]
         set time [settling_time [list linear_error $poles [step_residues $poles] $step] $band $horizon]
+    } elseif {$kind eq "bias"} {
+        lassign $parameters k p2 excess tau
+        set loop_poles [closed_loop_poles $k $p2 0.0]
+        set poles [closed_loop_poles $k $p2 $tau]
+        set time [settling_time [list bias_error $loop_poles [step_residues $loop_poles] $poles [step_residues $poles] \
+            $step $excess $tau] $band $horizon]
     } else {
         lassign $parameters k p2 rate
         set time [settling_time [list slewing_error $k $p2 $rate $step] $band $horizon]
@@ -213,7 +235,9 @@ set half_step 0.5e-9
 set tolerance 0.01
 set final_tolerance 1e-6
 
-# name, plusargs, levels, and the analytic kind and parameters of the up and down steps
+# name, plusargs, levels, and the analytic kind and parameters of the up and down steps. In bias_channel the line
+# at 1.8 V and a ratio of 0.2 give 0.36 V, tap's 0.1 pF of the 0.25 pF lifts the input node from 0.15 V to 0.81 V
+# at the switch, 0.45 V above that, and R_BIAS C_BIAS is 50 ns.
 set settle_cases {
     linear {
         plusargs {+model_vos=0 +model_k_up=1.3e7 +model_p2_up=3.5e7 +model_k_down=1.0e7 +model_p2_down=6.0e7
@@ -238,6 +262,13 @@ set settle_cases {
             +model_sr=2e5 +model_c_input=0}
         levels {0.15 0.40} vos 1e-3
         up {slewing {1.3e7 4e8 2e5}} down {slewing {0.8e7 4e8 2e5}}
+    }
+    bias_channel {
+        plusargs {+model_vos=0 +model_k_up=1.3e7 +model_p2_up=3.5e7 +model_k_down=1.0e7 +model_p2_down=6.0e7
+            +model_sr=1e9 +model_c_input=0 +bias_line_v=1.8 +model_g_bias=0.2 +model_r_bias=200e3
+            +model_c_bias=0.25e-12 +model_c_tap=0.1e-12}
+        levels {0.15 0.36} vos 0
+        up {bias {1.3e7 3.5e7 0.45 50e-9}} down {linear {1.0e7 6.0e7 0}}
     }
 }
 
@@ -334,6 +365,10 @@ set mutants {
     loop_sign {{input_node + vos - output_node} {output_node - input_node - vos}}
     swapped_sets {{target > MID_RANGE} {target < MID_RANGE}}
     no_powerdown {{end else if (pd) begin} {end else if (1'b0) begin}}
+    no_charge_share {{vin = vin + c_tap / c_bias * (tap - vin);} {vin = vin;}}
+    ratio_dropped {{target += g_bias * ebias / r_bias;} {target += ebias / r_bias;}}
+    tap_frozen {{tap = on[4] ? vin : ebias + (tap - ebias) * tap_decay;} {tap = on[4] ? vin : tap;}}
+    bias_node_input {{capacitance = c_bias;} {capacitance = c_input;}}
 }
 set original [read_text $model_source]
 dict for {name change} $mutants {
@@ -364,10 +399,12 @@ dict for {name change} $mutants {
 set loop_log [file join $cases model_loop.log]
 set settle_log [file join $cases model_settle.log]
 set model_log [file join $cases model_model.log]
+set bias_log [file join $cases model_bias.log]
+set bias_model_log [file join $cases model_bias_model.log]
 
-proc judge {loop settle model} {
+proc judge {loop settle model bias bias_model} {
     global bench
-    return [run [list tclsh $bench judge --loop $loop --settle $settle --model $model]]
+    return [run [list tclsh $bench judge --loop $loop --settle $settle --model $model --bias $bias --bias-model $bias_model]]
 }
 
 proc variant {name source pattern replacement} {
@@ -379,53 +416,105 @@ proc variant {name source pattern replacement} {
     return [list $path $count]
 }
 
-lassign [judge $loop_log $settle_log $model_log] status output message
+proc printed_misses {output expected tolerance} {
+    set misses {}
+    dict for {name value} $expected {
+        set printed [figure $output $name]
+        if {$printed eq "" || [relative_error $printed $value] > $tolerance} {
+            lappend misses "$name '$printed', expected $value"
+        }
+    }
+    return $misses
+}
+
+# KNOWN DIVIDER
+# A bias log written from chosen parameters: a 2/9 ratio on a 1.8 V line, 200 kOhm, 250 fF and 100 fF of it on tap,
+# which lifts inp from 0.15 V to 0.81 V at the switch. The bias model log repeats the transistors' times.
+set ratio [expr {2.0 / 9.0}]
+set line 1.8
+set before 0.15
+set final [expr {$ratio * $line}]
+set tau [expr {200e3 * 250e-15}]
+set start [expr {$before + 100e-15 / 250e-15 * ($line - $before)}]
+set current_ua [expr {$line * $ratio * (1.0 - $ratio) / 200e3 * 1e6}]
+set known_bias_log [file join $work known_bias.log]
+write_text $known_bias_log [join [list \
+    "t_up_us = 0.6" "t_down_us = 0.55" "line_v = 1.8" [format "inp_final_v = %.12g" $final] \
+    [format "line_ua = %.12g" $current_ua] "inp_before_v = 0.15" "tap_before_v = 1.8" \
+    "tail_first_mv = 100" [format "tail_first_us = %.12g" [expr {$tau * log(($start - $final) / 0.1) * 1e6}]] \
+    "tail_second_mv = 25" [format "tail_second_us = %.12g" [expr {$tau * log(($start - $final) / 0.025) * 1e6}]] \
+    ""] \n]
+set known_bias_model_log [file join $work known_bias_model.log]
+write_text $known_bias_model_log "t_up_us = 0.6\nt_down_us = 0.55\n"
+
+lassign [judge $loop_log $settle_log $model_log $known_bias_log $known_bias_model_log] status output message
+set misses [printed_misses $output [dict create g_bias $ratio r_bias_kohm 200.0 c_bias_ff 250.0 c_tap_ff 100.0 \
+    tau_bias_ns 50.0] 1e-5]
+check bias_fit_known_answer [expr {!$status && [llength $misses] == 0 && [figure $output bias_settle_err_pct] == 0.0}] \
+    "exit $status: [join $misses {; }] $message"
+
+# CANNED RUN
+lassign [judge $loop_log $settle_log $model_log $bias_log $bias_model_log] status output message
 set pi [expr {acos(-1.0)}]
 set wc_up [expr {2.0 * $pi * 1.831231e6}]
 set margin_up [expr {73.4293 * $pi / 180.0}]
 set wc_down [expr {2.0 * $pi * 1.83418e6}]
 set margin_down [expr {74.0242 * $pi / 180.0}]
+set channel_error [expr {100.0 * (0.59495 - 0.509886463) / 0.59495}]
+set bias_error [expr {100.0 * (0.55746 - 0.459395591) / 0.55746}]
+set bias_ratio [expr {0.3600309 / 1.62}]
+set bias_resistance [expr {$bias_ratio * (1.0 - $bias_ratio) * 1.62 / 1.30292e-6}]
+set bias_tau [expr {(0.158473 - 0.084018) * 1e-6 / log(80.70485 / 20.1762125)}]
+set bias_start [expr {0.3600309 + 0.08070485 * exp(0.084018e-6 / $bias_tau)}]
 set expected [dict create wc_up $wc_up k_up [expr {$wc_up / sin($margin_up)}] p2_up [expr {$wc_up * tan($margin_up)}] \
     wc_down $wc_down k_down [expr {$wc_down / sin($margin_down)}] p2_down [expr {$wc_down * tan($margin_down)}] \
-    vos_mv 0.25998066702 sr_v_per_us 0.73733262549 t_up_transistors_us 0.50945 t_down_transistors_us 0.59424 \
-    settle_err_pct [expr {100.0 * (0.59424 - 0.509893573) / 0.59424}]]
-set misses {}
-dict for {name value} $expected {
-    set printed [figure $output $name]
-    if {$printed eq "" || [relative_error $printed $value] > 1e-5} {
-        lappend misses "$name '$printed', expected $value"
-    }
-}
+    vos_mv 0.25998066702 sr_v_per_us 0.73734893564 t_up_transistors_us 0.508576 t_down_transistors_us 0.59495 \
+    g_bias $bias_ratio r_bias_kohm [expr {$bias_resistance * 1e-3}] tau_bias_ns [expr {$bias_tau * 1e9}] \
+    c_bias_ff [expr {$bias_tau / $bias_resistance * 1e15}] \
+    c_tap_ff [expr {$bias_tau / $bias_resistance * ($bias_start - 0.1500001) / (1.62 - 0.1500001) * 1e15}] \
+    t_bias_up_transistors_us 0.647531 t_bias_down_model_us 0.459395591 \
+    bias_settle_err_pct $bias_error settle_err_pct [expr {max($channel_error, $bias_error)}]]
+set misses [printed_misses $output $expected 1e-5]
 check judge_figures [expr {!$status && [llength $misses] == 0}] "exit $status: [join $misses {; }] $message"
 
-# the worse step sets the figure, in either order and either sign
-foreach {name up down worst} {
-    up_worse_slow 0.560395 0.564528 10.0
-    down_worse_slow 0.5348725 0.653664 10.0
-    up_worse_fast 0.458505 0.6239520 10.0
-    down_worse_fast 0.4839775 0.534816 10.0
+# the worst step sets the figure, in either order and either sign, among the channels' and the bias channel's
+set t_up 0.508576
+set t_down 0.59495
+foreach {name up down bias_up bias_down worst bias_worst} {
+    up_worse_slow 1.10 0.95 1.0 1.0 10.0 0.0
+    down_worse_slow 1.05 1.10 1.0 1.0 10.0 0.0
+    up_worse_fast 0.90 1.05 1.0 1.0 10.0 0.0
+    down_worse_fast 0.95 0.90 1.0 1.0 10.0 0.0
+    bias_up_worse_slow 1.05 0.95 1.12 1.0 12.0 12.0
+    bias_down_worse_fast 0.95 1.05 1.0 0.88 12.0 12.0
+    bias_better 1.05 0.90 0.95 1.04 10.0 5.0
 } {
     set path [file join $work model_$name.log]
-    write_text $path "t_up_us = $up\nt_down_us = $down\n"
-    lassign [judge $loop_log $settle_log $path] status output message
+    write_text $path [format "t_up_us = %.9g\nt_down_us = %.9g\n" [expr {$t_up * $up}] [expr {$t_down * $down}]]
+    set bias_path [file join $work bias_model_$name.log]
+    write_text $bias_path [format "t_up_us = %.9g\nt_down_us = %.9g\n" [expr {0.6 * $bias_up}] [expr {0.55 * $bias_down}]]
+    lassign [judge $loop_log $settle_log $path $known_bias_log $bias_path] status output message
     set value [figure $output settle_err_pct]
-    check worst_step_$name [expr {!$status && $value ne "" && abs($value - $worst) < 1e-3}] "settle_err_pct '$value', expected $worst: $message"
+    set bias_value [figure $output bias_settle_err_pct]
+    check worst_step_$name [expr {!$status && $value ne "" && abs($value - $worst) < 1e-3 && $bias_value ne ""
+        && abs($bias_value - $bias_worst) < 1e-3}] "settle_err_pct '$value', expected $worst, bias_settle_err_pct '$bias_value', expected $bias_worst: $message"
 }
 
 # the slower slope sets SR, in either order
 lassign [variant settle_up_faster.log $settle_log {^sr_up_v_per_us = .*$} {sr_up_v_per_us = 8.0e-01}] path count
-lassign [judge $loop_log $path $model_log] status output message
+lassign [judge $loop_log $path $model_log $bias_log $bias_model_log] status output message
 set value [figure $output sr_v_per_us]
 check sr_slower_down [expr {$count == 1 && !$status && $value ne "" && abs($value - 0.756487) < 1e-5}] "sr_v_per_us '$value': $message"
 lassign [variant settle_down_slower.log $settle_log {^sr_down_v_per_us = .*$} {sr_down_v_per_us = 6.5e-01}] path count
-lassign [judge $loop_log $path $model_log] status output message
+lassign [judge $loop_log $path $model_log $bias_log $bias_model_log] status output message
 set value [figure $output sr_v_per_us]
 check sr_slower_down_lowered [expr {$count == 1 && !$status && $value ne "" && abs($value - 0.65) < 1e-5}] "sr_v_per_us '$value': $message"
-check sr_slower_up [expr {[figure [lindex [judge $loop_log $settle_log $model_log] 1] sr_v_per_us] == 0.737333}] "the canned slopes give another SR"
+check sr_slower_up [expr {[figure [lindex [judge $loop_log $settle_log $model_log $bias_log $bias_model_log] 1] sr_v_per_us] == 0.737349}] \
+    "the canned slopes give another SR"
 
 # a margin past the fit limit is fitted at the limit, and said so
 lassign [variant margin_past_limit.log $loop_log {^pm_low_deg = .*$} {pm_low_deg = 95.0}] path count
-lassign [judge $path $settle_log $model_log] status output message
+lassign [judge $path $settle_log $model_log $bias_log $bias_model_log] status output message
 set limit [expr {85.0 * $pi / 180.0}]
 check margin_past_fit_limit [expr {$count == 1 && !$status && [figure $output pm_down_deg] == 95.0
     && [relative_error [figure $output k_down] [expr {$wc_down / sin($limit)}]] < 1e-5
@@ -435,10 +524,16 @@ check margin_past_fit_limit [expr {$count == 1 && !$status && [figure $output pm
 
 # BROKEN INPUTS
 # Each must end the bench with an error and no figure.
-set broken [list \
-    missing_loop [list [file join $work absent.log] $settle_log $model_log] {loop log .* is missing} \
-    missing_model [list $loop_log $settle_log [file join $work absent.log]] {model log .* is missing} \
-]
+set canned [dict create loop $loop_log settle $settle_log model $model_log bias $bias_log bias_model $bias_model_log]
+set broken {}
+foreach {name source reason} {
+    missing_loop loop {loop log .* is missing}
+    missing_model model {model log .* is missing}
+    missing_bias bias {bias log .* is missing}
+    missing_bias_model bias_model {bias model log .* is missing}
+} {
+    lappend broken $name [dict values [dict replace $canned $source [file join $work absent.log]]] $reason
+}
 foreach {name source pattern replacement reason} {
     garbled_crossover loop {^fu_low_hz = .*$} {fu_low_hz = 1.83x4e+06} {not a number}
     nan_margin loop {^pm_high_deg = .*$} {pm_high_deg = nan} {not a number}
@@ -453,23 +548,35 @@ foreach {name source pattern replacement reason} {
     reversed_slope settle {^sr_down_v_per_us = .*$} {sr_down_v_per_us = -7.5e-01} {wrong order}
     no_model_time model {^t_down_us = .*$} {} {no value of t_down_us}
     garbled_model_time model {^t_up_us = .*$} {t_up_us = 0.49.5} {not a number}
+    no_line_current bias {^line_ua = .*$} {} {no value of line_ua}
+    zero_line_current bias {^line_ua = .*$} {line_ua = 0} {gives 0\.0 uA}
+    garbled_tail_time bias {^tail_first_us = .*$} {tail_first_us = 8.4O18e-02} {not a number}
+    failed_tail bias {^tail_second_us = .*$} "meas tran ttail_second when excess=tail_second_v fall=1 failed!\ntail_second_us = 0.16" {reports a failure}
+    reversed_tail bias {^tail_second_us = .*$} {tail_second_us = 5.0e-02} {no falling tail}
+    inp_above_line bias {^inp_final_v .*$} {inp_final_v = 1.7} {no divider}
+    tap_below_start bias {^tap_before_v .*$} {tap_before_v = 0.4} {outside inp}
+    zero_bias_time bias {^t_up_us = .*$} {t_up_us = 0} {settle in 0\.0 us on the up step between channel 0 and the bias channel}
+    no_bias_model_time bias_model {^t_up_us = .*$} {} {no value of t_up_us}
+    garbled_bias_model_time bias_model {^t_down_us = .*$} {t_down_us = nan} {not a number}
 } {
-    set logs [dict create loop $loop_log settle $settle_log model $model_log]
-    lassign [variant $name.log [dict get $logs $source] $pattern $replacement] path count
+    lassign [variant $name.log [dict get $canned $source] $pattern $replacement] path count
     if {$count != 1} {
         check broken_$name 0 "the canned $source log has $count lines matching $pattern"
         continue
     }
-    dict set logs $source $path
-    lappend broken $name [dict values $logs] $reason
+    lappend broken $name [dict values [dict replace $canned $source $path]] $reason
 }
 write_text [file join $work empty.log] ""
-lappend broken empty_settle [list $loop_log [file join $work empty.log] $model_log] {no value of t_up_us}
+lappend broken empty_settle [dict values [dict replace $canned settle [file join $work empty.log]]] {no value of t_up_us}
 foreach {name logs reason} $broken {
     lassign [judge {*}$logs] status output message
-    check broken_$name [expr {$status && [figure $output settle_err_pct] eq "" && [regexp -- $reason $message]}] \
+    check broken_$name [expr {$status && [string trim $output] eq "" && [regexp -- $reason $message]}] \
         "exit $status, output '$output', message '$message'"
 }
+
+# judge needs all five logs
+lassign [run [list tclsh $bench judge --loop $loop_log --settle $settle_log --model $model_log --bias $bias_log]] status output message
+check judge_without_bias_model [expr {$status && [regexp {judge needs --bias-model} $message]}] "exit $status: $message"
 
 # A run without its tools or files ends before any simulation
 set present [file join $cases model_loop.log]

@@ -16,6 +16,10 @@ set band_fraction 1e-3
 set slew_from 0.3          ;# SR is the mean slope between these fractions of the step, clear of the switch glitch
 set slew_to 0.7
 set fit_margin_limit 85.0  ;# deg; a larger margin has no two-pole equivalent and is fitted as this one
+set bias_line_idle 0.9     ;# V, the bias line while another channel is selected
+set bias_line_top {min(1.8, vdd_bias)}   ;# the line's top input, never above its own supply
+set tail_first 0.5         ;# the tail of inp is timed where its excess falls to these fractions of its peak,
+set tail_second 0.125      ;# after tap_sw has shared tap's charge and before the buffer kicks inp at the end of its slew
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 proc fail {message} {
@@ -25,12 +29,13 @@ proc fail {message} {
 
 proc usage {} {
     puts stderr "usage: tclsh tools/model_bench.tcl \[run\] \[--header FILE --netlist FILE --dir DIR --stdcells FILE\]
-       tclsh tools/model_bench.tcl judge --loop LOG --settle LOG --model LOG
+       tclsh tools/model_bench.tcl judge --loop LOG --settle LOG --model LOG --bias LOG --bias-model LOG
 
-run measures the buffer at this corner in ngspice (loop, offset and a channel-switch step), fits the
-model to it, runs the model through the same step in Icarus and prints the parameters and both settling
-times. settle_err_pct is the worse of |t_model - t_transistors| / t_transistors over the up and down
-steps. judge reads the three logs of a run and prints the same figures."
+run measures the path at this corner in ngspice (the buffer's loop and offset, a channel-switch step, and
+a step to the bias channel and back), fits the model to it, runs the model through both steps in Icarus and
+prints the parameters and the settling times. settle_err_pct is the worst of |t_model - t_transistors| /
+t_transistors over the four up and down steps, and bias_settle_err_pct that of the bias channel's two.
+judge reads the five logs of a run and prints the same figures."
     exit 2
 }
 
@@ -38,7 +43,7 @@ steps. judge reads the three logs of a run and prints the same figures."
 proc parse_options {arguments} {
     global env
     set options [dict create command run header "" netlist "" dir "" stdcells "" ngspice ngspice iverilog iverilog \
-        vvp vvp loop "" settle "" model ""]
+        vvp vvp loop "" settle "" model "" bias "" bias-model ""]
     if {[llength $arguments] > 0 && [string index [lindex $arguments 0] 0] ne "-"} {
         set arguments [lassign $arguments command]
         if {$command ni {run judge}} {
@@ -53,7 +58,8 @@ proc parse_options {arguments} {
         }
         set arguments [lassign $arguments value]
         switch -- $flag {
-            --header - --netlist - --dir - --stdcells - --ngspice - --iverilog - --vvp - --loop - --settle - --model {
+            --header - --netlist - --dir - --stdcells - --ngspice - --iverilog - --vvp - --loop - --settle - --model -
+            --bias - --bias-model {
                 dict set options [string range $flag 2 end] $value
             }
             default { usage }
@@ -61,7 +67,7 @@ proc parse_options {arguments} {
     }
 
     if {[dict get $options command] eq "judge"} {
-        foreach key {loop settle model} {
+        foreach key {loop settle model bias bias-model} {
             if {[dict get $options $key] eq ""} {
                 fail "judge needs --$key"
             }
@@ -167,7 +173,7 @@ proc loop_deck {options} {
 # A copy of benches/settle.sp with the slope of out added
 proc settle_deck {options} {
     global range_low range_high range_middle source_ohms load switch_up_us switch_down_us stop_us final_before_us
-    global band_fraction slew_from slew_to
+    global band_fraction slew_from slew_to bias_line_idle
     set step [expr {$range_high - $range_low}]
     set band [expr {$band_fraction * $step}]
     set final_up [expr {$switch_down_us - $final_before_us}]u
@@ -178,22 +184,26 @@ proc settle_deck {options} {
     set down_second [expr {$range_high - $slew_to * $step}]
     set slope_swing [expr {($slew_to - $slew_from) * $step}]
     set lines [deck_head $options "lucamux model bench: settling after a channel switch, 0.15 V to 0.40 V and back"]
-    lappend lines "" "* SUPPLY AND REFERENCE" \
+    lappend lines "" "* SUPPLIES AND REFERENCE" \
         "vvdd vdd 0 {vdd}" \
         "vdrv vdd_drv 0 {vdd}" \
+        "vvdd_bias vdd_bias 0 {vdd_bias}" \
         "ibias vdd ibias 2u"
-    lappend lines "" "* CHANNEL SOURCES: in0 low, in1 high, the others mid-range"
+    lappend lines "" "* CHANNEL SOURCES: in0 low, in1 high, the others mid-range, the bias line at $bias_line_idle V"
     foreach pin {0 1 2 3} level [list $range_low $range_high $range_middle $range_middle] {
         lappend lines "vs$pin s$pin 0 $level" "rs$pin s$pin in$pin $source_ohms"
     }
+    lappend lines "vline line 0 $bias_line_idle" "rline line ebias $source_ohms"
     lappend lines "" "* DIGITAL PINS: sel0 up at ${switch_up_us} us, down at ${switch_down_us} us" \
         "ven en_src 0 {vdd}" \
         "vsel0 sel0_src 0 pwl(0 0 ${switch_up_us}u 0 [expr {$switch_up_us + 0.001}]u {vdd} ${switch_down_us}u {vdd} [expr {$switch_down_us + 0.001}]u 0)" \
         "vsel1 sel1_src 0 0" \
+        "vsel2 sel2_src 0 0" \
         "xben en en_src vdd_drv 0 sg13g2_buf_1" \
         "xbs0 sel0 sel0_src vdd_drv 0 sg13g2_buf_1" \
-        "xbs1 sel1 sel1_src vdd_drv 0 sg13g2_buf_1"
-    lappend lines "" "xdut in0 in1 in2 in3 out ibias en sel1 sel0 vdd 0 lucamux" "cadc out 0 $load" \
+        "xbs1 sel1 sel1_src vdd_drv 0 sg13g2_buf_1" \
+        "xbs2 sel2 sel2_src vdd_drv 0 sg13g2_buf_1"
+    lappend lines "" "xdut in0 in1 in2 in3 ebias out ibias en sel2 sel1 sel0 vdd vdd_bias 0 lucamux" "cadc out 0 $load" \
         "" ".tran 2n ${stop_us}u"
     lappend lines "" ".control" "set num_threads=1" "run" \
         "meas tran vfinal_up find v(out) at=$final_up" \
@@ -212,6 +222,72 @@ proc settle_deck {options} {
         "let sr_up_v_per_us = $slope_swing / (tslew2_up - tslew1_up) * 1e-6" \
         "let sr_down_v_per_us = $slope_swing / (tslew2_down - tslew1_down) * 1e-6" \
         "print sr_up_v_per_us sr_down_v_per_us" \
+        ".endc" ".end"
+    return $lines
+}
+
+# Channel 0 at the bottom of the range to the bias channel with its line at the top input and back, as in
+# benches/bias_settle.sp, with the divider's figures added
+proc bias_deck {options} {
+    global range_low range_middle source_ohms load switch_up_us switch_down_us stop_us final_before_us
+    global band_fraction bias_line_top tail_first tail_second
+    set final_up [expr {$switch_down_us - $final_before_us}]u
+    set final_down [expr {$stop_us - $final_before_us}]u
+    set before [expr {$switch_up_us - $final_before_us}]u
+    set lines [deck_head $options "lucamux model bench: settling between channel 0 and the bias channel at its top input"]
+    lappend lines ".param vtop='$bias_line_top'"
+    lappend lines "" "* SUPPLIES AND REFERENCE" \
+        "vvdd vdd 0 {vdd}" \
+        "vdrv vdd_drv 0 {vdd}" \
+        "vvdd_bias vdd_bias 0 {vdd_bias}" \
+        "ibias vdd ibias 2u"
+    lappend lines "" "* CHANNEL SOURCES: in0 low, the others mid-range, the bias line at the top input"
+    foreach pin {0 1 2 3} level [list $range_low $range_middle $range_middle $range_middle] {
+        lappend lines "vs$pin s$pin 0 $level" "rs$pin s$pin in$pin $source_ohms"
+    }
+    lappend lines "vline line 0 {vtop}" "rline line ebias $source_ohms"
+    lappend lines "" "* DIGITAL PINS: sel2 up at ${switch_up_us} us, down at ${switch_down_us} us" \
+        "ven en_src 0 {vdd}" \
+        "vsel2 sel2_src 0 pwl(0 0 ${switch_up_us}u 0 [expr {$switch_up_us + 0.001}]u {vdd} ${switch_down_us}u {vdd} [expr {$switch_down_us + 0.001}]u 0)" \
+        "vsel1 sel1_src 0 0" \
+        "vsel0 sel0_src 0 0" \
+        "xben en en_src vdd_drv 0 sg13g2_buf_1" \
+        "xbs2 sel2 sel2_src vdd_drv 0 sg13g2_buf_1" \
+        "xbs1 sel1 sel1_src vdd_drv 0 sg13g2_buf_1" \
+        "xbs0 sel0 sel0_src vdd_drv 0 sg13g2_buf_1"
+    lappend lines "" "xdut in0 in1 in2 in3 ebias out ibias en sel2 sel1 sel0 vdd vdd_bias 0 lucamux" "cadc out 0 $load" \
+        "" ".tran 2n ${stop_us}u"
+    lappend lines "" ".control" "set num_threads=1" "run" \
+        "meas tran vfinal_up find v(out) at=$final_up" \
+        "meas tran vfinal_down find v(out) at=$final_down" \
+        "let band = abs(vfinal_up - vfinal_down) * $band_fraction" \
+        "let err_up = abs(v(out) - vfinal_up)" \
+        "let err_down = abs(v(out) - vfinal_down)" \
+        "meas tran tin_up when err_up=band cross=last from=${switch_up_us}u to=$final_up" \
+        "meas tran tin_down when err_down=band cross=last from=${switch_down_us}u to=$final_down" \
+        "let t_up_us = (tin_up - ${switch_up_us}u) * 1e6" \
+        "let t_down_us = (tin_down - ${switch_down_us}u) * 1e6" \
+        "print t_up_us t_down_us"
+    lappend lines "" "* DIVIDER" \
+        "meas tran line_v find v(line) at=$final_up" \
+        "meas tran inp_final_v find v(xdut.inp) at=$final_up" \
+        "meas tran line_current find i(vline) at=$final_up" \
+        "let line_ua = -line_current * 1e6" \
+        "meas tran inp_before_v find v(xdut.inp) at=$before" \
+        "meas tran tap_before_v find v(xdut.xdiv.tap) at=$before" \
+        "print line_ua"
+    lappend lines "" "* TAIL OF INP" \
+        "let excess = v(xdut.inp) - inp_final_v" \
+        "meas tran excess_peak max excess from=${switch_up_us}u to=$final_up" \
+        "let tail_first_v = excess_peak * $tail_first" \
+        "let tail_second_v = excess_peak * $tail_second" \
+        "meas tran ttail_first when excess=tail_first_v fall=1 from=${switch_up_us}u to=$final_up" \
+        "meas tran ttail_second when excess=tail_second_v fall=1 from=${switch_up_us}u to=$final_up" \
+        "let tail_first_mv = tail_first_v * 1e3" \
+        "let tail_second_mv = tail_second_v * 1e3" \
+        "let tail_first_us = (ttail_first - ${switch_up_us}u) * 1e6" \
+        "let tail_second_us = (ttail_second - ${switch_up_us}u) * 1e6" \
+        "print tail_first_mv tail_first_us tail_second_mv tail_second_us" \
         ".endc" ".end"
     return $lines
 }
@@ -321,13 +397,56 @@ proc plusargs {parameters vos_mv sr_v_per_us} {
     return $arguments
 }
 
+# The divider is a Thevenin source G ebias behind R_BIAS, with G the settled ratio of inp to the line and
+# R_BIAS = G (1 - G) line / I from the line's current. Its tail on inp decays with R_BIAS C_BIAS, and traced back
+# to the switch it gives the level at which tap's charge, C_TAP at the line's level, has joined the input node.
+proc bias_parameters {bias} {
+    set line [dict get $bias line_v]
+    set ratio [expr {[dict get $bias inp_final_v] / $line}]
+    if {$line <= 0.0 || $ratio <= 0.0 || $ratio >= 1.0} {
+        fail "inp settles at [dict get $bias inp_final_v] V on a line at $line V, which is no divider"
+    }
+    set current [expr {[dict get $bias line_ua] * 1e-6}]
+    if {$current <= 0.0} {
+        fail "the line gives [dict get $bias line_ua] uA to the closed divider"
+    }
+    set resistance [expr {$ratio * (1.0 - $ratio) * $line / $current}]
+
+    set first [expr {[dict get $bias tail_first_mv] * 1e-3}]
+    set second [expr {[dict get $bias tail_second_mv] * 1e-3}]
+    set first_s [expr {[dict get $bias tail_first_us] * 1e-6}]
+    set second_s [expr {[dict get $bias tail_second_us] * 1e-6}]
+    if {$first <= $second || $second <= 0.0 || $first_s <= 0.0 || $second_s <= $first_s} {
+        fail "inp has no falling tail after the switch ($first V at $first_s s, $second V at $second_s s)"
+    }
+    set time_constant [expr {($second_s - $first_s) / log($first / $second)}]
+    set start [expr {[dict get $bias inp_final_v] + $first * exp($first_s / $time_constant)}]
+    set before [dict get $bias inp_before_v]
+    set tap [dict get $bias tap_before_v]
+    if {!($before < $start && $start < $tap)} {
+        fail "the tail of inp starts at $start V, outside inp ($before V) and tap ($tap V) before the switch"
+    }
+    set capacitance [expr {$time_constant / $resistance}]
+    return [dict create g_bias $ratio r_bias $resistance c_bias $capacitance \
+        c_tap [expr {$capacitance * ($start - $before) / ($tap - $before)}] tau_bias $time_constant]
+}
+
+proc bias_plusargs {parameters line_v} {
+    set arguments [list +bias_line_v=$line_v]
+    foreach name {g_bias r_bias c_bias c_tap} {
+        lappend arguments +model_$name=[dict get $parameters $name]
+    }
+    return $arguments
+}
+
 # RESULTS
-proc settle_error_pct {model transistors} {
+# The worst |t_model - t_transistors| / t_transistors of the up and down steps, in percent
+proc settle_error_pct {model transistors what} {
     set worst 0.0
     foreach direction {up down} {
         set reference [dict get $transistors t_${direction}_us]
         if {$reference <= 0.0} {
-            fail "the transistors settle in $reference us on the $direction step"
+            fail "the transistors settle in $reference us on the $direction step $what"
         }
         set error [expr {100.0 * abs([dict get $model t_${direction}_us] - $reference) / $reference}]
         set worst [expr {max($worst, $error)}]
@@ -335,9 +454,12 @@ proc settle_error_pct {model transistors} {
     return $worst
 }
 
-proc report {loop settle model} {
+proc report {loop settle model bias bias_model} {
     set parameters [loop_parameters $loop]
     set rate [slew_rate $settle]
+    set divider [bias_parameters $bias]
+    set channels [settle_error_pct $model $settle "between channels 0 and 1"]
+    set bias_channel [settle_error_pct $bias_model $bias "between channel 0 and the bias channel"]
     foreach direction {up down} {
         if {[dict get $parameters pm_${direction}_deg] != [dict get $parameters pm_fit_${direction}_deg]} {
             puts [format "note: the %s margin of %.1f deg is past the two-pole fit, which takes %.1f deg" \
@@ -351,27 +473,41 @@ proc report {loop settle model} {
     puts [format "sr_up_v_per_us = %.6g" [dict get $settle sr_up_v_per_us]]
     puts [format "sr_down_v_per_us = %.6g" [dict get $settle sr_down_v_per_us]]
     puts [format "sr_v_per_us = %.6g" $rate]
+    puts [format "g_bias = %.6g" [dict get $divider g_bias]]
+    puts [format "r_bias_kohm = %.6g" [expr {[dict get $divider r_bias] * 1e-3}]]
+    puts [format "c_bias_ff = %.6g" [expr {[dict get $divider c_bias] * 1e15}]]
+    puts [format "c_tap_ff = %.6g" [expr {[dict get $divider c_tap] * 1e15}]]
+    puts [format "tau_bias_ns = %.6g" [expr {[dict get $divider tau_bias] * 1e9}]]
     foreach direction {up down} {
         puts [format "t_%s_model_us = %.6g" $direction [dict get $model t_${direction}_us]]
         puts [format "t_%s_transistors_us = %.6g" $direction [dict get $settle t_${direction}_us]]
     }
-    puts [format "settle_err_pct = %.6g" [settle_error_pct $model $settle]]
+    foreach direction {up down} {
+        puts [format "t_bias_%s_model_us = %.6g" $direction [dict get $bias_model t_${direction}_us]]
+        puts [format "t_bias_%s_transistors_us = %.6g" $direction [dict get $bias t_${direction}_us]]
+    }
+    puts [format "bias_settle_err_pct = %.6g" $bias_channel]
+    puts [format "settle_err_pct = %.6g" [expr {max($channels, $bias_channel)}]]
 }
 
 set loop_names {vos_mv fu_high_hz pm_high_deg fu_low_hz pm_low_deg}
 set settle_names {t_up_us t_down_us sr_up_v_per_us sr_down_v_per_us}
 set model_names {t_up_us t_down_us}
+set bias_names {t_up_us t_down_us line_v inp_final_v line_ua inp_before_v tap_before_v
+    tail_first_mv tail_first_us tail_second_mv tail_second_us}
 
 # MAIN
 proc command_judge {options} {
-    global loop_names settle_names model_names
+    global loop_names settle_names model_names bias_names
     report [figures [dict get $options loop] "loop log" $loop_names] \
         [figures [dict get $options settle] "settle log" $settle_names] \
-        [figures [dict get $options model] "model log" $model_names]
+        [figures [dict get $options model] "model log" $model_names] \
+        [figures [dict get $options bias] "bias log" $bias_names] \
+        [figures [dict get $options bias-model] "bias model log" $model_names]
 }
 
 proc command_run {options} {
-    global root loop_names settle_names model_names range_low range_high
+    global root loop_names settle_names model_names bias_names range_low range_high
     foreach program [list [dict get $options ngspice] [dict get $options iverilog] [dict get $options vvp]] {
         require_program $program
     }
@@ -380,7 +516,7 @@ proc command_run {options} {
     spice_environment $options
 
     # transistors, one ngspice at a time
-    foreach name {loop settle} {
+    foreach name {loop settle bias} {
         set folder [file join $dir $name]
         file delete -force $folder
         file mkdir $folder
@@ -389,6 +525,7 @@ proc command_run {options} {
     }
     set loop [figures [file join $dir loop loop.log] "loop log" $loop_names]
     set settle [figures [file join $dir settle settle.log] "settle log" $settle_names]
+    set bias [figures [file join $dir bias bias.log] "bias log" $bias_names]
 
     # model
     set folder [file join $dir model]
@@ -396,11 +533,15 @@ proc command_run {options} {
     file mkdir $folder
     run_in $folder compile.log [list [dict get $options iverilog] -g2012 -Wall -o settle.vvp \
         $root/model/lucamux_model.sv $root/model/settle_tb.sv]
-    run_in $folder model.log [list [dict get $options vvp] -n settle.vvp +low_v=$range_low +high_v=$range_high \
+    set arguments [list +low_v=$range_low +high_v=$range_high \
         {*}[plusargs [loop_parameters $loop] [dict get $loop vos_mv] [slew_rate $settle]]]
+    run_in $folder model.log [list [dict get $options vvp] -n settle.vvp {*}$arguments]
+    run_in $folder bias_model.log [list [dict get $options vvp] -n settle.vvp {*}$arguments \
+        {*}[bias_plusargs [bias_parameters $bias] [dict get $bias line_v]]]
     set model [figures [file join $folder model.log] "model log" $model_names]
+    set bias_model [figures [file join $folder bias_model.log] "bias model log" $model_names]
 
-    report $loop $settle $model
+    report $loop $settle $model $bias $bias_model
 }
 
 proc main {arguments} {
