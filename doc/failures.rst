@@ -220,3 +220,36 @@ current was still 4.59 nA against the 5 nA row (``signoff sim signoff/lucamux.to
 tt``). That window had no reason behind its 0.6 V. It is now 0.5 V, the threshold of ctrl's lv devices,
 below which ``ctrl`` holds no level and only the detector keeps the channel off. The line current there
 is 0.03 to 0.44 nA over the corners.
+
+Ideal reference in the power sequence
+-------------------------------------
+The first sequence bench fed each ``ibias`` pin from an ideal 2 uA source. In power-down and while vdd
+fell, the bias mirror took no current, and the source drove the pin to 5.2 V (``tclsh tools/pdcheck.tcl
+ratings`` on the sequence at tt). With a source that faded near vdd the pin instead stayed at 0.97 V after
+vdd had gone. The bench now feeds the pins from a PMOS mirror on vdd, as a chip's reference would, so each
+pin falls with vdd.
+
+Detector node below vss on a fast vdd_bias ramp
+-----------------------------------------------
+With vdd_bias brought up in 1 us, the node between the two long pull-up PMOS of the vdd detector went to
+-1.19 V at tt, which put 2.0 V across the upper one, 1.08 of its rating (scratch transient of ``lshv``
+alone). With a 10 us ramp it never left 0 V. We did not find out whether this is the device or its model.
+The sequence bench ramps vdd_bias and the line over 10 us, like vdd, and the datasheet asks for a vdd_bias
+ramp of 10 us or slower.
+
+on4 below vss as vdd collapses
+------------------------------
+With en low, ``on4`` went to -56 mV at the end of the vdd ramp-down, since ``ctrl``'s output fades with
+vdd and the gates on that net are pulled down by coupling. The input NMOS of the level shifter then saw
+1.856 V from its drain at vdd_bias to its gate, 1.003 of its rating at tt (ratings on the sequence). A
+weak hv NMOS (0.3/10 um) driven by ``g4_b`` now ties ``on4`` to vss while the channel is off. ``ctrl``
+still lifts ``on4`` against it, and the worst hv device of the sequence is at 0.98 to 0.99.
+
+Inner nodes of kit cells in transient ratings
+---------------------------------------------
+The device ratings were first taken at every time point of the function and bias-pin benches. At ss_cold
+the inner node of a stacked NMOS pair in a kit cell of ``ctrl`` sat at -0.12 V for microseconds after a
+switch, 1.06 of the lv rating, and each switching edge of the level shifter pulled ``g4_b`` briefly to
+-0.37 V. The row names the active operating points, and these are transients of the cells' own
+switching, so the active ratings are now taken at the DC operating points of every active state
+(``benches/ratings_active.sp``). The sequence is still rated at every time point.

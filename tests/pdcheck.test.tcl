@@ -716,6 +716,43 @@ lassign [ramp_ratings [raw_variant raw_nan {
 }]] status output message
 check raw_not_a_number [expr {$status && [regexp {holds a value that is no number} $message]}] "status $status: $message"
 
+# Operating points of the ramp: the hv NMOS sees 0.75 V at 0.5 us (0.405 of its rating) and 1.2 V at 1.2 us
+# (0.649). The kit inverter's 0.96 sets the lv figure at every point, so the hv line is the one read.
+proc ramp_at {times} {
+    return [tool [rating_deck_run raw_read pdcheck_ratings_ramp.sp [list --at $times --raw [raw_variant raw_at {set data}]]]]
+}
+proc hv_ratio {output} {
+    if {[regexp -line {^rating pdcheck_ratings_ramp, rated to vdd_bias: xdut\.xhv .*, ([0-9.]+) of 1\.850 V} $output -> ratio]} {
+        return $ratio
+    }
+    return ""
+}
+lassign [ramp_at 0.5u] status output message
+check operating_point_known_answer [expr {!$status && [near [hv_ratio $output] 0.405]
+    && [regexp -line {^rating pdcheck_ratings_ramp judged at 1 operating points: 5e-07 s$} $output]}] "$output $message"
+lassign [ramp_at 0.5u,1.2u] status output message
+set later_last [hv_ratio $output]
+lassign [ramp_at 1.2u,0.5u] status_swapped output message
+set later_first [hv_ratio $output]
+check operating_points_worst_either_order [expr {!$status && !$status_swapped && [near $later_last 0.649]
+    && $later_first ne "" && abs($later_first - $later_last) < 1e-9}] "$later_last $later_first $output $message"
+lassign [ramp_at 3u] status output message
+check operating_point_after_end [expr {$status && [regexp {ends at .* before the operating point at 3e-0?6 s} $message]}] \
+    "status $status: $message"
+lassign [ramp_at 0.5u,soon] status output message
+check operating_point_garbled [expr {$status && [regexp {soon is no time} $message]}] "status $status: $message"
+lassign [tool [list ratings --top rated --include $cases/pdcheck_ratings_top.spice --at 1u --deck $cases/pdcheck_ratings_ramp.sp]] \
+    status output message
+check operating_point_before_deck [expr {$status && [regexp {follows the --deck} $message]}] "status $status: $message"
+
+# A DC sweep is rated at each of its points, and has no times to name
+lassign [tool [rating_deck_run sweep_ratings pdcheck_ratings_sweep.sp {}]] status output message
+check sweep_known_answer [expr {!$status && [near [figure $output rating_ratio_pdcheck_ratings_sweep] 1.2]
+    && [regexp -line {^rating pdcheck_ratings_sweep, rated to vdd: xdut\.xlv \(sg13_lv_nmos\) sees 1\.5000 V .* at v-sweep = 1\.5$} $output]}] \
+    "$output $message"
+lassign [tool [rating_deck_run sweep_at pdcheck_ratings_sweep.sp {--at 1u}]] status output message
+check sweep_has_no_times [expr {$status && [regexp {swept over v-sweep, so it has no operating point} $message]}] "status $status: $message"
+
 lassign [tool [list ratings --top rated --include $cases/pdcheck_ratings_top.spice --netlist $cases/pdcheck_clean.spice \
     --vdd 1.2 --deck $cases/pdcheck_ratings_ramp.sp --raw [raw_variant raw_no_bias {set data}]]] status output message
 check hv_rating_needs_level [expr {$status && [regexp {xhv is a sg13_hv_nmos, rated to vdd_bias, and no vdd_bias level is known} $message]}] \

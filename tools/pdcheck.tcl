@@ -52,6 +52,7 @@ proc usage {} {
   --workers N   (run and ratings, default: the processors this process may use) ngspice processes at once
   analyse only: --active RAWFILE --cases FILE \[--log FILE\]
   ratings only: --raw FILE   (repeatable, one a deck) the deck's binary results, read instead of running it
+  ratings only: --at TIMES   after a --deck, its operating points (2.9u,5.9u,...); by default every time point
 
 The bench connects the ports of the top cell by name. It needs in0 in1 in2 in3 out ibias en sel1 sel0 vdd vss,
 and drives ebias, sel2 and vdd_bias where the top cell has them. In power-down, in0 to in3, ibias and ebias are
@@ -94,7 +95,7 @@ proc parse_options {arguments} {
         vdd "" vdd_bias "" corner "" stdcells "" esd "" \
         controls {on0 on1 on2 on3 on4 on_b0 on_b1 on_b2 on_b3 on_b4 pd pd_b g4 g4_b} \
         select {} states {vss vdd float} bias_current 2u active_level 0.3 ngspice ngspice active "" \
-        cases "" log "" workers "" deck {} raw {}]
+        cases "" log "" workers "" deck {} raw {} at {}]
     if {[llength $arguments] > 0 && [string index [lindex $arguments 0] 0] ne "-"} {
         set arguments [lassign $arguments command]
         if {$command ni {run groups analyse ratings}} {
@@ -112,6 +113,21 @@ proc parse_options {arguments} {
         set arguments [lassign $arguments value]
         switch -- $flag {
             --include - --schematic - --deck - --raw { dict lappend options [string range $flag 2 end] $value }
+            --at {
+                set deck [expr {[llength [dict get $options deck]] - 1}]
+                if {$deck < 0 || [dict exists $options at $deck]} {
+                    fail "--at follows the --deck whose operating points it names, once"
+                }
+                set times {}
+                foreach word [split $value ,] {
+                    set time [spice_number $word]
+                    if {$time eq "" || $time < 0} {
+                        fail "--at $value: $word is no time"
+                    }
+                    lappend times $time
+                }
+                dict set options at $deck $times
+            }
             --netlist { lappend netlists $value }
             --controls - --select - --states {
                 dict set options [string range $flag 2 end] [split [string map {, " "} $value]]
@@ -632,7 +648,10 @@ proc command_ratings {options} {
         read_design $options $netlists
         check_bias_level $options
         set rated [rated_devices [dict get $options vdd] [dict get $options vdd_bias]]
+        set deck_index -1
         foreach deck [dict get $options deck] deck_name $names raw [expr {[llength $raws] > 0 ? $raws : [lrepeat [llength $names] ""]}] {
+            incr deck_index
+            set times [expr {[dict exists $options at $deck_index] ? [dict get $options at $deck_index] : {}}]
             set bench [read_deck $deck $options]
             set plan [rating_plan $rated [dict get $bench instances]]
             if {$raw eq ""} {
@@ -643,7 +662,7 @@ proc command_ratings {options} {
                 set raw [file join $work ratings.raw]
                 lappend jobs [dict create folder $work deck ratings.sp log ratings.log]
             }
-            dict set plans $name $deck_name [dict create plan $plan raw $raw deck $deck]
+            dict set plans $name $deck_name [dict create plan $plan raw $raw deck $deck times $times]
         }
     }
     set view ""
@@ -667,15 +686,19 @@ proc command_ratings {options} {
             set view [expr {$name eq "netlist" ? "" : $name}]
             set entry [dict get $plans $name $deck_name]
             set label [expr {$view eq "" ? "" : ", $view view"}]
-            foreach rating [rate_raw [dict get $entry plan] [dict get $entry raw] time] {
-                puts [format "rating %s%s, rated to %s: %s at %.6g s" $deck_name $label [dict get $rating supply] \
-                    [rating_text $rating] [dict get $rating scale]]
+            foreach rating [rate_raw [dict get $entry plan] [dict get $entry raw] "" [dict get $entry times]] {
+                puts [format "rating %s%s, rated to %s: %s at %s" $deck_name $label [dict get $rating supply] \
+                    [rating_text $rating] [expr {[dict get $rating axis] eq "time" ? [format "%.6g s" [dict get $rating scale]] : \
+                    [format "%s = %.6g" [dict get $rating axis] [dict get $rating scale]]}]]
                 if {$worst eq "" || [dict get $rating ratio] > [dict get $worst ratio]} {
                     set worst $rating
                 }
             }
         }
         set view ""
+        set points [dict get $plans [lindex $views 0] $deck_name times]
+        puts [format "rating %s judged %s" $deck_name [expr {[llength $points] == 0 ? "at every point of its analysis" : \
+            "at [llength $points] operating points: [join [lmap time $points {format %.6g $time}] {, }] s"}]]
         puts [format "rating_ratio_%s = %.6g" $deck_name [dict get $worst ratio]]
     }
     puts [format "pdcheck ratings time: %.1f s for %d decks on %s" [expr {([clock milliseconds] - $started) / 1e3}] \

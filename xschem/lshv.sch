@@ -35,7 +35,16 @@ C {lab_pin.sym} 360 50 0 0 {name=l14 lab=on_b}
 C {lab_pin.sym} 400 80 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 400 50 0 1 {name=l16 lab=vss}
 T {inputs from ctrl, hv gates on the vdd domain.
-They beat the pair about eightfold at 1.08 V.} 480 20 0 0 0.2 0.2 {}
+They beat the pair about eightfold at 1.08 V.} 420 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 50 0 0 {name=M9 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 20 0 0 {name=l37 lab=on}
+C {lab_pin.sym} 760 50 0 0 {name=l38 lab=g4_b}
+C {lab_pin.sym} 800 80 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 800 50 0 1 {name=l40 lab=vss}
+T {weak tie of on while the channel is off. When vdd
+collapses, ctrl's output fades and coupling pulled on to
+-56 mV under the 1.8 V on g4_b. About 220 kOhm, so ctrl
+still lifts on against it and the pair then lets go.} 880 20 0 0 0.2 0.2 {}
 T {VDD DETECTOR} -20 250 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -20 350 0 0 {name=M6 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 0 320 0 0 {name=l17 lab=vdd_bias}

@@ -181,11 +181,28 @@ proc pair_scanner {pairs limits columns} {
     return $name
 }
 
+# The first point of a transient at or after the given time
+proc point_at {raw time path} {
+    if {[lindex [dict get $raw names] 0] ne "time"} {
+        fail "the results file $path is swept over [lindex [dict get $raw names] 0], so it has no operating point at $time s"
+    }
+    set data [dict get $raw data]
+    set stride [expr {8 * [dict get $raw width]}]
+    set offset [dict get $raw offset]
+    for {set point 0} {$point < [dict get $raw count]} {incr point} {
+        binary scan $data @[expr {$offset + $stride * $point}]q scale
+        if {$scale >= $time * (1 - 1e-9)} {
+            return $point
+        }
+    }
+    fail "the results file $path ends at $scale s, before the operating point at $time s"
+}
+
 # The worst device of each rating in a results file: its ratio to the rating, its node pair and the point where
 # it occurs, worst first
-proc rate_raw {plan path sweep} {
+proc rate_raw {plan path sweep {times {}}} {
     set raw [read_binary_raw $path]
-    if {[lindex [dict get $raw names] 0] ne $sweep} {
+    if {$sweep ne "" && [lindex [dict get $raw names] 0] ne $sweep} {
         fail "the results file $path is swept over [lindex [dict get $raw names] 0], not over $sweep"
     }
     set columns {}
@@ -209,11 +226,26 @@ proc rate_raw {plan path sweep} {
     set scanner [pair_scanner $pairs [dict get $plan limits] $columns]
     set data [dict get $raw data]
     set stride [expr {8 * [dict get $raw width]}]
-    if {[catch {$scanner $data [dict get $raw offset] $stride [dict get $raw count]} found]} {
-        fail "the results file $path holds a value that is no number ($found)"
+    set spans [list [list 0 [dict get $raw count]]]
+    if {[llength $times] > 0} {
+        set spans [lmap time $times {list [point_at $raw $time $path] 1}]
+    }
+    set found {}
+    foreach span $spans {
+        lassign $span first count
+        if {[catch {$scanner $data [expr {[dict get $raw offset] + $stride * $first}] $stride $count} worst]} {
+            fail "the results file $path holds a value that is no number ($worst)"
+        }
+        foreach class $worst {
+            lassign $class limit index point
+            if {$index >= 0} {
+                lappend found [list $limit $index [expr {$first + $point}]]
+            }
+        }
     }
 
     set results {}
+    set best {}
     foreach class $found {
         lassign $class limit index point
         set entry [lindex [dict get $plan entries] [lindex $owners $index]]
@@ -231,13 +263,17 @@ proc rate_raw {plan path sweep} {
         if {$volts > 1e6} {
             fail "the results file $path holds $volts V across [dict get $entry path], which is no solution"
         }
-        lappend results [dict merge $entry [dict create ratio [expr {$volts / $limit}] volts $volts \
-            pair [lindex $pairs $index] levels $levels point $point scale $scale count_points [dict get $raw count]]]
+        if {[dict exists $best $limit] && [dict get $best $limit ratio] >= $volts / $limit} {
+            continue
+        }
+        dict set best $limit [dict merge $entry [dict create ratio [expr {$volts / $limit}] volts $volts \
+            pair [lindex $pairs $index] levels $levels point $point scale $scale axis [lindex [dict get $raw names] 0] count_points [dict get $raw count]]]
     }
+    set results [dict values $best]
     if {[llength $results] == 0} {
         binary scan $data @[dict get $raw offset]q scale
         lappend results [dict merge [lindex [dict get $plan entries] 0] [dict create ratio 0.0 volts 0.0 pair {} \
-            levels {} point 0 scale $scale count_points [dict get $raw count]]]
+            levels {} point 0 scale $scale axis [lindex [dict get $raw names] 0] count_points [dict get $raw count]]]
     }
     return [lsort -decreasing -command {apply {{a b} {
         expr {[dict get $a ratio] < [dict get $b ratio] ? -1 : [dict get $a ratio] > [dict get $b ratio]}
