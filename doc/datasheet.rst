@@ -415,6 +415,16 @@ they are judged while vdd is below 1.08 V. The third is judged while vdd is belo
 Below 1.08 V at ss_cold, the bottom of the range is also the corner's supply, so no detector could hold a
 selected channel off up to it and still let it work there.
 
+Device ratings hold every lv device to the corner's vdd and every hv device to its vdd_bias, between any
+two terminals, plus 50 mV. The power-down checker reports them from its operating points of all 5832
+cases on both views, and ``tclsh tools/pdcheck.tcl ratings`` from the DC operating points of the active
+states (``benches/ratings_active.sp``: each channel, the bias channel with the line at 0.9 V, the top
+input and vdd_bias, unselected and powered down with the line at 0 V, half and all of vdd_bias) and from
+every time point of the power sequence. The worst device is an hv PMOS of the level shifter or of the pad
+cell with the whole of vdd_bias across it, 0.97 to 0.98 of the rating. The power sequence ramps vdd_bias
+over 10 us. A ramp of 1 us pulled a node of the vdd detector 1.2 V below vss in simulation, so vdd_bias
+must ramp over 10 us or more.
+
 The four zaps of the ESD testbenches run on ``ebias`` against vdd_bias and vss, with vdd and the other
 rail floating, and the kit's analog pad on the same rails of its own chip as the reference. Each domain
 has its own supply clamp and 100 pF. Figures at tt (``signoff sim signoff/lucamux.toml esd_bias_* --corner
@@ -602,8 +612,9 @@ Section V.A. lucamux departs from it as follows.
 - The checker counts a floating matched terminal as a violation whatever its voltage, which is stricter
   than the published violation report, since a node held only by leakage moves with mismatch, light and
   corner.
-- The checker takes node voltages from ngspice operating points of the whole circuit, over 972 boundary
-  conditions a corner on the schematic and on the extracted core, in place of static voltage propagation.
+- The checker takes node voltages from ngspice operating points of the whole circuit, over 5832 boundary
+  conditions a corner on the schematic and on the extracted core (eight select codes, six tied inputs),
+  in place of static voltage propagation.
   It pushes 100 nA into every matched terminal's own net that no closed switch holds in the case's
   operating point, and reports the net as floating when it moves more than 200 mV.
 
@@ -616,11 +627,13 @@ ss hot, ff at low supply, passives crossed against transistors) were run once ou
 schematic, and every row held there (``doc/crossings.rst``). The resized pad cell was run once more at
 ff_passives_slow, where the leak bench reads 1.93 nA. Five planted faults are caught: a miswired unit of
 the drawn pair (lvs), a missing ``fb`` pull-up (pd_pairs on both views), an enlarged Miller capacitor
-(settling), swapped sel bits in the RTL (the logic bench), and a pad cell without its ESD diodes (the pad
-peak of the negative zap against vss).
+(settling), swapped sel bits in the RTL (the logic bench), a pad cell without its ESD diodes (the pad
+peak of the negative zap against vss), and a level shifter without its vdd detector (``g4`` in the power
+sequence).
 
 Not verified: the ESD strength of the pad cell beyond the comparison with the kit's analog pad (SPICE
 has no failure model), ageing itself (ngspice has no ageing model, so the power-down terminal difference
-stands in for it), and a checker group for cascoded mirrors (a listed miss of the checker's tests;
-lucamux has no cascode). The 1.8 V electrode-bias channel that the specification names as later work is
-not built, and ``buffer_out`` and ``bias`` are not drawn.
+stands in for it), a checker group for cascoded mirrors (a listed miss of the checker's tests; lucamux
+has no cascode), and the other crossing testbenches with the electrode-bias channel in place (only its
+gain testbench was run there). ``ediv``, ``lshv``, ``esd_hv``, ``buffer_out`` and ``bias`` are not
+drawn.
