@@ -151,7 +151,7 @@ for the faults.
 | `model/` | the real-number SystemVerilog model of the path and its testbenches |
 | `layout/` | `buffer_core.tcl`, the Magic script that draws the core from the kit's device generators |
 | `benches/` | ngspice testbenches; `leak.sp` is written by `make_leak_deck.tcl`; the ESD zaps share `esd_zap.inc`, and their tester, supply clamp and reference pad are in `esd_environment.inc`, which the configuration includes; `datasheet.toml` with its decks, outside CI |
-| `tools/` | `pdcheck.tcl`, the power-down stress-symmetry checker, with its netlist and group reading, its cases and decks, and its results and report in `pdcheck/`; `model_bench.tcl`, which fits and judges the model; `logic_bench.tcl`; `ctrl_spice.tcl`; `common.tcl`, the file and ngspice start-up procedures that both command benches share; `layout_rules.py`, LU.b and wide-metal spacing on a GDS; `layout_picture.py`; `datasheet_table.tcl` |
+| `tools/` | `pdcheck.tcl`, the power-down stress-symmetry checker and the device ratings, with its netlist and group reading, its cases and decks, its results and report, and the ratings of testbench results in `pdcheck/`; `model_bench.tcl`, which fits the model to the buffer's and the bias channel's steps and judges it; `logic_bench.tcl`; `ctrl_spice.tcl`; `common.tcl`, the file and ngspice start-up procedures that both command benches share; `layout_rules.py`, LU.b and wide-metal spacing on a GDS; `layout_picture.py`; `datasheet_table.tcl` |
 | `tests/` | tool tests, their netlists in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the models configuration, the analog configuration of `buffer_core`, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, outside CI |
