@@ -45,6 +45,8 @@ proc install_tool {tool package} {
     } message]} {
         fail "apt-get could not install $package: $message"
     }
+    # auto_execok remembers that the tool was missing, so the lookup is forgotten before the check
+    unset -nocomplain ::auto_execs($tool)
     need_tool $tool
 }
 
