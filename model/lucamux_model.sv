@@ -12,12 +12,16 @@ module lucamux_model #(
     parameter real P2_DOWN  = 3.61e7,   // rad/s
     parameter real SR       = 0.89e6,   // V/s
     parameter real R_SOURCE = 10.0e3,   // Ohm, each pin's source
-    parameter real R_SWITCH = 16.0e3,   // Ohm, closed T-switch near 0.40 V
+    parameter real R_SWITCH = 6.31e3,   // Ohm, pad resistor and closed T-switch near 0.40 V
     parameter real C_INPUT  = 0.3e-12,  // F, buffer input node
     parameter real G_BIAS   = 0.2220,   // bias divider ratio, tap over the line's source
     parameter real R_BIAS   = 196.2e3,  // Ohm, divider's Thevenin resistance at tap, the line's source included
     parameter real C_BIAS   = 246e-15,  // F, input node, t_in and tap together, as the closed divider drives them
-    parameter real C_TAP    = 102e-15   // F, the part of C_BIAS that follows the line while the channel is open
+    parameter real C_TAP    = 102e-15,  // F, the part of C_BIAS that follows the line while the channel is open
+    parameter real C_PUSH   = 44.4e-15, // F, input pair's coupling from out onto the input node at balance
+    parameter real E_PUSH   = 94.4e-3,  // V, differential input at which that coupling is down to sech^2(1), 42%
+    parameter real SAG_RATE = 6.82e4,   // V/s, growth of the load mirror's error, input-referred, while out slews down
+    parameter real TAU_SAG  = 35.9e-9   // s, the mirror's recovery once the slew ends
 ) (
     input  real        in0, in1, in2, in3,
     input  real        ebias,   // bias line at its source
@@ -30,15 +34,17 @@ module lucamux_model #(
     localparam real MID_RANGE = 0.275;              // V, centre of the 0.15 to 0.40 V input range
 
     real vos, k_up, p2_up, k_down, p2_down, slew_rate, r_source, r_switch, c_input;
-    real g_bias, r_bias, c_bias, c_tap;
+    real g_bias, r_bias, c_bias, c_tap, c_push, e_push, sag_rate, tau_sag;
     real k, p2;          // the set in use
     real vin;            // buffer input node
     real rate;           // d(out)/dt, after the second pole
     real level;          // buffer output while active
     real tap;            // divider tap
+    real sag;            // load mirror's error, referred to the input
+    real push;           // current that the input pair pushes onto the input node
     logic bias_closed;   // on[4] at the last active update
     real pins [0:3];
-    real conductance, capacitance, target, decay_middle, vin_start, tap_decay;
+    real conductance, capacitance, target, decay_middle, vin_start, tap_decay, sag_decay;
 
     // EQUATIONS
     function automatic real slew_limit(real drive);
@@ -46,10 +52,22 @@ module lucamux_model #(
     endfunction
 
     // e = vin + vos - out
-    // d(rate)/dt = p2 (clamp(K e, -SR, +SR) - rate)
+    // d(rate)/dt = p2 (clamp(K (e - sag), -SR, +SR) - rate)
     // d(out)/dt = rate
     function automatic real rate_slope(real input_node, real output_node, real rate_now);
-        return p2 * (slew_limit(k * (input_node + vos - output_node)) - rate_now);
+        return p2 * (slew_limit(k * (input_node + vos - sag - output_node)) - rate_now);
+    endfunction
+
+    // push = C_PUSH sech^2(e / E_PUSH) d(out)/dt
+    function automatic real pair_push(real input_node, real output_node, real rate_now);
+        real window;
+        window = 1.0 / $cosh((input_node + vos - output_node) / e_push);
+        return c_push * window * window * rate_now;
+    endfunction
+
+    // d(sag)/dt = SAG_RATE while K e < -SR, and -sag / TAU_SAG otherwise
+    function automatic real sag_after_step(real input_node, real output_node);
+        return k * (input_node + vos - output_node) < -slew_rate ? sag + sag_rate * STEP : sag * sag_decay;
     endfunction
 
     // Classical RK4 over one step, with the input node exact at the start, middle and end
@@ -83,6 +101,10 @@ module lucamux_model #(
         r_bias = R_BIAS;
         c_bias = C_BIAS;
         c_tap = C_TAP;
+        c_push = C_PUSH;
+        e_push = E_PUSH;
+        sag_rate = SAG_RATE;
+        tau_sag = TAU_SAG;
         void'($value$plusargs("model_vos=%f", vos));
         void'($value$plusargs("model_k_up=%f", k_up));
         void'($value$plusargs("model_p2_up=%f", p2_up));
@@ -96,6 +118,10 @@ module lucamux_model #(
         void'($value$plusargs("model_r_bias=%f", r_bias));
         void'($value$plusargs("model_c_bias=%f", c_bias));
         void'($value$plusargs("model_c_tap=%f", c_tap));
+        void'($value$plusargs("model_c_push=%f", c_push));
+        void'($value$plusargs("model_e_push=%f", e_push));
+        void'($value$plusargs("model_sag_rate=%f", sag_rate));
+        void'($value$plusargs("model_tau_sag=%f", tau_sag));
 
         // RK4 needs p2 STEP and K STEP well below its limit of 2.8, and 0.5 keeps it accurate.
         if (p2_up * STEP > 0.5 || p2_down * STEP > 0.5 || k_up * STEP > 0.5 || k_down * STEP > 0.5)
@@ -104,15 +130,19 @@ module lucamux_model #(
             $fatal(1, "lucamux_model: SR and the channel resistance must be positive, and C_INPUT not negative");
         if (g_bias <= 0.0 || g_bias >= 1.0 || r_bias <= 0.0 || c_bias <= 0.0 || c_tap < 0.0 || c_tap > c_bias)
             $fatal(1, "lucamux_model: G_BIAS must lie between 0 and 1, R_BIAS and C_BIAS be positive, and C_TAP within C_BIAS");
+        if (c_push < 0.0 || e_push <= 0.0 || sag_rate < 0.0 || tau_sag <= 0.0)
+            $fatal(1, "lucamux_model: C_PUSH and SAG_RATE must not be negative, and E_PUSH and TAU_SAG must be positive");
 
         // An open channel leaves tap on the line through the upper arm, R_BIAS / G_BIAS, with the foot switch off.
         tap_decay = c_tap > 0.0 ? $exp(-STEP * g_bias / (r_bias * c_tap)) : 0.0;
+        sag_decay = $exp(-STEP / tau_sag);
 
         // START AT VSS
         vin = 0.0;
         rate = 0.0;
         level = 0.0;
         tap = 0.0;
+        sag = 0.0;
         bias_closed = 1'b0;
         k = k_down;
         p2 = p2_down;
@@ -130,6 +160,7 @@ module lucamux_model #(
                 // POWER-DOWN
                 rate = 0.0;
                 level = 0.0;
+                sag = 0.0;
                 out = 0.0;
                 bias_closed = 1'b0;
                 tap = ebias + (tap - ebias) * tap_decay;
@@ -143,7 +174,8 @@ module lucamux_model #(
                 // SELECTED CHANNEL
                 // The pin's source and its closed switch charge the input node, and the closed divider its
                 // Thevenin source G_BIAS ebias behind R_BIAS. Several closed switches share the node, and with
-                // none closed it holds.
+                // none closed it holds, apart from the pair's push. The push is held over the step, so it moves
+                // the node's target by push / conductance.
                 pins = '{in0, in1, in2, in3};
                 conductance = 0.0;
                 target = 0.0;
@@ -159,8 +191,9 @@ module lucamux_model #(
                     capacitance = c_bias;
                 end
                 vin_start = vin;
+                push = pair_push(vin, level, rate);
                 if (conductance > 0.0) begin
-                    target = target / conductance;
+                    target = (target + push) / conductance;
                     decay_middle = capacitance > 0.0 ? $exp(-0.5 * STEP * conductance / capacitance) : 0.0;
                     vin = target + (vin_start - target) * decay_middle * decay_middle;
 
@@ -171,8 +204,15 @@ module lucamux_model #(
                     p2 = target > MID_RANGE ? p2_up : p2_down;
                     advance_loop(vin_start, target + (vin_start - target) * decay_middle, vin);
                 end else begin
-                    advance_loop(vin, vin, vin);
+                    if (capacitance > 0.0)
+                        vin = vin + push * STEP / capacitance;
+                    advance_loop(vin_start, 0.5 * (vin_start + vin), vin);
                 end
+
+                // LOAD MIRROR
+                // A falling out turns the fb side of the pair off, and d2 discharges until the pair is back in
+                // balance. A rising out gives the mirror's diode the whole tail, and it settles within the slew.
+                sag = sag_after_step(vin, level);
                 out = level;
 
                 // TAP

@@ -47,8 +47,9 @@ module lucamux_model_settle_tb;
         final_up = samples[SWITCH_DOWN_NS - FINAL_BEFORE_NS - 1];
         final_down = samples[STOP_NS - FINAL_BEFORE_NS - 1];
         band = 1.0e-3 * (bias ? magnitude(final_up - final_down) : magnitude(high_v - low_v));
-        report("up", SWITCH_UP_NS, SWITCH_DOWN_NS, band);
-        report("down", SWITCH_DOWN_NS, STOP_NS, band);
+        report("up", SWITCH_UP_NS, SWITCH_DOWN_NS, band, 1.0);
+        report("down", SWITCH_DOWN_NS, STOP_NS, band, -1.0);
+        $display("sag_rate = %.9g", dut.sag_rate);
         $finish;
     end
 
@@ -57,21 +58,25 @@ module lucamux_model_settle_tb;
     endfunction
 
     // SETTLING
-    // The last time out leaves the band around its final value, interpolated between the samples on either side.
-    task automatic report(string name, int switch_ns, int end_ns, real band);
+    // The last time out leaves the band around its final value, interpolated between the samples on either side,
+    // and the farthest out goes past the final value in the direction of the step
+    task automatic report(string name, int switch_ns, int end_ns, real band, real direction);
         int last_sample;
         int outside;
-        real final_value, error_before, error_after;
+        real final_value, error_before, error_after, overshoot;
         last_sample = end_ns - FINAL_BEFORE_NS - 1;
         final_value = samples[last_sample];
         if (!(band > 0.0))
             $fatal(1, "settle_tb: the band of the %s step is %g V", name, band);
         outside = -1;
+        overshoot = 0.0;
         for (int n = switch_ns; n <= last_sample; n++) begin
             if (samples[n] != samples[n])
                 $fatal(1, "settle_tb: out is NaN at %0d.5 ns", n);
             if (magnitude(samples[n] - final_value) > band)
                 outside = n;
+            if (direction * (samples[n] - final_value) > overshoot)
+                overshoot = direction * (samples[n] - final_value);
         end
         if (outside < 0)
             $fatal(1, "settle_tb: out never leaves the band of the %s step", name);
@@ -80,5 +85,6 @@ module lucamux_model_settle_tb;
         $display("t_%s_us = %.9g", name,
             (outside + 0.5 + (error_before - band) / (error_before - error_after) - switch_ns) * 1.0e-3);
         $display("final_%s_v = %.9g", name, final_value);
+        $display("overshoot_%s_v = %.9g", name, overshoot);
     endtask
 endmodule

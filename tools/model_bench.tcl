@@ -20,6 +20,15 @@ set bias_line_idle 0.9     ;# V, the bias line while another channel is selected
 set bias_line_top {min(1.8, vdd_bias)}   ;# the line's top input, never above its own supply
 set tail_first 0.5         ;# the tail of inp is timed where its excess falls to these fractions of its peak,
 set tail_second 0.125      ;# after tap_sw has shared tap's charge and before the buffer kicks inp at the end of its slew
+set push_near 0.005        ;# V, differential inputs at which the pair's push is read on the rising step
+set push_far 0.06
+set mirror_first 0.25      ;# the mirror's recovery is timed where the sag of d2 falls to these fractions of its peak,
+set mirror_second 0.0625   ;# late enough that the pair is back in balance
+set step_up_us 0.1         ;# ideal steps of the lone buffer
+set step_down_us 1.1
+set step_stop_us 2.1
+set sag_fit_tolerance 1e-3 ;# relative, on the undershoot of the falling channel switch
+set sag_fit_runs 30
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 proc fail {message} {
@@ -29,13 +38,17 @@ proc fail {message} {
 
 proc usage {} {
     puts stderr "usage: tclsh tools/model_bench.tcl \[run\] \[--header FILE --netlist FILE --dir DIR --stdcells FILE\]
-       tclsh tools/model_bench.tcl judge --loop LOG --settle LOG --model LOG --bias LOG --bias-model LOG
+       tclsh tools/model_bench.tcl refit --loop LOG --settle LOG --step LOG --bias LOG --dir DIR
+       tclsh tools/model_bench.tcl judge --loop LOG --settle LOG --step LOG --model LOG --bias LOG --bias-model LOG
 
-run measures the path at this corner in ngspice (the buffer's loop and offset, a channel-switch step, and
-a step to the bias channel and back), fits the model to it, runs the model through both steps in Icarus and
-prints the parameters and the settling times. settle_err_pct is the worst of |t_model - t_transistors| /
+run measures the path at this corner in ngspice (the buffer's loop and offset, a channel-switch step, a step
+to the bias channel and back, and the lone buffer stepped from an ideal source with a closed channel beside
+it), fits the model to it, runs the model through both steps in Icarus and prints the parameters and the
+settling times. The mirror's sag rate is fitted in Icarus until the model's undershoot after the falling
+channel switch matches the transistors'. settle_err_pct is the worst of |t_model - t_transistors| /
 t_transistors over the four up and down steps, and bias_settle_err_pct that of the bias channel's two.
-judge reads the five logs of a run and prints the same figures."
+refit takes the four transistor logs of a run and fits and runs the model again, in DIR/model. judge reads
+the six logs of a run and prints the same figures."
     exit 2
 }
 
@@ -43,10 +56,10 @@ judge reads the five logs of a run and prints the same figures."
 proc parse_options {arguments} {
     global env
     set options [dict create command run header "" netlist "" dir "" stdcells "" ngspice ngspice iverilog iverilog \
-        vvp vvp loop "" settle "" model "" bias "" bias-model ""]
+        vvp vvp loop "" settle "" step "" model "" bias "" bias-model ""]
     if {[llength $arguments] > 0 && [string index [lindex $arguments 0] 0] ne "-"} {
         set arguments [lassign $arguments command]
-        if {$command ni {run judge}} {
+        if {$command ni {run refit judge}} {
             usage
         }
         dict set options command $command
@@ -58,19 +71,23 @@ proc parse_options {arguments} {
         }
         set arguments [lassign $arguments value]
         switch -- $flag {
-            --header - --netlist - --dir - --stdcells - --ngspice - --iverilog - --vvp - --loop - --settle - --model -
-            --bias - --bias-model {
+            --header - --netlist - --dir - --stdcells - --ngspice - --iverilog - --vvp - --loop - --settle - --step -
+            --model - --bias - --bias-model {
                 dict set options [string range $flag 2 end] $value
             }
             default { usage }
         }
     }
 
-    if {[dict get $options command] eq "judge"} {
-        foreach key {loop settle model bias bias-model} {
+    set needs [dict create judge {loop settle step model bias bias-model} refit {loop settle step bias dir}]
+    if {[dict exists $needs [dict get $options command]]} {
+        foreach key [dict get $needs [dict get $options command]] {
             if {[dict get $options $key] eq ""} {
-                fail "judge needs --$key"
+                fail "[dict get $options command] needs --$key"
             }
+        }
+        if {[dict get $options dir] ne ""} {
+            dict set options dir [file normalize [dict get $options dir]]
         }
         return $options
     }
@@ -215,6 +232,9 @@ proc settle_deck {options} {
         "let t_up_us = (tin_up - ${switch_up_us}u) * 1e6" \
         "let t_down_us = (tin_down - ${switch_down_us}u) * 1e6" \
         "print t_up_us t_down_us" \
+        "meas tran out_min_down min v(out) from=${switch_down_us}u to=$final_down" \
+        "let undershoot_down_mv = (vfinal_down - out_min_down) * 1e3" \
+        "print undershoot_down_mv" \
         "meas tran tslew1_up when v(out)=$up_first rise=1 from=${switch_up_us}u to=$final_up" \
         "meas tran tslew2_up when v(out)=$up_second rise=1 from=${switch_up_us}u to=$final_up" \
         "meas tran tslew1_down when v(out)=$down_first fall=1 from=${switch_down_us}u to=$final_down" \
@@ -288,6 +308,60 @@ proc bias_deck {options} {
         "let tail_first_us = (ttail_first - ${switch_up_us}u) * 1e6" \
         "let tail_second_us = (ttail_second - ${switch_up_us}u) * 1e6" \
         "print tail_first_mv tail_first_us tail_second_mv tail_second_us" \
+        ".endc" ".end"
+    return $lines
+}
+
+# The buffer alone in unity gain, stepped from an ideal source. Its input current is then the pair's push onto
+# the input node, and d2 shows the load mirror's sag. Beside it, channel 0's path is closed at the top of the
+# range with its input node held 1 mV above the pin.
+proc step_deck {options} {
+    global range_low range_high load push_near push_far mirror_first mirror_second step_up_us step_down_us step_stop_us
+    set final [expr {$step_stop_us - 0.01}]u
+    set lines [deck_head $options "lucamux model bench: buffer stepped from an ideal source, and a closed channel"]
+    lappend lines "" "* SUPPLY, REFERENCE AND MODE" \
+        "vvdd vdd 0 {vdd}" \
+        "ibias vdd ibias 2u" \
+        "vpd pd 0 0" \
+        "vpdb pd_b 0 {vdd}" \
+        "xbias ibias iref pd pd_b vdd 0 bias"
+    lappend lines "" "* BUFFER, up at ${step_up_us} us and down at ${step_down_us} us" \
+        "vstep inp 0 pwl(0 $range_low ${step_up_us}u $range_low [expr {$step_up_us + 0.001}]u $range_high ${step_down_us}u $range_high [expr {$step_down_us + 0.001}]u $range_low)" \
+        "xbuf inp out out iref pd pd_b vdd 0 buffer" \
+        "cload out 0 $load"
+    lappend lines "" "* CHANNEL" \
+        "vpin pin 0 $range_high" \
+        "xesd pin core vdd 0 esd_in" \
+        "xsw core node shunt vdd 0 vdd 0 tsw" \
+        "vnode node 0 [expr {$range_high + 0.001}]" \
+        "vshunt shunt 0 $range_high" \
+        "" ".tran 1n ${step_stop_us}u"
+    lappend lines "" ".control" "set num_threads=1" "op" \
+        "let r_switch_kohm = -1e-3 / i(vnode) * 1e-3" \
+        "print r_switch_kohm" \
+        "run"
+    lappend lines "" "* PUSH, i(vstep) being the current that the buffer's input drives into the source" \
+        "let slope = deriv(v(out))"
+    foreach {name difference} [list near $push_near far $push_far] {
+        lappend lines "meas tran tpush_$name when v(out)=[expr {$range_high - $difference}] rise=1 from=${step_up_us}u to=${step_down_us}u" \
+            "meas tran ipush_$name find i(vstep) at=tpush_$name" \
+            "meas tran slope_$name find slope at=tpush_$name" \
+            "let push_${name}_ff = ipush_$name / slope_$name * 1e15"
+    }
+    lappend lines "print push_near_ff push_far_ff"
+    lappend lines "" "* LOAD MIRROR" \
+        "meas tran d2_final find v(xbuf.xcore.d2) at=$final" \
+        "let sag = d2_final - v(xbuf.xcore.d2)" \
+        "meas tran sag_peak max sag from=${step_down_us}u to=$final" \
+        "let mirror_first_v = sag_peak * $mirror_first" \
+        "let mirror_second_v = sag_peak * $mirror_second" \
+        "meas tran tmirror_first when sag=mirror_first_v fall=1 from=${step_down_us}u to=$final" \
+        "meas tran tmirror_second when sag=mirror_second_v fall=1 from=${step_down_us}u to=$final" \
+        "let mirror_first_mv = mirror_first_v * 1e3" \
+        "let mirror_second_mv = mirror_second_v * 1e3" \
+        "let mirror_first_us = (tmirror_first - ${step_down_us}u) * 1e6" \
+        "let mirror_second_us = (tmirror_second - ${step_down_us}u) * 1e6" \
+        "print mirror_first_mv mirror_first_us mirror_second_mv mirror_second_us" \
         ".endc" ".end"
     return $lines
 }
@@ -439,6 +513,118 @@ proc bias_plusargs {parameters line_v} {
     return $arguments
 }
 
+# The pair's push is C_PUSH sech^2(e / E_PUSH) d(out)/dt, read as a capacitance at two differential inputs.
+# Their ratio rises steadily with E_PUSH, which is found by bisection, and the near one then gives C_PUSH.
+# The sag of d2 recovers with TAU_SAG, and the channel's resistance is that of the closed path less the pin's source.
+proc push_ratio {width} {
+    global push_near push_far
+    return [expr {(cosh($push_near / $width) / cosh($push_far / $width)) ** 2}]
+}
+
+proc step_parameters {step} {
+    global push_near push_far
+    set resistance [expr {[dict get $step r_switch_kohm] * 1e3}]
+    if {$resistance <= 0.0} {
+        fail "the closed channel measures [dict get $step r_switch_kohm] kOhm"
+    }
+
+    set near [expr {[dict get $step push_near_ff] * 1e-15}]
+    set far [expr {[dict get $step push_far_ff] * 1e-15}]
+    set low [expr {$push_far / 100.0}]
+    set high [expr {$push_far * 100.0}]
+    if {!($near > 0.0 && $far > 0.0 && [push_ratio $low] < $far / $near && $far / $near < [push_ratio $high])} {
+        fail "the pair pushes $near F at $push_near V and $far F at $push_far V, which is no window about balance"
+    }
+    for {set iteration 0} {$iteration < 100} {incr iteration} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[push_ratio $middle] < $far / $near} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set width [expr {sqrt($low * $high)}]
+
+    set first [expr {[dict get $step mirror_first_mv] * 1e-3}]
+    set second [expr {[dict get $step mirror_second_mv] * 1e-3}]
+    set first_s [expr {[dict get $step mirror_first_us] * 1e-6}]
+    set second_s [expr {[dict get $step mirror_second_us] * 1e-6}]
+    if {$first <= $second || $second <= 0.0 || $first_s <= 0.0 || $second_s <= $first_s} {
+        fail "d2 has no recovering sag after the falling step ($first V at $first_s s, $second V at $second_s s)"
+    }
+    return [dict create r_switch $resistance c_push [expr {$near * cosh($push_near / $width) ** 2}] e_push $width \
+        tau_sag [expr {($second_s - $first_s) / log($first / $second)}]]
+}
+
+proc step_plusargs {parameters} {
+    set arguments {}
+    foreach name {r_switch c_push e_push tau_sag} {
+        lappend arguments +model_$name=[dict get $parameters $name]
+    }
+    return $arguments
+}
+
+# The rate at which the model's mirror sags is the one at which its undershoot after the falling channel switch
+# matches the transistors'. The undershoot grows with the rate, so a bracket is widened until it holds the
+# target and then closed by regula falsi, halving the retained end's error whenever one end is kept twice
+# (the Illinois rule). Every run is listed in sag_fit.log.
+proc model_undershoot {options folder arguments rate} {
+    run_in $folder fit.log [list [dict get $options vvp] -n settle.vvp {*}$arguments +model_sag_rate=$rate]
+    set value [dict get [figures [file join $folder fit.log] "model fit log" {overshoot_down_v}] overshoot_down_v]
+    set handle [open [file join $folder sag_fit.log] a]
+    puts $handle [format "sag_rate %.9g V/s, undershoot %.9g V" $rate $value]
+    close $handle
+    return $value
+}
+
+proc fit_sag_rate {options folder arguments target} {
+    global sag_fit_tolerance sag_fit_runs
+    file delete [file join $folder sag_fit.log]
+    set low 0.0
+    set low_error [expr {[model_undershoot $options $folder $arguments $low] - $target}]
+    if {$low_error >= 0.0} {
+        return [list 0.0 [expr {$low_error + $target}]]
+    }
+    set high 1e4
+    set runs 1
+    while {[set high_error [expr {[model_undershoot $options $folder $arguments $high] - $target}]] < 0.0} {
+        incr runs
+        if {$high > 1e9} {
+            fail "the model does not reach the transistors' undershoot of $target V at a sag rate of $high V/s"
+        }
+        set low $high
+        set low_error $high_error
+        set high [expr {$high * 4.0}]
+    }
+    set kept ""
+    while {1} {
+        incr runs
+        if {$runs > $sag_fit_runs} {
+            fail "the sag rate has not converged on an undershoot of $target V after $sag_fit_runs model runs"
+        }
+        set rate [expr {$high - $high_error * ($high - $low) / ($high_error - $low_error)}]
+        set error [expr {[model_undershoot $options $folder $arguments $rate] - $target}]
+        if {abs($error) <= $sag_fit_tolerance * $target} {
+            return [list $rate [expr {$error + $target}]]
+        }
+        if {$error > 0.0} {
+            set high $rate
+            set high_error $error
+            if {$kept eq "low"} {
+                set low_error [expr {$low_error / 2.0}]
+            }
+            set kept low
+        } else {
+            set low $rate
+            set low_error $error
+            if {$kept eq "high"} {
+                set high_error [expr {$high_error / 2.0}]
+            }
+            set kept high
+        }
+    }
+}
+
 # RESULTS
 # The worst |t_model - t_transistors| / t_transistors of the up and down steps, in percent
 proc settle_error_pct {model transistors what} {
@@ -454,10 +640,15 @@ proc settle_error_pct {model transistors what} {
     return $worst
 }
 
-proc report {loop settle model bias bias_model} {
+proc report {loop settle step model bias bias_model} {
     set parameters [loop_parameters $loop]
     set rate [slew_rate $settle]
     set divider [bias_parameters $bias]
+    set buffer [step_parameters $step]
+    set sag_rate [dict get $model sag_rate]
+    if {$sag_rate < 0.0} {
+        fail "the model ran with a sag rate of $sag_rate V/s"
+    }
     set channels [settle_error_pct $model $settle "between channels 0 and 1"]
     set bias_channel [settle_error_pct $bias_model $bias "between channel 0 and the bias channel"]
     foreach direction {up down} {
@@ -478,6 +669,13 @@ proc report {loop settle model bias bias_model} {
     puts [format "c_bias_ff = %.6g" [expr {[dict get $divider c_bias] * 1e15}]]
     puts [format "c_tap_ff = %.6g" [expr {[dict get $divider c_tap] * 1e15}]]
     puts [format "tau_bias_ns = %.6g" [expr {[dict get $divider tau_bias] * 1e9}]]
+    puts [format "r_switch_kohm = %.6g" [expr {[dict get $buffer r_switch] * 1e-3}]]
+    puts [format "c_push_ff = %.6g" [expr {[dict get $buffer c_push] * 1e15}]]
+    puts [format "e_push_mv = %.6g" [expr {[dict get $buffer e_push] * 1e3}]]
+    puts [format "tau_sag_ns = %.6g" [expr {[dict get $buffer tau_sag] * 1e9}]]
+    puts [format "sag_rate_mv_per_us = %.6g" [expr {$sag_rate * 1e-3}]]
+    puts [format "undershoot_down_model_mv = %.6g" [expr {[dict get $model overshoot_down_v] * 1e3}]]
+    puts [format "undershoot_down_transistors_mv = %.6g" [dict get $settle undershoot_down_mv]]
     foreach direction {up down} {
         puts [format "t_%s_model_us = %.6g" $direction [dict get $model t_${direction}_us]]
         puts [format "t_%s_transistors_us = %.6g" $direction [dict get $settle t_${direction}_us]]
@@ -491,23 +689,25 @@ proc report {loop settle model bias bias_model} {
 }
 
 set loop_names {vos_mv fu_high_hz pm_high_deg fu_low_hz pm_low_deg}
-set settle_names {t_up_us t_down_us sr_up_v_per_us sr_down_v_per_us}
-set model_names {t_up_us t_down_us}
+set settle_names {t_up_us t_down_us sr_up_v_per_us sr_down_v_per_us undershoot_down_mv}
+set step_names {r_switch_kohm push_near_ff push_far_ff mirror_first_mv mirror_first_us mirror_second_mv mirror_second_us}
+set model_names {t_up_us t_down_us overshoot_down_v sag_rate}
+set bias_model_names {t_up_us t_down_us}
 set bias_names {t_up_us t_down_us line_v inp_final_v line_ua inp_before_v tap_before_v
     tail_first_mv tail_first_us tail_second_mv tail_second_us}
 
 # MAIN
 proc command_judge {options} {
-    global loop_names settle_names model_names bias_names
+    global loop_names settle_names step_names model_names bias_names bias_model_names
     report [figures [dict get $options loop] "loop log" $loop_names] \
         [figures [dict get $options settle] "settle log" $settle_names] \
+        [figures [dict get $options step] "step log" $step_names] \
         [figures [dict get $options model] "model log" $model_names] \
         [figures [dict get $options bias] "bias log" $bias_names] \
-        [figures [dict get $options bias-model] "bias model log" $model_names]
+        [figures [dict get $options bias-model] "bias model log" $bias_model_names]
 }
 
 proc command_run {options} {
-    global root loop_names settle_names model_names bias_names range_low range_high
     foreach program [list [dict get $options ngspice] [dict get $options iverilog] [dict get $options vvp]] {
         require_program $program
     }
@@ -516,32 +716,53 @@ proc command_run {options} {
     spice_environment $options
 
     # transistors, one ngspice at a time
-    foreach name {loop settle bias} {
+    foreach name {loop settle bias step} {
         set folder [file join $dir $name]
         file delete -force $folder
         file mkdir $folder
         write_file [file join $folder $name.sp] [${name}_deck $options]
         run_in $folder $name.log [list [dict get $options ngspice] -b $name.sp]
     }
-    set loop [figures [file join $dir loop loop.log] "loop log" $loop_names]
-    set settle [figures [file join $dir settle settle.log] "settle log" $settle_names]
-    set bias [figures [file join $dir bias bias.log] "bias log" $bias_names]
+    model_runs $options [file join $dir loop loop.log] [file join $dir settle settle.log] [file join $dir step step.log] \
+        [file join $dir bias bias.log]
+}
 
-    # model
-    set folder [file join $dir model]
+proc command_refit {options} {
+    foreach program [list [dict get $options iverilog] [dict get $options vvp]] {
+        require_program $program
+    }
+    model_runs $options [dict get $options loop] [dict get $options settle] [dict get $options step] [dict get $options bias]
+}
+
+# The model fitted to the transistor logs and run through both steps, in DIR/model
+proc model_runs {options loop_log settle_log step_log bias_log} {
+    global root loop_names settle_names step_names model_names bias_names bias_model_names range_low range_high
+    set loop [figures $loop_log "loop log" $loop_names]
+    set settle [figures $settle_log "settle log" $settle_names]
+    set step [figures $step_log "step log" $step_names]
+    set bias [figures $bias_log "bias log" $bias_names]
+
+    set folder [file join [dict get $options dir] model]
     file delete -force $folder
     file mkdir $folder
     run_in $folder compile.log [list [dict get $options iverilog] -g2012 -Wall -o settle.vvp \
         $root/model/lucamux_model.sv $root/model/settle_tb.sv]
     set arguments [list +low_v=$range_low +high_v=$range_high \
-        {*}[plusargs [loop_parameters $loop] [dict get $loop vos_mv] [slew_rate $settle]]]
+        {*}[plusargs [loop_parameters $loop] [dict get $loop vos_mv] [slew_rate $settle]] \
+        {*}[step_plusargs [step_parameters $step]]]
+    lassign [fit_sag_rate $options $folder $arguments [expr {[dict get $settle undershoot_down_mv] * 1e-3}]] sag_rate undershoot
+    if {$sag_rate == 0.0} {
+        puts [format "note: the model undershoots by %.4g mV without sag, as far as the transistors' %.4g mV or farther" \
+            [expr {$undershoot * 1e3}] [dict get $settle undershoot_down_mv]]
+    }
+    lappend arguments +model_sag_rate=$sag_rate
     run_in $folder model.log [list [dict get $options vvp] -n settle.vvp {*}$arguments]
     run_in $folder bias_model.log [list [dict get $options vvp] -n settle.vvp {*}$arguments \
         {*}[bias_plusargs [bias_parameters $bias] [dict get $bias line_v]]]
     set model [figures [file join $folder model.log] "model log" $model_names]
-    set bias_model [figures [file join $folder bias_model.log] "bias model log" $model_names]
+    set bias_model [figures [file join $folder bias_model.log] "bias model log" $bias_model_names]
 
-    report $loop $settle $model $bias $bias_model
+    report $loop $settle $step $model $bias $bias_model
 }
 
 proc main {arguments} {
