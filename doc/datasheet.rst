@@ -111,7 +111,7 @@ Power-down (en = 0)
    ``d2``), ``iref`` and ``out`` to vss. The feedback series switch opens, so ``out`` and the ADC
    capacitor are not driven to the supply. The bias mirror's gate is pulled to vss. Every matched pair
    then has equal voltages at gate, drain, source and bulk for any state of the pins. The supply current
-   is a leakage current, under 50 nA at ff_hot, most of it in ``ctrl``.
+   is a leakage current, 52 nA at ff_hot, most of it in ``ctrl``.
 
 Changing sel while active makes the new switch before the old one breaks. The charge that flows into the
 newly selected pin is printed by the settle testbench (about 0.025 pC at tt). After a switch away from a
@@ -142,7 +142,8 @@ Beyond the specification
 ------------------------
 
 These figures are not locked. They come from ``benches/datasheet.toml`` outside CI, with the extracted
-core, one run a corner (``signoff sim benches/datasheet.toml BENCH --corner C``).
+core, one run a corner (``signoff sim benches/datasheet.toml BENCH --corner C``), last run with the
+electrode-bias channel in place.
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +203,8 @@ substrate coupling, which will set the isolation of a real chip far below these 
 Input pins
 ----------
 
-The pin figures below come from the resized ``esd_in`` schematic with the extracted core.
+The pin figures below come from the resized ``esd_in`` schematic with the extracted core, with the
+electrode-bias channel in place.
 
 .. list-table::
    :header-rows: 1
@@ -211,13 +213,13 @@ The pin figures below come from the resized ``esd_in`` schematic with the extrac
      - Value
      - Run
    * - Pin capacitance of in0 at 0.275 V, selected
-     - 315 fF at tt, 315 fF at ff_hot
+     - 321 fF at tt, 321 fF at ff_hot
      - ``signoff sim benches/datasheet.toml pin_cap``
    * - Pin capacitance, unselected or powered down
      - 211 fF at tt, 212 fF at ff_hot
      - ``signoff sim benches/datasheet.toml pin_cap``
    * - Pin leakage, 30 fixed-seed mismatch samples of the worst pin states at ff_hot
-     - 1.91 to 2.60 nA, mean 2.09 nA, sigma 0.15 nA
+     - 1.96 to 2.76 nA, mean 2.21 nA, sigma 0.19 nA
      - ``signoff sim signoff/lucamux.toml leak_mismatch --corner ff_hot --samples 30``
 
 The selected figure includes the buffer input behind the closed switch, taken at 10 kHz, well inside
@@ -341,8 +343,8 @@ vdd down
    2.4 nA from vdd_bias at ff_hot with vdd up. With the channel selected, ``g4`` rose as vdd passed 0.75
    to 0.76 V and fell as it came down through 0.64 to 0.68 V (``bias_sequence``).
 
-Figures (``signoff sim signoff/lucamux.toml BENCH --corner C``, extracted core with the channel's leaves
-as schematics):
+Figures from the ``make check`` run of the table of electrical characteristics (extracted core with the
+channel's leaves as schematics):
 
 .. list-table::
    :header-rows: 1
@@ -394,14 +396,19 @@ as schematics):
      - 0.03 mV
    * - power sequence, largest ``t_in``
      - 10 mV
-     - 0.99 mV
-     - 1.5 mV
-     - 0.61 mV
+     - 2.4 mV
+     - 0.01 mV
+     - 1.4 mV
    * - power sequence, largest line current
      - 5 nA
-     - 0.03 nA
-     - 0.04 nA
+     - 0.01 nA
+     - 0.02 nA
      - 0.44 nA
+   * - device ratings, power-down, active and sequence (ratio to the rating)
+     - 1
+     - 0.973, 0.973, 0.980
+     - 0.970, 0.970, 0.992
+     - 0.975, 0.975, 0.981
 
 The top input is the lower of 1.8 V and vdd_bias at each corner, 1.62 V at ss_cold, so that no bench
 drives the line past its own supply. The gain is the slope between 0.9 V and the top input, so the
@@ -420,8 +427,9 @@ two terminals, plus 50 mV. The power-down checker reports them from its operatin
 cases on both views, and ``tclsh tools/pdcheck.tcl ratings`` from the DC operating points of the active
 states (``benches/ratings_active.sp``: each channel, the bias channel with the line at 0.9 V, the top
 input and vdd_bias, unselected and powered down with the line at 0 V, half and all of vdd_bias) and from
-every time point of the power sequence. The worst device is an hv PMOS of the level shifter or of the pad
-cell with the whole of vdd_bias across it, 0.97 to 0.98 of the rating. The power sequence ramps vdd_bias
+every time point of the power sequence. The worst device in power-down and at the active points is an hv PMOS
+of the level shifter or of the pad cell with the whole of vdd_bias across it, 0.97 to 0.98 of the
+rating. In the sequence it is an hv PMOS of the vdd detector, 0.99 at ss_cold. The power sequence ramps vdd_bias
 over 10 us. A ramp of 1 us pulled a node of the vdd detector 1.2 V below vss in simulation, so vdd_bias
 must ramp over 10 us or more.
 
@@ -461,14 +469,27 @@ Model
 -----
 
 ``model/lucamux_model.sv`` is a real-number SystemVerilog model of the path for system simulation. The
-selected input charges the buffer input's 0.3 pF through the pin's 10 kOhm and the switch's 16 kOhm. The
-buffer follows it with an offset ``VOS``, a slew-rate limit of plus or minus ``SR`` and the loop
-K / (s (1 + s/p2)), with K = wc / sin(PM) and p2 = wc tan(PM). The up parameters serve a step that ends
-in the upper half of the range, the down parameters one that ends in the lower half. In power-down
-``out`` is 0 V and the inputs are ignored. The model has no noise or leakage.
+selected input charges the buffer input node ``C_INPUT`` through the pin's 10 kOhm and ``R_SWITCH``, the
+pad resistor and the closed T-switch. The buffer follows it with an offset ``VOS``, a slew-rate limit of
+plus or minus ``SR`` and the loop K / (s (1 + s/p2)), with K = wc / sin(PM) and p2 = wc tan(PM). The up
+parameters serve a step that ends in the upper half of the range, the down parameters one that ends in
+the lower half. Two terms follow the transistors through the end of a slew:
+
+- The input pair pushes a current C_PUSH sech^2(e / E_PUSH) d(out)/dt onto the input node, where e is
+  the differential input.
+- While ``out`` slews down, the load mirror falls behind. Its error, referred to the input, grows at
+  SAG_RATE during the slew and decays with TAU_SAG after it.
+
+The bias channel is a source G_BIAS x ``ebias`` behind R_BIAS, which drives C_BIAS when the channel is
+selected. While it is open, the part C_TAP follows the line, and on selection it shares its charge with
+the input node. In power-down ``out`` is 0 V and the inputs are ignored. The model has no noise or
+leakage.
 
 The ``model`` bench fits the parameters at each corner from its own transistor runs with the extracted
-core and compares the model's settling after the settle bench's channel switch with the transistors':
+core: the loop and offset of the buffer, a step of the lone buffer from an ideal source for the push and
+the sag, the settle bench's channel switch for SAG_RATE, and the bias channel's step for its four
+parameters. It then compares the model's settling with the transistors' on the channel switch and on the
+bias channel's step, both ways:
 
 .. list-table::
    :header-rows: 1
@@ -488,16 +509,6 @@ core and compares the model's settling after the settle bench's channel switch w
      - 70.4 / 70.8
      - 73.4 / 74.0
      - 65.4 / 66.1
-   * - K up / down
-     - Mrad/s
-     - 13.5 / 13.3
-     - 12.0 / 12.0
-     - 14.5 / 14.1
-   * - p2 up / down
-     - Mrad/s
-     - 35.6 / 36.1
-     - 38.7 / 40.3
-     - 28.8 / 29.1
    * - SR
      - V/us
      - 0.89
@@ -508,27 +519,63 @@ core and compares the model's settling after the settle bench's channel switch w
      - 0.00
      - 0.26
      - -0.33
-   * - settling up, model / transistors
+   * - R_SWITCH
+     - kOhm
+     - 6.3
+     - 16.8
+     - 4.3
+   * - C_PUSH / E_PUSH
+     - fF / mV
+     - 44.4 / 94
+     - 42.1 / 89
+     - 45.2 / 101
+   * - SAG_RATE / TAU_SAG
+     - mV/us / ns
+     - 68 / 35.9
+     - 39 / 44.0
+     - 70 / 30.3
+   * - G_BIAS
+     -
+     - 0.2220
+     - 0.2222
+     - 0.2220
+   * - R_BIAS / C_BIAS / C_TAP
+     - kOhm / fF / fF
+     - 196 / 246 / 101
+     - 215 / 250 / 101
+     - 178 / 246 / 101
+   * - channel switch up, model / transistors
      - us
-     - 0.546 / 0.560
-     - 0.495 / 0.509
-     - 0.514 / 0.512
-   * - settling down, model / transistors
+     - 0.545 / 0.560
+     - 0.484 / 0.509
+     - 0.512 / 0.512
+   * - channel switch down, model / transistors
      - us
-     - 0.545 / 0.550
-     - 0.510 / 0.594
-     - 0.520 / 0.582
+     - 0.549 / 0.550
+     - 0.598 / 0.595
+     - 0.599 / 0.586
+   * - bias channel selected, model / transistors
+     - us
+     - 0.574 / 0.598
+     - 0.618 / 0.650
+     - 0.679 / 0.679
+   * - bias channel left, model / transistors
+     - us
+     - 0.549 / 0.550
+     - 0.547 / 0.557
+     - 0.598 / 0.586
    * - settle_err_pct
      - %
-     - 2.5
-     - 14.2
-     - 10.6
+     - 4.0
+     - 4.9
+     - 2.2
 
 These figures come from the ``model`` bench in the same ``make check`` run as the table of the
-electrical characteristics. The model row holds at every corner, with the least margin at ss_cold.
-
-The model does not represent the switching kick at the start of a down step or the small undershoot
-that follows it, which is why its down step settles early at ss_cold and ff_hot.
+electrical characteristics. The model row holds at every corner. The model does not represent the fast
+kick at the start of a down step, when the pair's common source discharges into the mirror, so the
+transistors lead it by about 20 ns early in a down slew. At ff_hot the transistors' down steps end on a
+ring peak of 0.255 mV against a band of 0.250 mV, and the model's on one of 0.261 mV, so a small change
+there can move the down figure by about 12%.
 
 Logic
 -----

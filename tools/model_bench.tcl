@@ -474,6 +474,19 @@ proc plusargs {parameters vos_mv sr_v_per_us} {
 # The divider is a Thevenin source G ebias behind R_BIAS, with G the settled ratio of inp to the line and
 # R_BIAS = G (1 - G) line / I from the line's current. Its tail on inp decays with R_BIAS C_BIAS, and traced back
 # to the switch it gives the level at which tap's charge, C_TAP at the line's level, has joined the input node.
+# An exponential tail read at two points: its amplitude at the first and its time constant. The names are
+# PREFIX_first_mv, PREFIX_second_mv, PREFIX_first_us and PREFIX_second_us.
+proc exponential_tail {figures prefix what} {
+    set first [expr {[dict get $figures ${prefix}_first_mv] * 1e-3}]
+    set second [expr {[dict get $figures ${prefix}_second_mv] * 1e-3}]
+    set first_s [expr {[dict get $figures ${prefix}_first_us] * 1e-6}]
+    set second_s [expr {[dict get $figures ${prefix}_second_us] * 1e-6}]
+    if {$first <= $second || $second <= 0.0 || $first_s <= 0.0 || $second_s <= $first_s} {
+        fail "$what ($first V at $first_s s, $second V at $second_s s)"
+    }
+    return [list $first $first_s [expr {($second_s - $first_s) / log($first / $second)}]]
+}
+
 proc bias_parameters {bias} {
     set line [dict get $bias line_v]
     set ratio [expr {[dict get $bias inp_final_v] / $line}]
@@ -486,14 +499,7 @@ proc bias_parameters {bias} {
     }
     set resistance [expr {$ratio * (1.0 - $ratio) * $line / $current}]
 
-    set first [expr {[dict get $bias tail_first_mv] * 1e-3}]
-    set second [expr {[dict get $bias tail_second_mv] * 1e-3}]
-    set first_s [expr {[dict get $bias tail_first_us] * 1e-6}]
-    set second_s [expr {[dict get $bias tail_second_us] * 1e-6}]
-    if {$first <= $second || $second <= 0.0 || $first_s <= 0.0 || $second_s <= $first_s} {
-        fail "inp has no falling tail after the switch ($first V at $first_s s, $second V at $second_s s)"
-    }
-    set time_constant [expr {($second_s - $first_s) / log($first / $second)}]
+    lassign [exponential_tail $bias tail "inp has no falling tail after the switch"] first first_s time_constant
     set start [expr {[dict get $bias inp_final_v] + $first * exp($first_s / $time_constant)}]
     set before [dict get $bias inp_before_v]
     set tap [dict get $bias tap_before_v]
@@ -545,15 +551,9 @@ proc step_parameters {step} {
     }
     set width [expr {sqrt($low * $high)}]
 
-    set first [expr {[dict get $step mirror_first_mv] * 1e-3}]
-    set second [expr {[dict get $step mirror_second_mv] * 1e-3}]
-    set first_s [expr {[dict get $step mirror_first_us] * 1e-6}]
-    set second_s [expr {[dict get $step mirror_second_us] * 1e-6}]
-    if {$first <= $second || $second <= 0.0 || $first_s <= 0.0 || $second_s <= $first_s} {
-        fail "d2 has no recovering sag after the falling step ($first V at $first_s s, $second V at $second_s s)"
-    }
+    set tau_sag [lindex [exponential_tail $step mirror "d2 has no recovering sag after the falling step"] 2]
     return [dict create r_switch $resistance c_push [expr {$near * cosh($push_near / $width) ** 2}] e_push $width \
-        tau_sag [expr {($second_s - $first_s) / log($first / $second)}]]
+        tau_sag $tau_sag]
 }
 
 proc step_plusargs {parameters} {

@@ -42,16 +42,16 @@ signoff/buffer_core.toml`. The datasheet (`doc/datasheet.rst`) gives min, typ an
 | Function error, every corner | 2 mV | 0.40 mV | ff_hot | extracted | lucamux |
 | Buffer offset sigma, 30 seeds | 2 mV | 0.71 mV | tt | extracted | buffer_core, lucamux |
 | Buffer offset sigma, stretch | 1 mV | 0.71 mV | tt | extracted | lucamux |
-| Matched-pair difference in power-down | 10 mV | 0.041 mV | ff_hot | schematic and extracted | lucamux |
+| Matched-pair difference in power-down | 10 mV | 0.055 mV | ff_hot | schematic and extracted | lucamux |
 | Settling to 0.1%, 0.15 to 0.40 V | 2 us | 0.56 us | tt | extracted | lucamux |
 | Settling to 0.1%, 0.40 to 0.15 V | 2 us | 0.59 us | ss_cold | extracted | lucamux |
 | Wake-up to 0.1% | 5 us | 0.72 us | ss_cold | extracted | lucamux |
 | Loop phase margin, 2 pF | 50 deg min | 65.5 deg | ff_hot | extracted | lucamux |
 | Loop gain margin, 2 pF | 10 dB min | 16.0 dB | ss_cold | extracted | lucamux |
 | Active supply current, bias included | 40 uA | 14.6 uA | tt | extracted | lucamux |
-| Power-down supply current | 200 nA | 48.5 nA | ff_hot | extracted | lucamux |
-| Pin leakage, 0 V to vdd, every mode | 5 nA | 1.91 nA | ff_hot | extracted | lucamux |
-| Model settling against the transistors | 15% | 14.2% | ss_cold | model and extracted | lucamux |
+| Power-down supply current | 200 nA | 52.1 nA | ff_hot | extracted | lucamux |
+| Pin leakage, 0 V to vdd, every mode | 5 nA | 2.02 nA | ff_hot | extracted | lucamux |
+| Model settling against the transistors, channel switch and bias channel | 15% | 4.9% | ss_cold | model and extracted | lucamux |
 | Logic bench failures | 0 | 0 | tt | RTL and model | lucamux |
 | Unknown outputs after reset | 0 | 0 | tt | RTL | lucamux |
 | Setup slack, slow and fast, 5% derate | 0 ns min | 59.0 ns | slow | routed netlist | lucamux |
@@ -62,22 +62,33 @@ Rows of our own, beyond the specification, in the same run:
 
 | Row | Limit | Worst figure | Corner | View | Run |
 |---|---|---|---|---|---|
-| Pin leakage, each of 30 mismatch samples of the worst pin states | 5 nA | 2.59 nA | ff_hot | extracted | lucamux |
+| Pin leakage, each of 30 mismatch samples of the worst pin states | 5 nA | 2.76 nA | ff_hot | extracted | lucamux |
 | Settling to 0.1% after a switch away from a pin at vdd, to 0.15 V | 2 us | 1.78 us | ss_cold | extracted | lucamux |
 | Settling to 0.1% after a switch away from a pin at 0 V, to 0.15 V | 2 us | 0.57 us | tt | extracted | lucamux |
 | HBM tester into a short: peak, rise, decay | 1.2 to 1.48 A, 2 to 10 ns, 130 to 170 ns | 1.22 A, 8.6 ns, 150 ns | tt | tester alone | lucamux |
 | ESD pad peak of esd_in over the kit's analog pad, worst of four zaps | 1 | 0.95 (positive against vss) | tt | esd_in schematic | lucamux |
 | ESD rppd current per um over the kit pad's design point, worst of four zaps | 1 | 0.11 (positive against vdd) | tt | esd_in schematic | lucamux |
+| Bias channel gain error, slope from 0.9 V to the top input against 2/9 | 1% | 0.18% | ff_hot | extracted | lucamux |
+| Bias channel gain deviation sigma, 30 seeds | 0.3% | 0.12% | tt | extracted | lucamux |
+| Settling to 0.1%, channel 0 at 0.15 V to the bias channel | 2 us | 0.68 us | ff_hot | extracted | lucamux |
+| Settling to 0.1%, the bias channel to channel 0 at 0.15 V | 2 us | 0.59 us | ff_hot | extracted | lucamux |
+| ebias current, selected, line at 1.98 V | 2.5 uA | 1.92 uA | ff_hot | extracted | lucamux |
+| ebias current, unselected or powered down, 0 V to vdd_bias | 5 nA | 0.60 nA | ff_hot | extracted | lucamux |
+| vdd_bias current in power-down | 50 nA | 3.1 nA | ff_hot | extracted | lucamux |
+| Power sequence with vdd down: g4, t_in, line current | 100 mV, 10 mV, 5 nA | 0.17 mV, 2.4 mV, 0.44 nA | ss_cold, tt, ff_hot | extracted | lucamux |
+| Device ratings over vdd or vdd_bias plus 50 mV: power-down, active, sequence | 1 | 0.975, 0.975, 0.992 | ff_hot, ff_hot, ss_cold | schematic and extracted, extracted, extracted | lucamux |
+| ESD pad peak of esd_hv over the kit's analog pad, worst of four zaps on ebias | 1 | 0.95 (positive against vss) | tt | esd_hv schematic | lucamux |
+| ESD rppd current per um of esd_hv over the kit pad's design point, worst of four zaps | 1 | 0.07 (positive against vdd_bias) | tt | esd_hv schematic | lucamux |
 
-"Extracted" means the extracted `buffer_core` with `esd_in`, `tsw`, `bias` and `buffer_out` as
-schematics; signoff's own table words every row of a models configuration as "on the schematic". The
+"Extracted" means the extracted `buffer_core` with `esd_in`, `esd_hv`, `ediv`, `lshv`, `tsw`, `bias` and
+`buffer_out` as schematics; signoff's own table words every row of a models configuration as "on the schematic". The
 offset bench of `signoff/buffer_core.toml` includes the schematics of `bias` and `buffer_out` from its
 deck, which signoff notes as kit devices in no layout. The pd_pairs row takes the worse of the schematic
 and the extracted netlist at each corner. The drawn core is 30.9 by 55.9 um (1727 um2), with 119 fF of
 extracted wiring capacitance. Our own LU.b and wide-metal spacing check (`make layout-rules`) finds no
-violation on its GDS, with the farthest N+ area 6.1 um from a substrate tie. All five planted faults are
+violation on its GDS, with the farthest N+ area 6.1 um from a substrate tie. All six planted faults are
 caught: `pair_unit_miswire` by lvs, `drop_fb_pullup` by pd_pairs, `miller_cap` by settle_up, `sel_swap`
-by the logic bench and `drop_esd_diodes` by esd_neg_vss_pad.
+by the logic bench, `drop_esd_diodes` by esd_neg_vss_pad and `drop_vdd_detector` by bias_sequence_g4.
 
 The pad cell `esd_in` carries a 2 kV human-body-model pulse through two of the kit's ESD diodes to each
 rail, beside 100 um hv MOS clamps, and the ESD benches judge it against the kit's own analog pad in the
@@ -86,21 +97,29 @@ models and do not show that a clamp survives. The figures assume one kit-style s
 of decoupling between vdd and vss (datasheet, ESD). The two zaps that cross into the other rail put 7.1
 to 7.5 V across vdd and vss, the supply clamp's own limit, which a chip that uses lucamux must size for.
 
+The electrode-bias channel reads a line of 0.675 to 1.8 V through a divider of 2/9, so its rows are its
+own: the gain is the slope between 0.9 V and the top input (the lower of 1.8 V and vdd_bias), which
+leaves the buffer's offset out, and the power sequence holds the channel off with vdd down. With en low
+or another channel selected it is judged while vdd is below 1.08 V. With the bias channel selected it is
+judged below 0.5 V, the threshold of `ctrl`'s lv devices, because no detector can hold a selected channel
+off up to 1.08 V and still let it work at ss_cold, whose supply is 1.08 V. The detector releases at 0.69
+to 0.71 V (datasheet, electrode-bias channel). The device ratings hold every lv device to vdd and every hv
+device to vdd_bias plus 50 mV: in all power-down cases, at the DC operating points of every active state,
+and at every time point of the sequence.
+
 The power-down checker runs every boundary case of a corner as a point of one DC sweep a worker, each
 point starting from the solution before it, and pushes only the matched nets that no closed switch
-holds. In the clean-clone run it took 20.0 to 21.4 s a corner for both views of 972 cases on 8 cores,
-with every candidate net held by switches, and 17.3 to 21.8 s with the pull-up fault in, where `fb` is
-pushed in every case. Pinned to two cores it took 19.8 to 21.5 s, and 26.9 to 27.3 s with the fault in.
-The budget is 60 s a corner and 120 s with the fault in. CI prints the checker's counts and times after
-the configurations.
+holds. With the bias channel a corner has 5832 cases (eight select codes, six tied inputs). In the
+clean-clone run it took 43.4 to 45.6 s a corner for both views on 8 cores, with every candidate net held
+by switches, and 31.6 to 38.7 s with the pull-up fault in, where `fb` is pushed in every case. TWO_CORE_CHECKER
+The budget is 3 minutes a corner. CI prints the checker's counts and times after the configurations.
 
-The model row has the least margin, at ss_cold, where the model cannot follow the switching kick and
-undershoot of the transistors' down step. The railed-pin settling has the least margin of our own rows,
-at ss_cold, where most of its 1.78 us is the buffer leaving the rail and slewing about 1 V.
-`signoff/pending` lists a listed miss of the checker's tests (cascoded mirrors, which lucamux does not
-use), and the later work of the specification not built yet: the 1.8 V electrode-bias channel with its
-cells and rows, and the drawings of `buffer_out` and `bias`. The crossings of the ranges were run once on
-the schematic with `make crossings` and are in `doc/crossings.rst`.
+The railed-pin settling has the least margin of our own rows, at ss_cold, where most of its 1.78 us is
+the buffer leaving the rail and slewing about 1 V, and the device rating of the sequence the least of the
+channel's, 0.992 at ss_cold. `signoff/pending` lists a listed miss of the checker's tests (cascoded
+mirrors, which lucamux does not use) and the drawings of `buffer_out` and `bias`. The crossings of the
+ranges were run once on the schematic with `make crossings` and are in `doc/crossings.rst`; with the
+channel in place only its gain bench was run there.
 
 ## Use
 
