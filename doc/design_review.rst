@@ -24,7 +24,7 @@ on the schematic netlists, "extracted" runs simulate the drawn ``buffer_core`` a
      - An ungated decode closes channel 2 in power-down at sel = 10, and a checker that tries only sel = 00
        and 11 reports about 1 mV.
      - serious
-     - The power-down checker runs all four sel codes, 972 cases a corner.
+     - The power-down checker runs every select code, 972 cases a corner then and 5832 with sel2.
      - Checker test with an ungated decode, flagged at sel = 10 only.
    * - R2
      - Extraction writes drain and source in any order, so a diode unit written ``d=vss g=dA s=dA`` is no

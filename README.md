@@ -111,7 +111,8 @@ The power-down checker runs every boundary case of a corner as a point of one DC
 point starting from the solution before it, and pushes only the matched nets that no closed switch
 holds. With the bias channel a corner has 5832 cases (eight select codes, six tied inputs). In the
 clean-clone run it took 43.4 to 45.6 s a corner for both views on 8 cores, with every candidate net held
-by switches, and 31.6 to 38.7 s with the pull-up fault in, where `fb` is pushed in every case. TWO_CORE_CHECKER
+by switches, and 31.6 to 38.7 s with the pull-up fault in, where `fb` is pushed in every case. Pinned to
+two cores it took 64.6 to 71.9 s, and 85.2 to 116.6 s with the fault in.
 The budget is 3 minutes a corner. CI prints the checker's counts and times after the configurations.
 
 The railed-pin settling has the least margin of our own rows, at ss_cold, where most of its 1.78 us is
@@ -140,11 +141,11 @@ sign-off command installed on the machine, together with ngspice, xschem, Magic,
 OpenROAD with its flow scripts in `$FLOW_HOME`, tclsh, make, KLayout's Python module and the IHP SG13G2
 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed
 off. Both configurations end in SIGNOFF PASS today. One timed run of the whole CI (`.ci/run` on a clean
-clone with an empty HOME, 8 cores) took 187 s, within the 15 minutes that we aim at. signoff took 69 s for
-the rows of the models configuration and 42 s for its four planted faults. The OpenROAD flow on `ctrl`
-takes about 45 s of the rest. The same run pinned to two cores (`taskset -c 0,1 bash .ci/run`, clean
-clone, empty HOME) took 424 s, within the 30 minutes that CI aims at, with 239 s for the rows and 83 s
-for the faults.
+clone with an empty HOME, 8 cores) took 516 s, within the 15 minutes that we aim at. signoff took 211 s
+for the rows of the models configuration and 164 s for its five planted faults. The OpenROAD flow on
+`ctrl` takes about 30 s of the rest. The same run pinned to two cores (`taskset -c 0,1 bash .ci/run`,
+clean clone, empty HOME) took 1246 s, within the 30 minutes that CI aims at, with 766 s for the rows and
+318 s for the faults.
 
 ## Ports
 
