@@ -72,9 +72,10 @@ supply in mV, since leakage alone can hold such a node anywhere between the rail
 Every MOS device of the top cell is rated, those inside the kit's standard cells included: an lv device may see
 vdd and an hv device vdd_bias between any two of its terminals, plus [format %.0f [expr {$rating_margin * 1e3}]] mV. run prints rating_ratio, the largest
 such voltage over that allowance, of any device in any power-down case of either view. ratings runs each DECK,
-a transient testbench with one or more instances of the top cell and no .control block, with the corner's header
-and netlists, drops its .save and .lib lines, and prints rating_ratio_NAME for DECK NAME.sp over every instance
-and time point. It rates the netlist as given, and with --schematic both views, as run does."
+a transient or DC-sweep testbench with one or more instances of the top cell and no .control block, with the
+corner's header and netlists, drops its .save and .lib lines, and prints rating_ratio_NAME for DECK NAME.sp over
+every instance and every point of its analysis, or only at the times that --at names. It rates the netlist as
+given, and with --schematic both views, as run does."
     exit 2
 }
 
