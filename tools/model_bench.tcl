@@ -187,12 +187,58 @@ proc loop_deck {options} {
     return $lines
 }
 
+# The whole chip with out into the ADC's load, the select pin TOGGLED up at switch_up_us and down at
+# switch_down_us, and the settling time of both steps to a band given as an ngspice expression. PARAMETERS are
+# deck lines put after the includes.
+proc switch_deck {options title parameters pin_levels line_level toggled band} {
+    global source_ohms load switch_up_us switch_down_us stop_us final_before_us
+    set final_up [expr {$switch_down_us - $final_before_us}]u
+    set final_down [expr {$stop_us - $final_before_us}]u
+    set lines [deck_head $options $title]
+    lappend lines {*}$parameters
+    lappend lines "" "* SUPPLIES AND REFERENCE" \
+        "vvdd vdd 0 {vdd}" \
+        "vdrv vdd_drv 0 {vdd}" \
+        "vvdd_bias vdd_bias 0 {vdd_bias}" \
+        "ibias vdd ibias 2u"
+    lappend lines "" "* CHANNEL SOURCES AND THE BIAS LINE"
+    foreach pin {0 1 2 3} level $pin_levels {
+        lappend lines "vs$pin s$pin 0 $level" "rs$pin s$pin in$pin $source_ohms"
+    }
+    lappend lines "vline line 0 $line_level" "rline line ebias $source_ohms"
+    lappend lines "" "* DIGITAL PINS: $toggled up at ${switch_up_us} us, down at ${switch_down_us} us" "ven en_src 0 {vdd}"
+    foreach pin {sel2 sel1 sel0} {
+        if {$pin eq $toggled} {
+            lappend lines "v$pin ${pin}_src 0 pwl(0 0 ${switch_up_us}u 0 [expr {$switch_up_us + 0.001}]u {vdd} ${switch_down_us}u {vdd} [expr {$switch_down_us + 0.001}]u 0)"
+        } else {
+            lappend lines "v$pin ${pin}_src 0 0"
+        }
+    }
+    lappend lines "xben en en_src vdd_drv 0 sg13g2_buf_1"
+    foreach pin {sel2 sel1 sel0} {
+        lappend lines "xb$pin $pin ${pin}_src vdd_drv 0 sg13g2_buf_1"
+    }
+    lappend lines "" "xdut in0 in1 in2 in3 ebias out ibias en sel2 sel1 sel0 vdd vdd_bias 0 lucamux" "cadc out 0 $load" \
+        "" ".tran 2n ${stop_us}u"
+    lappend lines "" ".control" "set num_threads=1" "run" \
+        "meas tran vfinal_up find v(out) at=$final_up" \
+        "meas tran vfinal_down find v(out) at=$final_down" \
+        "let band = $band" \
+        "let err_up = abs(v(out) - vfinal_up)" \
+        "let err_down = abs(v(out) - vfinal_down)" \
+        "meas tran tin_up when err_up=band cross=last from=${switch_up_us}u to=$final_up" \
+        "meas tran tin_down when err_down=band cross=last from=${switch_down_us}u to=$final_down" \
+        "let t_up_us = (tin_up - ${switch_up_us}u) * 1e6" \
+        "let t_down_us = (tin_down - ${switch_down_us}u) * 1e6" \
+        "print t_up_us t_down_us"
+    return $lines
+}
+
 # A copy of benches/settle.sp with the slope of out added
 proc settle_deck {options} {
-    global range_low range_high range_middle source_ohms load switch_up_us switch_down_us stop_us final_before_us
+    global range_low range_high range_middle switch_up_us switch_down_us stop_us final_before_us
     global band_fraction slew_from slew_to bias_line_idle
     set step [expr {$range_high - $range_low}]
-    set band [expr {$band_fraction * $step}]
     set final_up [expr {$switch_down_us - $final_before_us}]u
     set final_down [expr {$stop_us - $final_before_us}]u
     set up_first [expr {$range_low + $slew_from * $step}]
@@ -200,39 +246,9 @@ proc settle_deck {options} {
     set down_first [expr {$range_high - $slew_from * $step}]
     set down_second [expr {$range_high - $slew_to * $step}]
     set slope_swing [expr {($slew_to - $slew_from) * $step}]
-    set lines [deck_head $options "lucamux model bench: settling after a channel switch, 0.15 V to 0.40 V and back"]
-    lappend lines "" "* SUPPLIES AND REFERENCE" \
-        "vvdd vdd 0 {vdd}" \
-        "vdrv vdd_drv 0 {vdd}" \
-        "vvdd_bias vdd_bias 0 {vdd_bias}" \
-        "ibias vdd ibias 2u"
-    lappend lines "" "* CHANNEL SOURCES: in0 low, in1 high, the others mid-range, the bias line at $bias_line_idle V"
-    foreach pin {0 1 2 3} level [list $range_low $range_high $range_middle $range_middle] {
-        lappend lines "vs$pin s$pin 0 $level" "rs$pin s$pin in$pin $source_ohms"
-    }
-    lappend lines "vline line 0 $bias_line_idle" "rline line ebias $source_ohms"
-    lappend lines "" "* DIGITAL PINS: sel0 up at ${switch_up_us} us, down at ${switch_down_us} us" \
-        "ven en_src 0 {vdd}" \
-        "vsel0 sel0_src 0 pwl(0 0 ${switch_up_us}u 0 [expr {$switch_up_us + 0.001}]u {vdd} ${switch_down_us}u {vdd} [expr {$switch_down_us + 0.001}]u 0)" \
-        "vsel1 sel1_src 0 0" \
-        "vsel2 sel2_src 0 0" \
-        "xben en en_src vdd_drv 0 sg13g2_buf_1" \
-        "xbs0 sel0 sel0_src vdd_drv 0 sg13g2_buf_1" \
-        "xbs1 sel1 sel1_src vdd_drv 0 sg13g2_buf_1" \
-        "xbs2 sel2 sel2_src vdd_drv 0 sg13g2_buf_1"
-    lappend lines "" "xdut in0 in1 in2 in3 ebias out ibias en sel2 sel1 sel0 vdd vdd_bias 0 lucamux" "cadc out 0 $load" \
-        "" ".tran 2n ${stop_us}u"
-    lappend lines "" ".control" "set num_threads=1" "run" \
-        "meas tran vfinal_up find v(out) at=$final_up" \
-        "meas tran vfinal_down find v(out) at=$final_down" \
-        "let err_up = abs(v(out) - vfinal_up)" \
-        "let err_down = abs(v(out) - vfinal_down)" \
-        "meas tran tin_up when err_up=$band cross=last from=${switch_up_us}u to=$final_up" \
-        "meas tran tin_down when err_down=$band cross=last from=${switch_down_us}u to=$final_down" \
-        "let t_up_us = (tin_up - ${switch_up_us}u) * 1e6" \
-        "let t_down_us = (tin_down - ${switch_down_us}u) * 1e6" \
-        "print t_up_us t_down_us" \
-        "meas tran out_min_down min v(out) from=${switch_down_us}u to=$final_down" \
+    set lines [switch_deck $options "lucamux model bench: settling after a channel switch, 0.15 V to 0.40 V and back" {} \
+        [list $range_low $range_high $range_middle $range_middle] $bias_line_idle sel0 [expr {$band_fraction * $step}]]
+    lappend lines "meas tran out_min_down min v(out) from=${switch_down_us}u to=$final_down" \
         "let undershoot_down_mv = (vfinal_down - out_min_down) * 1e3" \
         "print undershoot_down_mv" \
         "meas tran tslew1_up when v(out)=$up_first rise=1 from=${switch_up_us}u to=$final_up" \
@@ -247,47 +263,15 @@ proc settle_deck {options} {
 }
 
 # Channel 0 at the bottom of the range to the bias channel with its line at the top input and back, as in
-# benches/bias_settle.sp, with the divider's figures added
+# benches/bias_settle.sp, with the divider's figures added. The band is 0.1% of the step between the finals.
 proc bias_deck {options} {
-    global range_low range_middle source_ohms load switch_up_us switch_down_us stop_us final_before_us
+    global range_low range_middle switch_up_us switch_down_us stop_us final_before_us
     global band_fraction bias_line_top tail_first tail_second
     set final_up [expr {$switch_down_us - $final_before_us}]u
-    set final_down [expr {$stop_us - $final_before_us}]u
     set before [expr {$switch_up_us - $final_before_us}]u
-    set lines [deck_head $options "lucamux model bench: settling between channel 0 and the bias channel at its top input"]
-    lappend lines ".param vtop='$bias_line_top'"
-    lappend lines "" "* SUPPLIES AND REFERENCE" \
-        "vvdd vdd 0 {vdd}" \
-        "vdrv vdd_drv 0 {vdd}" \
-        "vvdd_bias vdd_bias 0 {vdd_bias}" \
-        "ibias vdd ibias 2u"
-    lappend lines "" "* CHANNEL SOURCES: in0 low, the others mid-range, the bias line at the top input"
-    foreach pin {0 1 2 3} level [list $range_low $range_middle $range_middle $range_middle] {
-        lappend lines "vs$pin s$pin 0 $level" "rs$pin s$pin in$pin $source_ohms"
-    }
-    lappend lines "vline line 0 {vtop}" "rline line ebias $source_ohms"
-    lappend lines "" "* DIGITAL PINS: sel2 up at ${switch_up_us} us, down at ${switch_down_us} us" \
-        "ven en_src 0 {vdd}" \
-        "vsel2 sel2_src 0 pwl(0 0 ${switch_up_us}u 0 [expr {$switch_up_us + 0.001}]u {vdd} ${switch_down_us}u {vdd} [expr {$switch_down_us + 0.001}]u 0)" \
-        "vsel1 sel1_src 0 0" \
-        "vsel0 sel0_src 0 0" \
-        "xben en en_src vdd_drv 0 sg13g2_buf_1" \
-        "xbs2 sel2 sel2_src vdd_drv 0 sg13g2_buf_1" \
-        "xbs1 sel1 sel1_src vdd_drv 0 sg13g2_buf_1" \
-        "xbs0 sel0 sel0_src vdd_drv 0 sg13g2_buf_1"
-    lappend lines "" "xdut in0 in1 in2 in3 ebias out ibias en sel2 sel1 sel0 vdd vdd_bias 0 lucamux" "cadc out 0 $load" \
-        "" ".tran 2n ${stop_us}u"
-    lappend lines "" ".control" "set num_threads=1" "run" \
-        "meas tran vfinal_up find v(out) at=$final_up" \
-        "meas tran vfinal_down find v(out) at=$final_down" \
-        "let band = abs(vfinal_up - vfinal_down) * $band_fraction" \
-        "let err_up = abs(v(out) - vfinal_up)" \
-        "let err_down = abs(v(out) - vfinal_down)" \
-        "meas tran tin_up when err_up=band cross=last from=${switch_up_us}u to=$final_up" \
-        "meas tran tin_down when err_down=band cross=last from=${switch_down_us}u to=$final_down" \
-        "let t_up_us = (tin_up - ${switch_up_us}u) * 1e6" \
-        "let t_down_us = (tin_down - ${switch_down_us}u) * 1e6" \
-        "print t_up_us t_down_us"
+    set lines [switch_deck $options "lucamux model bench: settling between channel 0 and the bias channel at its top input" \
+        [list ".param vtop='$bias_line_top'"] [list $range_low $range_middle $range_middle $range_middle] {{vtop}} sel2 \
+        "abs(vfinal_up - vfinal_down) * $band_fraction"]
     lappend lines "" "* DIVIDER" \
         "meas tran line_v find v(line) at=$final_up" \
         "meas tran inp_final_v find v(xdut.inp) at=$final_up" \
