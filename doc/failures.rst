@@ -253,3 +253,13 @@ switch, 1.06 of the lv rating, and each switching edge of the level shifter pull
 -0.37 V. The row names the active operating points, and these are transients of the cells' own
 switching, so the active ratings are now taken at the DC operating points of every active state
 (``benches/ratings_active.sp``). The sequence is still rated at every time point.
+
+Model settling with the bias channel
+------------------------------------
+The model's first cut with the bias channel (divider ratio, Thevenin resistance, driven capacitance and
+the charge on ``tap``) met the model row at tt (7.9%) and missed it at ss_cold (17.6%) and ff_hot (24.4%),
+in the ``model`` bench at each corner. The misses came from the buffer, not the divider. At ss_cold the
+load mirror's ``d2`` falls during a down slew and takes about 50 ns to recover, which gives a 0.58 mV
+undershoot against a 0.21 mV band. At ff_hot the input pair pushes a few mV onto ``inp`` at the end of the
+slew. The model gained both as terms fitted per corner from a step of the lone buffer, and the switch
+resistance is now fitted per corner too. The row reads 4.0, 4.9 and 2.2%.
