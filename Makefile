@@ -5,7 +5,7 @@ CONFIG   := signoff/lucamux.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
-DRAWN    := buffer_core
+DRAWN    := buffer_core buffer_out bias
 GDS      := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all netlists layout layout-picture layout-rules function check test-tools crossings shares datasheet-figures datasheet-table plots flow ctrl-spice rtl-sim gate-sim leak-deck clean
@@ -24,14 +24,16 @@ build/xschem/%.spice: xschem/%.sch
 # LAYOUT
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@
 
-# The picture is committed; its generator is tools/layout_picture.py
+# The pictures are committed; their generator is tools/layout_picture.py
 layout-picture: $(GDS)
-	$(PYTHON) tools/layout_picture.py build/gds/buffer_core.gds doc/buffer_core_layout.png
+	@for cell in $(DRAWN); do \
+	  $(PYTHON) tools/layout_picture.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 layout-rules: $(GDS)
 	@for gds in $(GDS); do echo "layout rules on $$gds"; $(PYTHON) tools/layout_rules.py $$gds || exit 1; done

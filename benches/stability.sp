@@ -1,5 +1,7 @@
 * lucamux buffer loop stability, Middlebrook probe at fb, input at both range ends
 .include ../spice/buffer.spice
+.include ../build/xschem/buffer_core.spice
+.include ../build/xschem/bias.spice
 
 * SUPPLY AND REFERENCE
 vvdd vdd 0 {vdd}
@@ -12,7 +14,7 @@ vpdb pd_b_src 0 {vdd}
 xbpd pd pd_src vdd_drv 0 sg13g2_buf_1
 xbpdb pd_b pd_b_src vdd_drv 0 sg13g2_buf_1
 
-* BIAS, one leg a copy: four copies of 2 uA from one 8 uA reference
+* BIAS, one copy a buffer: 2 uA into each of four copies from one 8 uA reference
 xbias1 ibias iref1 pd pd_b vdd 0 bias
 xbias2 ibias iref2 pd pd_b vdd 0 bias
 xbias3 ibias iref3 pd pd_b vdd 0 bias

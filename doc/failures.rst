@@ -263,3 +263,41 @@ load mirror's ``d2`` falls during a down slew and takes about 50 ns to recover, 
 undershoot against a 0.21 mV band. At ff_hot the input pair pushes a few mV onto ``inp`` at the end of the
 slew. The model gained both as terms fitted per corner from a step of the lone buffer, and the switch
 resistance is now fitted per corner too. The row reads 4.0, 4.9 and 2.2%.
+
+Miller capacitor fault above the MIM area limit
+-----------------------------------------------
+Once ``buffer_out`` was drawn, the planted ``miller_cap`` fault had to patch its layout script as well as
+its schematic. As a single 80 by 80 um plate it failed the kit's DRC on MIM.g, which allows at most
+5625 um2 of MIM in one device. The fault now adds three more 40 by 40 um units in parallel, in the
+schematic and in the script, which keeps its four times larger capacitance. The kit generator's 2 by 2
+array could not serve, because it records the first unit's outline as the cell's outline and ``put``
+then copied one unit only.
+
+Layout traps in buffer_out
+--------------------------
+- Magic writes only the first rectangle of a mask hint, so a second EXTBlock box over the rppd was lost.
+  The ``extblock`` procedure now takes one box that covers every resistor of the cell.
+- The rppd's own metal2 pads are 0.133 um2 and failed M2.d. The script adds 0.4 um pads.
+- Magic keeps Via4 0.81 um from the MIM, further than the plate's own Metal5 reaches, so ``out`` lands on
+  a Metal5 tab beside the plate.
+- A label placed on a via stack was moved by Magic onto the via layer. ``nz`` is labelled on its
+  TopMetal1 tab.
+
+Bias mirror ratio with the corner
+---------------------------------
+The bias mirror was drawn first as it stood in the schematic, two 2/2 um units a side at 1:1. Its own
+row (``signoff sim signoff/bias.toml bias_mirror``) showed that it sank 13 to 34% more than ``ibias`` at
+nominal (tt +24.6%, ss_cold +13.4%, ff_hot +34.3%). The units ran in weak inversion with ``nb`` at 0.28 V,
+and the output units sit at the buffer's reference diode, 0.58 to 0.93 V, so DIBL raised the output
+with the corner. Every lucamux row had been met with that current, and the railed-pin settling at
+ss_cold needed about 1.97 uA or more, so a true 1:1 at 2 uA would have left it no margin. The mirror now
+has four diode units and five output units of 0.5/10 um, which run in stronger inversion. It is designed
+for 2.5 uA, the current that the buffer was sized around, and its nominal error is +1.0 to +5.5% over
+the corners.
+
+Metal area on small pads
+------------------------
+The first drawings of ``bias`` failed M3.d on the lone via2 pads of ``ibias``, ``pd`` and ``pd_b``, which
+now run as Metal3 stubs to the cell edge. The redrawn 0.5 um units failed M2.d on the generator's 0.088 um2
+Metal2 pads at their sources and at the dummies' drains, so they are drawn without those vias and those
+terminals stay on Metal1 down to the tie ring.

@@ -89,3 +89,25 @@ proc switch_pins {gate_x gate_y drain_x1 drain_x2 drain_y source} {
     rect m1 {*}$source
 }
 
+# Metals between stacked vias get 0.4 um pads to meet their minimum area
+proc stack {from to x y} {
+    for {set n $from} {$n < $to} {incr n} {
+        via $n $x $y
+        if {$n > $from} {
+            rect m$n [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
+    }
+}
+
+# TopVia1 from metal5 to TopMetal1, one 0.42 um cut
+proc topvia {x y} {
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+}
+
+# Magic writes rppd and rhigh without EXTBlock (111/0), so the marker goes into the edit cell as a mask
+# hint, in microns. Magic writes only the first rectangle of a hint, so one box must cover every
+# resistor of the cell, with the 0.18 um that pSD reaches past the poly.
+proc extblock {x1 y1 x2 y2} {
+    property MASKHINTS_EXTBLOCK "$x1 $y1 $x2 $y2"
+}

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-# Writes doc/buffer_core_layout.png, which is committed: make layout-picture renews it after a layout change
+# Writes the layout pictures doc/CELL_layout.png, which are committed: make layout-picture renews them after a
+# layout change
 import argparse
 import os
 import sys
@@ -16,8 +17,12 @@ SHOWN = {
     (10, 0),  # Metal2
     (30, 0),  # Metal3
     (50, 0),  # Metal4
+    (67, 0),  # Metal5
+    (36, 0),  # MIM
+    (126, 0), # TopMetal1
+    (128, 0), # PolyRes
 }
-LABELS = {(8, 25), (30, 25), (50, 25)}
+LABELS = {(8, 25), (30, 25), (50, 25), (67, 25), (126, 25)}
 WIDTH_PX = 640
 MAX_BYTES = 150_000
 
@@ -50,7 +55,7 @@ def main():
             node.frame_color = 0x000000
         layer.next()
 
-    box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
+    box = view.active_cellview().cell.dbbox().enlarged(3.0, 3.0)
     height = max(1, round(args.width * box.height() / box.width()))
     view.resize(args.width, height)
     view.zoom_box(box)

@@ -32,22 +32,14 @@ off out and the ADC capacitor} 300 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 850 120 0 0 {name=MDOUT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {out pull-down; discharges 2 pF
 in well under a microsecond} 950 100 0 0 0.2 0.2 {}
-C {capa.sym} 1200 60 0 0 {name=cw1 value=15f}
-T {wire load} 1215 100 0 0 0.2 0.2 {}
-C {capa.sym} 1050 -50 0 0 {name=cw2 value=5f}
-T {wire load} 1110 -60 0 0 0.2 0.2 {}
-C {capa.sym} 150 430 0 0 {name=cw3 value=4f}
-T {wire load} 210 420 0 0 0.2 0.2 {}
 C {lab_pin.sym} -150 -250 0 0 {name=l1 lab=o1}
 C {lab_pin.sym} 1350 0 0 1 {name=l2 lab=out}
 C {lab_pin.sym} -150 250 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 790 120 0 0 {name=l4 lab=pd}
-C {lab_pin.sym} 1050 -20 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 250 370 0 1 {name=l6 lab=fbs}
 C {lab_pin.sym} 250 540 0 1 {name=l7 lab=fb}
 C {lab_pin.sym} -60 450 0 0 {name=l8 lab=pd_b}
 C {lab_pin.sym} 27.5 505 0 1 {name=l9 lab=vss}
-C {lab_pin.sym} 150 480 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 1150 -110 0 1 {name=l11 lab=nz}
 N -150 -250 -40 -250 {lab=o1}
 N -40 -250 160 -250 {lab=o1}
@@ -72,25 +64,19 @@ N 600 -160 600 -110 {lab=nz}
 N 600 -110 600 -80 {lab=nz}
 N 600 -110 1050 -110 {lab=nz}
 N 1050 -110 1150 -110 {lab=nz}
-N 1050 -80 1050 -110 {lab=nz}
 N 600 -20 600 0 {lab=out}
 N 870 90 870 0 {lab=out}
 N 870 120 870 150 {lab=vss}
 N 870 150 870 250 {lab=vss}
 N 830 120 790 120 {lab=pd}
-N 1200 30 1200 0 {lab=out}
-N 1200 90 1200 250 {lab=vss}
 N -150 250 20 250 {lab=vss}
 N 20 250 220 250 {lab=vss}
 N 220 250 870 250 {lab=vss}
-N 870 250 1200 250 {lab=vss}
 N 20 420 20 370 {lab=fbs}
 N 20 370 150 370 {lab=fbs}
 N 150 370 250 370 {lab=fbs}
-N 150 400 150 370 {lab=fbs}
 N 20 480 20 540 {lab=fb}
 N 20 540 250 540 {lab=fb}
 N -20 450 -60 450 {lab=pd_b}
 N 20 450 27.5 450 {lab=vss}
 N 27.5 450 27.5 505 {lab=vss}
-N 150 460 150 480 {lab=vss}
