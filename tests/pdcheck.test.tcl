@@ -521,6 +521,19 @@ set value [figure $output]
 check renumbered_devices [expr {!$status && $renumbered_groups eq $reference && ![regexp {xm1} [read_text [file join $work renumbered.spice]]]
     && $value ne "" && $clean_figure ne "" && abs($value - $clean_figure) < 1e-9}] "$renumbered_groups\n$output\n$message$more"
 
+# ngspice's expansion keeps no .subckt line, so the checker reads the ports of the top cell itself, here from a line
+# continued twice, with a comment line and an inline comment between, and a parameter after the ports.
+lassign [tool [list groups --top lucamux_continued --include $cases/pdcheck_top_continued.spice \
+    --netlist $cases/pdcheck_clean.spice --active $clean_folder/active.raw]] status output message
+set continued_groups [lsearch -all -inline -not [split $output \n] #*]
+check top_ports_continued [expr {!$status && $continued_groups eq $reference}] "$output\n$message"
+
+# The width of a kit device carries its m, so an input device written as m=2 of half the width still pairs.
+lassign [tool [list groups --top lucamux --include $cases/pdcheck_top.spice --netlist $cases/pdcheck_mult.spice \
+    --active $clean_folder/active.raw]] status output message
+set mult_groups [lsearch -all -inline -not [split $output \n] #*]
+check width_carries_m [expr {!$status && $mult_groups eq $reference}] "$output\n$message"
+
 lassign [finish dummies] status output message
 set value [figure $output]
 check dummies_raise_nothing [expr {!$status && $value ne "" && $value < 1.0}] "figure '$value' ($message)"

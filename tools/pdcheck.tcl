@@ -8,8 +8,7 @@ foreach part {netlist cases results ratings} {
 
 # SETTINGS
 set mos_models {sg13_lv_nmos n sg13_lv_pmos p sg13_hv_nmos n sg13_hv_pmos p}
-set passive_models {rppd rsil rhigh cap_cmim cap_rfcmim dantenna dpantenna}
-set logic_outputs {x y q q_n qn gclk}
+set passive_models {res_rppd rmod_rsil rmod_rhigh}   ;# OSDI models of the kit resistors
 set known_pins {in0 in1 in2 in3 ebias out ibias en sel2 sel1 sel0 vdd vdd_bias vss}
 set optional_pins {ebias sel2 vdd_bias}
 set tie_supplies {in0 vdd in1 vdd in2 vdd in3 vdd ibias vdd ebias vdd_bias}   ;# tied pins, each with the supply of its high tie
@@ -39,7 +38,15 @@ proc fail {message} {
         set message "$view view: $message"
     }
     puts stderr "pdcheck: $message"
+    remove_scratch
     exit 1
+}
+
+proc remove_scratch {} {
+    global scratch
+    if {[info exists scratch]} {
+        file delete -force $scratch
+    }
 }
 
 proc usage {} {
@@ -58,6 +65,12 @@ The bench connects the ports of the top cell by name. It needs in0 in1 in2 in3 o
 and drives ebias, sel2 and vdd_bias where the top cell has them. In power-down, in0 to in3, ibias and ebias are
 each tied to vss, to their own supply (vdd_bias for ebias, vdd for the others) or to 1 GOhm, under every select
 code of the select pins by default. A top cell with a vdd_bias pin never runs without the level of that supply.
+
+ngspice expands the netlist for the checker, which reads only the ports of the top cell from its .subckt line
+itself. A kit standard cell is one logic gate, and each pin that its devices drive through a drain or source, and
+that is no bulk, is a control net like those of --controls. Without a model header (analyse, groups and ratings
+of stored results) the netlist is expanded with the kit's typical sections, in a temporary folder unless DIR is
+given.
 
 run checks two views, each in its own folders under DIR: extracted, the netlist as given, and schematic, the
 same netlist with the --schematic subcircuits in place. Each view prints its worst terminal difference of any
@@ -80,6 +93,18 @@ given, and with --schematic both views, as run does."
 }
 
 # OPTIONS
+proc spice_number {text} {
+    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpfa])?[a-z]*$} $text -> mantissa suffix]} {
+        return ""
+    }
+    set value [expr {double($mantissa)}]
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scale [string tolower $suffix]]}]
+    }
+    return $value
+}
+
 # nproc counts only the processors that this process may run on, so a run pinned to two cores uses two workers.
 # signoff sets OMP_NUM_THREADS to 1 for its simulators, which nproc would report instead.
 proc processors {} {
@@ -248,42 +273,14 @@ proc parse_options {arguments} {
 }
 
 # VIEWS
-proc read_design {options netlists} {
-    global subckts global_params global_nets loaded top_ports devices logic_cells known_nets port_nodes
-    set subckts {}
-    set global_params {}
-    set global_nets {}
-    array unset loaded
-    foreach path $netlists {
-        load_netlist $path design
-    }
-    load_netlist [dict get $options stdcells] stdcell
-    load_netlist [dict get $options esd] kit
-    foreach path [dict get $options include] {
-        load_netlist $path design
-    }
-    flatten [dict get $options top]
-    set top_ports [dict get $subckts [dict get $options top] ports]
-    if {[llength $devices] == 0} {
-        fail "the top cell [dict get $options top] holds no transistor"
-    }
-    set port_nodes {}
-    foreach net $top_ports {
-        dict set port_nodes $net $net
-    }
-    set known_nets {}
-    foreach net $top_ports {
-        dict set known_nets $net 1
-    }
-    foreach device $devices {
-        foreach terminal {g d s b} {
-            dict set known_nets [dict get $device $terminal] 1
-        }
-    }
-    foreach cell $logic_cells {
-        foreach net [dict values [dict get $cell pins]] {
-            dict set known_nets $net 1
-        }
+# The ports of the top cell, and its devices from an expansion of their own in the folder given
+proc read_design {options netlists folder} {
+    read_ports $options $netlists
+    set job [design_job $options $netlists $folder]
+    set problem [lindex [run_jobs $options [list $job] 1] 0]
+    load_design $options $job
+    if {$problem ne ""} {
+        fail $problem
     }
 }
 
@@ -342,27 +339,35 @@ proc select_codes {options} {
     return $codes
 }
 
-# The deck of the active operating point of the design read, in the view's folder, as a job to run
+# The deck of the active operating point, in the view's folder, as a job to run. It lists the expansion as well,
+# from which the view's devices are read.
 proc active_job {options netlists folder} {
     file mkdir $folder
-    file delete [file join $folder active.raw]
-    write_file [file join $folder active.sp] [active_deck $options $netlists]
+    file delete [file join $folder active.raw] [file join $folder expansion.txt]
+    write_file [file join $folder active.sp] [active_deck $options $netlists [marked_cells $options $folder]]
     return [dict create folder $folder deck active.sp log active.log]
 }
 
-# The netlist read, its active operating point and the groups found after the power-up transformation. The
-# operating point is run here unless it was run already.
+# The netlist read, its active operating point and the groups found after the power-up transformation. Stored
+# results need an expansion of their own, and otherwise the operating point is run here unless it was run already.
 proc study_view {options netlists folder {done 0}} {
     global top_ports
-    read_design $options $netlists
+    if {[dict get $options active] ne ""} {
+        read_design $options $netlists $folder
+    } elseif {!$done} {
+        read_ports $options $netlists
+        bench_setup $options
+        set job [active_job $options $netlists $folder]
+        set problem [lindex [run_jobs $options [list $job] 1] 0]
+        load_design $options $job
+        if {$problem ne ""} {
+            fail $problem
+        }
+    }
     bench_setup $options
     if {[dict get $options active] ne ""} {
         set voltages [read_raw [dict get $options active]]
     } else {
-        if {!$done} {
-            set job [active_job $options $netlists $folder]
-            run_ngspice $options $folder [dict get $job deck] [dict get $job log]
-        }
         check_active_log [file join $folder active.log]
         set voltages [read_raw [file join $folder active.raw]]
     }
@@ -427,7 +432,7 @@ proc command_groups {options} {
 }
 
 proc command_analyse {options} {
-    set plan [plan_view $options [study_view $options [dict get $options netlist] ""]]
+    set plan [plan_view $options [study_view $options [dict get $options netlist] [dict get $options dir]]]
     set cases [case_list [select_codes $options] [dict get $options states]]
     if {[dict get $options log] ne ""} {
         check_cases_log [dict get $options log] $cases
@@ -473,10 +478,8 @@ proc write_cases {path cases names rows pushes} {
 }
 
 proc command_run {options} {
-    global view view_names top_ports port_nodes
+    global view view_names top_ports
     set started [clock milliseconds]
-    file mkdir [dict get $options dir]
-    spice_environment $options
 
     # active operating points of both views at once
     set jobs {}
@@ -489,16 +492,14 @@ proc command_run {options} {
         if {$name eq "schematic" && [llength [dict get $options schematic]] > 0} {
             set netlists [list [write_schematic_view $options $folder]]
         }
-        read_design $options $netlists
+        read_ports $options $netlists
         bench_setup $options
         lappend jobs [active_job $options $netlists $folder]
         dict set views $name [dict create folder $folder netlists $netlists]
     }
-    foreach name $view_names problem [run_jobs $options $jobs [dict get $options workers]] {
-        set view $name
-        if {$problem ne ""} {
-            fail $problem
-        }
+    foreach name $view_names job $jobs problem [run_jobs $options $jobs [dict get $options workers]] {
+        dict set views $name job $job
+        dict set views $name problem $problem
     }
 
     # netlists, groups and rated devices, one view after the other
@@ -507,11 +508,15 @@ proc command_run {options} {
         set view $name
         set folder [dict get $views $name folder]
         set netlists [dict get $views $name netlists]
+        read_ports $options $netlists
+        load_design $options [dict get $views $name job]
+        if {[dict get $views $name problem] ne ""} {
+            fail [dict get $views $name problem]
+        }
         set plan [plan_view $options [study_view $options $netlists $folder 1]]
         set nodes [lmap net [dict get $plan printed] {spice_net $net}]
         set names [lmap node $nodes {format v(%s) $node}]
-        set rating [rating_plan [rated_devices [dict get $plan vdd] [dict get $plan vdd_bias]] \
-            [list [dict create name xdut ports $port_nodes prefix ""]]]
+        set rating [rating_plan [rated_devices [dict get $plan vdd] [dict get $plan vdd_bias]]]
         dict set plans $name [dict merge $plan [dict create folder $folder netlists $netlists nodes $nodes names $names \
             rating $rating]]
         if {$top_ports ne [dict get $plans [lindex $view_names 0] top_ports]} {
@@ -607,7 +612,7 @@ proc command_run {options} {
 }
 
 # RATINGS COMMAND
-# Each deck a job in each view, in folders of its own
+# Each deck a job in each view, in folders of its own. A deck whose results are given is only expanded.
 proc command_ratings {options} {
     global view view_names
     set started [clock milliseconds]
@@ -627,10 +632,6 @@ proc command_ratings {options} {
         }
         set views $view_names
     }
-    if {[llength $raws] == 0} {
-        file mkdir [dict get $options dir]
-        spice_environment $options
-    }
 
     # decks, one view after the other
     set jobs {}
@@ -638,45 +639,44 @@ proc command_ratings {options} {
     foreach name $views {
         set view [expr {$name eq "netlist" ? "" : $name}]
         set netlists [dict get $options netlist]
-        set folder ""
-        if {[llength $raws] == 0} {
-            set folder [file join [dict get $options dir] $name]
-            file mkdir $folder
-        }
+        set folder [file join [dict get $options dir] $name]
+        file mkdir $folder
         if {$name eq "schematic"} {
             set netlists [list [write_schematic_view $options $folder]]
         }
-        read_design $options $netlists
+        read_design $options $netlists $folder
         check_bias_level $options
         set rated [rated_devices [dict get $options vdd] [dict get $options vdd_bias]]
         set deck_index -1
         foreach deck [dict get $options deck] deck_name $names raw [expr {[llength $raws] > 0 ? $raws : [lrepeat [llength $names] ""]}] {
             incr deck_index
             set times [expr {[dict exists $options at $deck_index] ? [dict get $options at $deck_index] : {}}]
-            set bench [read_deck $deck $options]
-            set plan [rating_plan $rated [dict get $bench instances]]
-            if {$raw eq ""} {
-                set work [file join $folder $deck_name]
-                file mkdir $work
-                file delete [file join $work ratings.raw]
-                write_file [file join $work ratings.sp] [rating_deck $options $netlists $bench]
+            set bench [read_deck $deck]
+            set work [file join $folder $deck_name]
+            file mkdir $work
+            file delete [file join $work expansion.txt] [file join $work ratings.raw]
+            set run [expr {$raw eq ""}]
+            set stem [expr {$run ? "ratings" : "expansion"}]
+            write_file [file join $work $stem.sp] [rating_deck $options $netlists $bench $run]
+            if {$run} {
                 set raw [file join $work ratings.raw]
-                lappend jobs [dict create folder $work deck ratings.sp log ratings.log]
             }
-            dict set plans $name $deck_name [dict create plan $plan raw $raw deck $deck times $times]
+            lappend jobs [dict create folder $work deck $stem.sp log $stem.log name $deck_name run $run]
+            dict set plans $name $deck_name [dict create rated $rated raw $raw deck $deck times $times work $work]
         }
     }
     set view ""
-    if {[llength $jobs] > 0} {
-        foreach job $jobs problem [run_jobs $options $jobs [dict get $options workers]] {
-            set log [file join [dict get $job folder] [dict get $job log]]
-            if {$problem ne ""} {
-                fail $problem
-            }
-            set problems [rating_log_problems [read_text $log "ngspice log"]]
-            if {[llength $problems] > 0} {
-                fail "the testbench [dict get $job folder] failed, [lindex $problems 0]; see $log"
-            }
+    foreach job $jobs problem [run_jobs $options $jobs [dict get $options workers]] {
+        set log [file join [dict get $job folder] [dict get $job log]]
+        if {![file exists [file join [dict get $job folder] expansion.txt]]} {
+            expansion_failure $job "the testbench [dict get $job name]"
+        }
+        if {$problem ne ""} {
+            fail $problem
+        }
+        set problems [rating_log_problems [read_text $log "ngspice log"]]
+        if {[dict get $job run] && [llength $problems] > 0} {
+            fail "the testbench [dict get $job folder] failed, [lindex $problems 0]; see $log"
         }
     }
 
@@ -687,7 +687,9 @@ proc command_ratings {options} {
             set view [expr {$name eq "netlist" ? "" : $name}]
             set entry [dict get $plans $name $deck_name]
             set label [expr {$view eq "" ? "" : ", $view view"}]
-            foreach rating [rate_raw [dict get $entry plan] [dict get $entry raw] "" [dict get $entry times]] {
+            set plan [rating_plan [instance_devices [dict get $entry deck] \
+                [expansion_cards [file join [dict get $entry work] expansion.txt]] [dict get $entry rated] [dict get $options top]]]
+            foreach rating [rate_raw $plan [dict get $entry raw] "" [dict get $entry times]] {
                 puts [format "rating %s%s, rated to %s: %s at %s" $deck_name $label [dict get $rating supply] \
                     [rating_text $rating] [expr {[dict get $rating axis] eq "time" ? [format "%.6g s" [dict get $rating scale]] : \
                     [format "%s = %.6g" [dict get $rating axis] [dict get $rating scale]]}]]
@@ -707,19 +709,24 @@ proc command_ratings {options} {
 }
 
 proc main {arguments} {
+    global scratch env
     set options [parse_options $arguments]
+
+    # Stored results are read with an expansion of their own, which needs a folder when DIR is not given.
+    if {[dict get $options dir] eq ""} {
+        set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] pdcheck-[pid]]
+        dict set options dir $scratch
+    }
+    file mkdir [dict get $options dir]
+    spice_environment $options
+
     switch -- [dict get $options command] {
-        groups {
-            if {[dict get $options active] eq ""} {
-                file mkdir [dict get $options dir]
-                spice_environment $options
-            }
-            command_groups $options
-        }
+        groups { command_groups $options }
         analyse { command_analyse $options }
         run { command_run $options }
         ratings { command_ratings $options }
     }
+    remove_scratch
 }
 
 main $argv

@@ -60,10 +60,26 @@ proc active_lines {options} {
     return $lines
 }
 
-# The same order as the netlist reading, since both keep the first definition of a subcircuit
-proc deck_head {options netlists title} {
-    set lines [list "* $title" ".include \"[dict get $options header]\""]
-    foreach path [concat $netlists [list [dict get $options stdcells] [dict get $options esd]] [dict get $options include]] {
+# Every deck reads the files in the same order, since ngspice keeps the first definition of a subcircuit. With no
+# model header the deck is only expanded, so the kit's typical sections serve, as sizes do not depend on the
+# corner.
+proc deck_head {options netlists title {cells ""}} {
+    global env
+    set lines [list "* $title"]
+    if {[dict get $options header] ne ""} {
+        lappend lines ".include \"[dict get $options header]\""
+    } elseif {[info exists env(PDK_ROOT)]} {
+        foreach {file section} {cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.lib res_typ cornerCAP.lib cap_typ
+                cornerHBT.lib hbt_typ cornerDIO.lib dio_tt} {
+            lappend lines ".lib $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/$file $section"
+        }
+    } else {
+        fail "no model header: give --header, or set SIGNOFF_HEADER or PDK_ROOT"
+    }
+    if {$cells eq ""} {
+        set cells [dict get $options stdcells]
+    }
+    foreach path [concat $netlists [list $cells [dict get $options esd]] [dict get $options include]] {
         lappend lines ".include \"$path\""
     }
     return $lines
@@ -150,9 +166,9 @@ proc sweep_deck {options plan points output rated} {
     return $lines
 }
 
-proc active_deck {options netlists} {
-    set lines [deck_head $options $netlists "pdcheck active operating point of [dict get $options top]"]
-    lappend lines {*}[active_lines $options] ".control" "set num_threads=1" "op" \
+proc active_deck {options netlists cells} {
+    set lines [deck_head $options $netlists "pdcheck active operating point of [dict get $options top]" $cells]
+    lappend lines {*}[active_lines $options] ".control" "set num_threads=1" "listing e > expansion.txt" "op" \
         "set filetype=ascii" "write active.raw" ".endc" ".end"
     return $lines
 }
@@ -160,17 +176,14 @@ proc active_deck {options netlists} {
 # SCHEMATIC VIEW
 proc subckt_names {path} {
     set names {}
-    foreach entry [logical_lines $path] {
-        set words [split_words [string tolower [lindex $entry 0]]]
-        if {[lindex $words 0] eq ".subckt"} {
-            lappend names [lindex $words 1]
-        }
+    foreach {line name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} [read_text $path netlist]] {
+        lappend names [string tolower $name]
     }
     return $names
 }
 
-# The netlist as given, less every subcircuit that a schematic netlist defines, which is included instead.
-# Include and library paths are made absolute, since the copy lives in another folder.
+# The schematic netlists are included ahead of the netlist as given, and ngspice keeps the first definition of a
+# subcircuit, so each of theirs replaces the one of the same name.
 proc write_schematic_view {options folder} {
     set replaced {}
     foreach path [dict get $options schematic] {
@@ -185,40 +198,18 @@ proc write_schematic_view {options folder} {
             dict set replaced $name $path
         }
     }
-    set lines [list "* schematic view: [join [dict keys $replaced]] from the schematic netlists"]
-    foreach path [dict get $options schematic] {
-        lappend lines ".include \"$path\""
-    }
-    set dropped {}
+    set given {}
     foreach path [dict get $options netlist] {
-        set skipping 0
-        set number 0
-        foreach raw [split [read_text $path netlist] \n] {
-            incr number
-            set line [string trim [string map {\r ""} $raw]]
-            set words [regexp -all -inline {\S+} [string tolower $line]]
-            set first [lindex $words 0]
-            if {$first eq ".subckt" && [dict exists $replaced [lindex $words 1]]} {
-                set skipping 1
-                lappend dropped [lindex $words 1]
-            } elseif {$skipping} {
-                if {$first eq ".ends"} {
-                    set skipping 0
-                }
-            } elseif {$first in {.inc .include .lib} && [regexp {^(\S+)\s+("[^"]*"|'[^']*'|\S+)(.*)$} $line -> keyword target rest]} {
-                lappend lines "$keyword \"[resolve_path $target [file dirname $path]]\"$rest"
-            } else {
-                lappend lines $raw
-            }
-        }
-        if {$skipping} {
-            fail "$path: a .subckt has no .ends"
-        }
+        lappend given {*}[subckt_names $path]
     }
     dict for {name path} $replaced {
-        if {$name ni $dropped} {
+        if {$name ni $given} {
             fail "the subcircuit $name of $path replaces none of the netlist [join [dict get $options netlist]]"
         }
+    }
+    set lines [list "* schematic view: [join [dict keys $replaced]] from the schematic netlists"]
+    foreach path [concat [dict get $options schematic] [dict get $options netlist]] {
+        lappend lines ".include \"$path\""
     }
     set target [file join $folder schematic.spice]
     write_file $target $lines
@@ -237,13 +228,6 @@ proc ngspice_command {options deck} {
         set command [list stdbuf -oL {*}$command]
     }
     return $command
-}
-
-proc run_ngspice {options folder deck log} {
-    set problem [lindex [run_jobs $options [list [dict create folder $folder deck $deck log $log]] 1] 0]
-    if {$problem ne ""} {
-        fail $problem
-    }
 }
 
 # Runs every job (a folder, a deck and a log) with at most workers ngspice processes at once, each in its own

@@ -1,115 +1,62 @@
-# NUMBERS AND EXPRESSIONS
-proc spice_number {text} {
-    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpfa])?[a-z]*$} $text -> mantissa suffix]} {
-        return ""
-    }
-    set value [expr {double($mantissa)}]
-    if {$suffix ne ""} {
-        set value [expr {$value * [dict get $scale [string tolower $suffix]]}]
-    }
-    return $value
-}
-
-proc evaluate {text scope where} {
-    set text [string trim $text]
-    if {[regexp {^\{(.*)\}$} $text -> inner] || [regexp {^'(.*)'$} $text -> inner]} {
-        set text $inner
-    }
-    set number [spice_number $text]
-    if {$number ne ""} {
-        return $number
-    }
-    set result ""
-    set position 0
-    set pattern {[A-Za-z_][A-Za-z0-9_]*|(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?[A-Za-z]*|\*\*|\S}
-    foreach token [regexp -all -inline $pattern $text] {
-        if {[string is alpha [string index $token 0]] || [string index $token 0] eq "_"} {
-            set name [string tolower $token]
-            if {[dict exists $scope $name]} {
-                append result "([dict get $scope $name])"
-            } elseif {$name in {sqrt exp log abs min max pow sin cos tan}} {
-                append result $name
-            } else {
-                fail "$where: unknown parameter '$token' in '$text'"
-            }
-        } elseif {[string is digit [string index $token 0]] || [string index $token 0] eq "."} {
-            set number [spice_number $token]
-            if {$number eq ""} {
-                fail "$where: cannot read the number '$token'"
-            }
-            append result $number
-        } else {
-            append result $token
+# TOP CELL PORTS
+# The bench connects the top cell by name, so its ports are needed before ngspice can expand it. The expansion
+# keeps no .subckt line and ngspice's error for a wrong node count names no port, so the .subckt line of the top
+# cell is read here, from the first netlist that defines it in the order of the deck.
+proc read_ports {options netlists} {
+    global top_ports ground
+    set visited {}
+    foreach path [concat $netlists [dict get $options include]] {
+        lassign [subckt_ports $path [string tolower [dict get $options top]] visited] found ports
+        if {$found} {
+            set top_ports $ports
+            set ground [expr {"vss" in $ports ? "vss" : "0"}]
+            return
         }
     }
-    if {[catch {expr $result} value] || ![string is double -strict $value]} {
-        fail "$where: cannot evaluate '$text'"
-    }
-    return $value
+    fail "the top cell [dict get $options top] is defined in none of the netlists read"
 }
 
-# NETLIST READING
-proc split_words {text} {
-    regsub -all {\s*=\s*} $text = text
-    if {[string first "\{" $text] < 0 && [string first ' $text] < 0} {
-        return [regexp -all -inline {\S+} $text]
+proc subckt_ports {path top visited_name} {
+    upvar $visited_name visited
+    set path [file normalize $path]
+    if {[dict exists $visited $path]} {
+        return {0 {}}
     }
-    set words {}
-    set word ""
-    set depth 0
-    set quoted 0
-    foreach char [split $text ""] {
-        if {$char eq "\{"} {
-            incr depth
-        } elseif {$char eq "\}"} {
-            incr depth -1
-        } elseif {$char eq "'"} {
-            set quoted [expr {!$quoted}]
-        }
-        if {[string is space $char] && $depth <= 0 && !$quoted} {
-            if {$word ne ""} {
-                lappend words $word
-                set word ""
-            }
-        } else {
-            append word $char
-        }
-    }
-    if {$word ne ""} {
-        lappend words $word
-    }
-    return $words
-}
-
-proc logical_lines {path} {
-    set text [read_text $path netlist]
+    dict set visited $path 1
     set lines {}
-    set number 0
-    foreach raw [split $text \n] {
-        incr number
-        set line [string trim [string map {\r ""} $raw]]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
+    foreach line [split [read_text $path netlist] \n] {
+        if {![regexp -nocase {^\s*\.inc} $line]} {
+            regsub {\s\$\s.*$|;.*$} $line "" line
         }
-        if {![regexp -nocase {^\.inc} $line]} {
-            regsub {\s\$\s.*$} $line "" line
-            regsub {;.*$} $line "" line
-        }
-        if {[string index $line 0] eq "+"} {
-            if {[llength $lines] == 0} {
-                fail "$path:$number: continuation line with nothing to continue"
-            }
-            lset lines end 0 "[lindex $lines end 0] [string range $line 1 end]"
-            continue
-        }
-        lappend lines [list $line $path $number]
+        lappend lines $line
     }
-    return $lines
+    set text [regsub -all -line {^\s*\*.*$} [join $lines \n] ""]
+    foreach line [split [regsub -all {\n\s*\+} $text " "] \n] {
+        set line [string trim $line]
+        set keyword [string tolower [lindex [regexp -inline {^\S+} $line] 0]]
+        if {$keyword in {.inc .include}} {
+            set result [subckt_ports [resolve_path [regsub {^\S+\s+} $line ""] [file dirname $path]] $top visited]
+            if {[lindex $result 0]} {
+                return $result
+            }
+        } elseif {$keyword eq ".subckt"} {
+            set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} [string tolower $line] =]]
+            if {[lindex $words 1] eq $top} {
+                set ports {}
+                foreach word [lrange $words 2 end] {
+                    if {$word eq "params:" || [string first = $word] >= 0} {
+                        break
+                    }
+                    lappend ports $word
+                }
+                return [list 1 $ports]
+            }
+        }
+    }
+    return {0 {}}
 }
 
 proc resolve_path {name folder} {
-    global env
     set name [string trim $name {"'}]
     regsub -all {\$\{?([A-Za-z_][A-Za-z0-9_]*)\}?} $name {[expand_variable \1]} name
     set name [subst -nobackslashes -novariables $name]
@@ -127,222 +74,188 @@ proc expand_variable {name} {
     return $env($name)
 }
 
-proc load_netlist {path origin} {
-    global subckts global_params global_nets loaded
-    set path [file normalize $path]
-    if {[info exists loaded($path)]} {
-        return
-    }
-    set loaded($path) 1
-    set current ""
-    foreach entry [logical_lines $path] {
-        lassign $entry line file number
-        set where "$file:$number"
-        set words [split_words [string tolower $line]]
-        set first [lindex $words 0]
-        switch -glob -- $first {
-            .inc - .include {
-                set original [lindex [regexp -inline {^\S+\s+(.*)$} $line] 1]
-                load_netlist [resolve_path [string trim $original] [file dirname $file]] $origin
-            }
-            .subckt {
-                if {$current ne ""} {
-                    fail "$where: nested .subckt definitions are not supported"
-                }
-                set name [lindex $words 1]
-                set ports {}
-                set defaults {}
-                foreach word [lrange $words 2 end] {
-                    if {$word eq "params:"} {
-                        continue
-                    }
-                    if {[string first = $word] >= 0} {
-                        lappend defaults {*}[split_parameter $word]
-                    } else {
-                        lappend ports $word
-                    }
-                }
-                # ngspice keeps the first definition of a subcircuit, so a later one is skipped
-                if {[dict exists $subckts $name]} {
-                    set current "-skip-"
-                    continue
-                }
-                set current $name
-                dict set subckts $name [dict create ports $ports defaults $defaults elements {} origin $origin where $where]
-            }
-            .ends {
-                set current ""
-            }
-            .param {
-                foreach word [lrange $words 1 end] {
-                    set pair [split_parameter $word]
-                    if {$current eq ""} {
-                        dict set global_params {*}$pair
-                    } elseif {$current ne "-skip-"} {
-                        dict set subckts $current defaults [dict merge [dict get $subckts $current defaults] [dict create {*}$pair]]
-                    }
-                }
-            }
-            .global {
-                lappend global_nets {*}[lrange $words 1 end]
-            }
-            .end {
-                break
-            }
-            .* {
-            }
-            default {
-                if {$current ne "" && $current ne "-skip-"} {
-                    set elements [dict get $subckts $current elements]
-                    lappend elements [list $words $where]
-                    dict set subckts $current elements $elements
-                }
-            }
+# EXPANSION
+# ngspice lists the expanded deck (listing e) one card a line, in the deck of the active operating point or, for
+# stored results, in a deck of its own. Every element is named LETTER.PATH and every kit MOS device is an OSDI
+# instance with its sizes evaluated, such as n.xdut.xsw.nsg13_lv_nmos d g s b xdut.xsw:sg13g2_lv_nmos_psp w=...
+# l=... nf=... mult=... Each device brings .model cards of its own as well, which ngspice cuts short and which
+# are skipped.
+proc design_job {options netlists folder} {
+    global top_ports
+    file mkdir $folder
+    file delete [file join $folder expansion.txt]
+    set lines [deck_head $options $netlists "pdcheck expansion of [dict get $options top]" [marked_cells $options $folder]]
+    lappend lines "xdut [join $top_ports] [dict get $options top]" ".control" "listing e > expansion.txt" "quit" ".endc" ".end"
+    write_file [file join $folder expansion.sp] $lines
+    return [dict create folder $folder deck expansion.sp log expansion.log]
+}
+
+# Nothing in the expansion tells the devices of a standard cell apart, so the decks that list it read a copy of
+# the kit's cell library with a marker in every cell: a source of 0 A from node 0 to node 0, which changes no
+# solution and which the listing shows under the path of each cell instance.
+proc marked_cells {options folder} {
+    set text [read_text [dict get $options stdcells] "standard-cell netlist"]
+    regsub -all -line -nocase {^(\s*\.ends\M.*)$} $text "ipdcheck_cell 0 0 0\n\\1" text
+    set path [file join $folder cells.spice]
+    write_file $path [list $text]
+    return $path
+}
+
+proc expansion_cards {path} {
+    set cards {}
+    foreach line [split [read_text $path "netlist expansion"] \n] {
+        if {[regexp {^\s*[0-9]+ : ([a-z].*)$} $line -> card]} {
+            lappend cards [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $card =]]
         }
     }
+    return $cards
 }
 
-proc split_parameter {word} {
-    set index [string first = $word]
-    return [list [string range $word 0 $index-1] [string range $word $index+1 end]]
+# A card of the expansion, or a line of ngspice's, in the names of the top cell
+proc relative_card {text} {
+    return [join [lmap word [regexp -all -inline {\S+} $text] {regsub {^(?:[a-z]\.)?xdut\.} $word ""}]]
 }
 
-# FLATTENING
-# Devices of the kit's standard cells go to cell_devices, which only the ratings read, since the power-up
-# transformation treats each standard cell as one logic gate.
-proc flatten {top} {
-    global subckts global_params devices cell_devices logic_cells ground
-    if {![dict exists $subckts $top]} {
-        fail "the top cell $top is defined in none of the netlists read"
+# ngspice's reason for an expansion that failed, in the names of the top cell where it gives them. A log in the
+# temporary folder is gone when the checker exits, so it is not named.
+proc expansion_failure {job what} {
+    global scratch
+    set log [file join [dict get $job folder] [dict get $job log]]
+    set text [read_text $log "ngspice log"]
+    set detail "no expansion was written"
+    if {[regexp {Error on line [0-9]+ or its substitute:\s*\n\s*([^\n]+)\n\s*([^\n]*)} $text -> card reason]} {
+        set detail "cannot read the element line '[relative_card $card]' ([string trim $reason])"
+    } elseif {[regexp {unknown subckt: ([^\n]*)\n\s*in line no\. ([0-9]+) from file "?([^"\n]*)} $text -> card line file]} {
+        set detail "'[relative_card $card]' on line $line of $file names an unknown subcircuit or has too few nodes for it"
+    } elseif {[regexp {Too (many|few) parameters for subcircuit type "([^"]*)" \(instance: x([^)]*)\)} $text -> which type instance]} {
+        set detail "[relative_card $instance] has too $which nodes for the ports of $type"
+    } elseif {[regexp -nocase -line {^.*(?:error|undefined parameter).*$} [regsub -all -line {^.*interrupted due to error.*$} $text ""] line]} {
+        set detail [string trim $line]
     }
-    set ports [dict get $subckts $top ports]
-    set ground [expr {"vss" in $ports ? "vss" : "0"}]
-    set scope {}
-    dict for {name text} $global_params {
-        dict set scope $name [evaluate $text $scope "global parameter $name"]
+    if {![info exists scratch] || [string first $scratch $log] != 0} {
+        append detail "; see $log"
     }
-    set map {}
-    foreach port $ports {
-        dict set map $port $port
-    }
-    set devices {}
-    set cell_devices {}
-    set logic_cells {}
-    expand $top "" $map $scope {} [list $top] devices
+    fail "ngspice failed to expand $what: $detail"
 }
 
-proc net_of {name prefix map} {
-    global ground global_nets
-    if {$name in {0 gnd!}} {
+# The node of an expansion card as a net of the top cell
+proc expansion_net {node} {
+    global ground top_ports global_nets
+    if {$node eq "0"} {
         return $ground
     }
-    if {[dict exists $map $name]} {
-        return [dict get $map $name]
+    if {[string match xdut.* $node]} {
+        return [string range $node 5 end]
     }
-    if {$name in $global_nets} {
-        return $name
+    if {$node ni $top_ports} {
+        dict set global_nets $node 1
     }
-    return $prefix$name
+    return $node
 }
 
-# A subcircuit instance's ports, each on the flat net of its node
-proc port_nets {where name model ports nodes prefix map} {
-    if {[llength $ports] != [llength $nodes]} {
-        fail "$where: $name connects [llength $nodes] nodes to $model, which has [llength $ports] ports"
-    }
-    set nets {}
-    foreach port $ports node $nodes {
-        dict set nets $port [net_of $node $prefix $map]
-    }
-    return $nets
-}
-
-proc expand {cell prefix map scope overrides stack sink} {
-    global subckts mos_models passive_models logic_cells
-    set definition [dict get $subckts $cell]
-    set local $scope
-    dict for {name text} [dict get $definition defaults] {
-        dict set local $name [evaluate $text $local "[dict get $definition where] parameter $name"]
-    }
-    dict for {name value} $overrides {
-        dict set local $name $value
-    }
-    foreach element [dict get $definition elements] {
-        lassign $element words where
-        set name [lindex $words 0]
-        set path $prefix$name
-        set nodes {}
-        set parameters {}
-        foreach word [lrange $words 1 end] {
-            if {[string first = $word] >= 0} {
-                lappend parameters {*}[split_parameter $word]
-            } elseif {$word ne "params:"} {
-                lappend nodes $word
-            }
+proc mos_device {card path model} {
+    global mos_models
+    set values {}
+    foreach word [lrange $card 6 end] {
+        if {[regexp {^(w|l|mult)=(.+)$} $word -> key value] && [string is double -strict $value]} {
+            dict set values $key $value
         }
-        set letter [string index $name 0]
-        switch -- $letter {
-            x - m {
-                set model [lindex $nodes end]
-                set nodes [lrange $nodes 0 end-1]
-                if {[dict exists $mos_models $model]} {
-                    if {[llength $nodes] != 4} {
-                        fail "$where: $name has [llength $nodes] nodes, and $model takes d g s b"
-                    }
-                    set values [dict create w "" l "" m 1 ng 1]
-                    foreach {key text} $parameters {
-                        if {$key in {w l m ng}} {
-                            dict set values $key [evaluate $text $local "$where $name $key"]
-                        }
-                    }
-                    if {[dict get $values w] eq "" || [dict get $values l] eq ""} {
-                        fail "$where: $name has no w or no l"
-                    }
-                    set terminals {}
-                    foreach terminal {d g s b} node $nodes {
-                        lappend terminals $terminal [net_of $node $prefix $map]
-                    }
-                    lappend ::$sink [dict create path $path model $model polarity [dict get $mos_models $model] \
-                        {*}$terminals w [expr {[dict get $values w] * [dict get $values m]}] l [dict get $values l]]
-                } elseif {$letter eq "x" && [dict exists $subckts $model] && [dict get $subckts $model origin] eq "stdcell"} {
-                    set pins [port_nets $where $name $model [dict get $subckts $model ports] $nodes $prefix $map]
-                    lappend logic_cells [dict create path $path cell $model pins $pins]
-                    expand $model $path. $pins $scope {} [linsert $stack end $model] cell_devices
-                } elseif {$letter eq "x" && [dict exists $subckts $model]} {
-                    if {$model in $stack} {
-                        fail "$where: $model instantiates itself"
-                    }
-                    set child [port_nets $where $name $model [dict get $subckts $model ports] $nodes $prefix $map]
-                    set given {}
-                    foreach {key text} $parameters {
-                        dict set given $key [evaluate $text $local "$where $name $key"]
-                    }
-                    expand $model $path. $child $scope $given [linsert $stack end $model] $sink
-                } elseif {$letter eq "x" && $model in $passive_models} {
-                    continue
-                } else {
-                    fail "$where: $name uses '$model', which is neither a kit device nor a subcircuit read"
+    }
+    if {[dict size $values] < 3} {
+        fail "the expansion gives no w, l or mult for $path, so its line may be cut short"
+    }
+    set device [dict create path $path model $model polarity [dict get $mos_models $model]]
+    foreach terminal {d g s b} node [lrange $card 1 4] {
+        dict set device $terminal [expansion_net $node]
+    }
+    return [dict merge $device [dict create w [expr {[dict get $values w] * [dict get $values mult]}] l [dict get $values l]]]
+}
+
+# Devices of the kit's standard cells go to cell_devices, which only the ratings read, since the power-up
+# transformation treats each standard cell as one logic gate. Capacitors, resistors, inductors, diodes and
+# voltage sources are skipped, and so are the kit resistors, which expand to OSDI instances of their own.
+proc load_design {options job} {
+    global devices cell_devices cell_outputs known_nets global_nets top_ports mos_models passive_models
+    set path [file join [dict get $job folder] expansion.txt]
+    if {![file exists $path]} {
+        expansion_failure $job "the top cell [dict get $options top]"
+    }
+    set global_nets {}
+    set found {}
+    set cells {}
+    foreach card [expansion_cards $path] {
+        if {![regexp {^([a-z])\.xdut\.(.+)$} [lindex $card 0] -> letter name]} {
+            continue
+        }
+        set owner [join [lrange [split $name .] 0 end-1] .]
+        set inner [lindex [split $name .] end]
+        if {$letter eq "n" && [dict exists $mos_models [string range $inner 1 end]]} {
+            lappend found [mos_device $card $owner [string range $inner 1 end]]
+        } elseif {$letter eq "n"} {
+            set model [lindex [split [lsearch -inline -regexp $card {^[^=]*:[^=]*$}] :] end]
+            if {$model ni $passive_models} {
+                fail "the device $owner has the model '$model', which is neither a kit MOS device nor a kit resistor"
+            }
+        } elseif {$letter eq "i" && $inner eq "ipdcheck_cell"} {
+            dict set cells $owner {}
+        } elseif {$letter ni {c r l d v}} {
+            fail "cannot read the element line '[relative_card $card]' of the expansion (only kit MOS devices, R, C, L, D and V are read)"
+        }
+    }
+
+    # standard cells
+    set devices {}
+    set cell_devices {}
+    foreach device $found {
+        set cell [join [lrange [split [dict get $device path] .] 0 end-1] .]
+        if {[dict exists $cells $cell]} {
+            lappend cell_devices $device
+            dict lappend cells $cell $device
+        } else {
+            lappend devices $device
+        }
+    }
+    if {[llength $devices] == 0} {
+        fail "the top cell [dict get $options top] holds no transistor"
+    }
+
+    set known_nets {}
+    foreach net $top_ports {
+        dict set known_nets $net 1
+    }
+    foreach device $devices {
+        foreach terminal {g d s b} {
+            dict set known_nets [dict get $device $terminal] 1
+        }
+    }
+
+    # A pin of a cell is a net outside its instance. A pin that a cell device drives through its drain or source,
+    # and that is no device's bulk, is an output.
+    set cell_outputs {}
+    dict for {cell members} $cells {
+        set pins {}
+        foreach device $members {
+            foreach terminal {d g s b} {
+                if {[string first $cell. [dict get $device $terminal]] != 0} {
+                    dict lappend pins [dict get $device $terminal] $terminal
                 }
             }
-            r - c - l - d - v {
-                continue
-            }
-            default {
-                fail "$where: cannot read the element line '$name ...' (only X, M, R, C, L, D and V are supported)"
+        }
+        dict for {net terminals} $pins {
+            dict set known_nets $net 1
+            if {("d" in $terminals || "s" in $terminals) && "b" ni $terminals} {
+                lappend cell_outputs $net
             }
         }
     }
 }
 
 # NGSPICE NAMES
-# A port of the top cell is the node that the deck connects to it, and ground is node 0.
+# A port of the top cell is the node that the deck connects to it, and so is a global net. Ground is node 0.
 proc spice_net {net} {
-    global port_nodes
-    if {[dict exists $port_nodes $net]} {
-        return [dict get $port_nodes $net]
-    }
-    if {$net eq "0"} {
-        return 0
+    global top_ports global_nets
+    if {$net eq "0" || $net in $top_ports || [dict exists $global_nets $net]} {
+        return $net
     }
     return xdut.$net
 }
@@ -374,16 +287,9 @@ proc gate_drive {polarity gate drain source} {
 }
 
 proc power_up {voltages controls} {
-    global devices logic_cells logic_outputs rails on_margin switch_volts parent switches switch_devices
+    global devices cell_outputs rails on_margin switch_volts parent switches switch_devices
     array unset parent
-    set control_nets $controls
-    foreach cell $logic_cells {
-        dict for {port net} [dict get $cell pins] {
-            if {$port in $logic_outputs} {
-                lappend control_nets $net
-            }
-        }
-    }
+    set control_nets [concat $controls $cell_outputs]
 
     # switches: closed ones merge their diffusions, open ones and loads go
     # A switch is closed when its gate is on_margin past its lower (NMOS) or higher (PMOS) diffusion in the active

@@ -14,47 +14,41 @@ proc rated_devices {vdd vdd_bias} {
             fail "[dict get $device path] is a $model, rated to $supply, and no $supply level is known: give --vdd-bias or set SIGNOFF_VDD_BIAS"
         }
         lappend rated [dict merge $device [dict create supply $supply level [dict get $levels $supply] \
-            limit [expr {[dict get $levels $supply] + $rating_margin}]]]
+            limit [expr {[dict get $levels $supply] + $rating_margin}] nodes [lmap terminal {d g s b} {
+                spice_net [dict get $device $terminal]
+            }]]]
     }
     return $rated
 }
 
 # Devices on the same nodes with the same limit are rated once, and each pair of nodes is compared once for each
 # limit, since the largest voltage across a device is the largest of its node pairs. A pair is named by the first
-# device across it. Each instance of the top cell (its name, the nodes on its ports and a prefix for device
-# names) has its own devices.
-proc rating_plan {rated instances} {
+# device across it.
+proc rating_plan {rated} {
     set entries {}
     set order {}
     set pairs {}
     set owners {}
-    foreach instance $instances {
-        set ports [dict get $instance ports]
-        foreach device $rated {
-            set nodes [lmap terminal {d g s b} {
-                set net [dict get $device $terminal]
-                expr {[dict exists $ports $net] ? [dict get $ports $net] : $net eq "0" ? 0 : "[dict get $instance name].$net"}
-            }]
-            set limit [dict get $device limit]
-            set key [list $limit $nodes]
-            if {[dict exists $entries $key]} {
-                dict set entries $key count [expr {[dict get $entries $key count] + 1}]
-                continue
-            }
-            set distinct [lsort -unique $nodes]
-            for {set first 0} {$first < [llength $distinct]} {incr first} {
-                for {set second [expr {$first + 1}]} {$second < [llength $distinct]} {incr second} {
-                    set pair [list $limit [lindex $distinct $first] [lindex $distinct $second]]
-                    if {![dict exists $pairs $pair]} {
-                        dict set pairs $pair [dict size $pairs]
-                        lappend owners [llength $order]
-                    }
+    foreach device $rated {
+        set nodes [dict get $device nodes]
+        set limit [dict get $device limit]
+        set key [list $limit $nodes]
+        if {[dict exists $entries $key]} {
+            dict set entries $key count [expr {[dict get $entries $key count] + 1}]
+            continue
+        }
+        set distinct [lsort -unique $nodes]
+        for {set first 0} {$first < [llength $distinct]} {incr first} {
+            for {set second [expr {$first + 1}]} {$second < [llength $distinct]} {incr second} {
+                set pair [list $limit [lindex $distinct $first] [lindex $distinct $second]]
+                if {![dict exists $pairs $pair]} {
+                    dict set pairs $pair [dict size $pairs]
+                    lappend owners [llength $order]
                 }
             }
-            lappend order $key
-            dict set entries $key [dict merge $device [dict create nodes $nodes count 1 \
-                path [dict get $instance prefix][dict get $device path]]]
         }
+        lappend order $key
+        dict set entries $key [dict merge $device [dict create count 1]]
     }
     return [dict create entries [lmap key $order {dict get $entries $key}] \
         pairs [lmap pair [dict keys $pairs] {lrange $pair 1 2}] limits [lmap pair [dict keys $pairs] {lindex $pair 0}] \
@@ -306,52 +300,55 @@ proc spice_node_of {entry terminal} {
 }
 
 # TESTBENCHES
-# The deck's lines after its title, and every instance of the top cell in it with the nodes on its ports
-proc read_deck {path options} {
-    global top_ports
-    set text [read_text $path testbench]
-    set top [string tolower [dict get $options top]]
-    set instances {}
-    foreach entry [logical_lines $path] {
-        lassign $entry line file number
-        if {$number == 1} {
-            continue
-        }
-        set words [split_words [string tolower $line]]
-        if {[lindex $words 0] eq ".control"} {
-            fail "$file:$number: the testbench has a .control block, which ratings replaces with its own"
-        }
-        if {[string index [lindex $words 0] 0] ne "x"} {
-            continue
-        }
-        set nodes [lmap word [lrange $words 1 end] {
-            if {[string first = $word] >= 0 || $word eq "params:"} continue
-            set word
-        }]
-        if {[lindex $nodes end] ne $top} {
-            continue
-        }
-        set nodes [lrange $nodes 0 end-1]
-        if {[llength $nodes] != [llength $top_ports]} {
-            fail "$file:$number: [lindex $words 0] connects [llength $nodes] nodes to $top, which has [llength $top_ports] ports"
-        }
-        set ports {}
-        foreach port $top_ports node $nodes {
-            dict set ports $port [expr {$node in {0 gnd} ? 0 : $node}]
-        }
-        set name [lindex $words 0]
-        lappend instances [dict create name $name ports $ports prefix $name.]
+# The deck's lines after its title
+proc read_deck {path} {
+    set lines [lrange [split [read_text $path testbench] \n] 1 end]
+    set number [lsearch -regexp $lines {(?i)^\s*\.control\M}]
+    if {$number >= 0} {
+        fail "$path:[expr {$number + 2}]: the testbench has a .control block, which ratings replaces with its own"
     }
-    if {[llength $instances] == 0} {
-        fail "$path: no instance of the top cell $top"
-    }
-    return [dict create path $path lines [lrange [split $text \n] 1 end] instances $instances]
+    return [dict create path $path lines $lines]
 }
 
-# The deck with the corner's header and netlists, its own includes made absolute, and every node voltage written.
-# Its .lib lines go, since the header loads the models, and so do its .save lines, which would keep nodes out.
+# Every instance of the top cell in a testbench, at any depth: a path under which the testbench's expansion holds
+# each rated device of the top cell with the same model. Each device is rated on the testbench's own nodes.
+proc instance_devices {path cards rated top} {
+    global mos_models
+    set found {}
+    foreach card $cards {
+        if {[regexp {^n\.(.+)\.n(sg13_\w+)$} [lindex $card 0] -> owner model] && [dict exists $mos_models $model]} {
+            dict set found $owner [list $model [lrange $card 1 4]]
+        }
+    }
+    set first [dict get [lindex $rated 0] path]
+    set devices {}
+    dict for {owner entry} $found {
+        if {[string range $owner end-[string length $first] end] ne ".$first"} {
+            continue
+        }
+        set prefix [string range $owner 0 end-[string length $first]]
+        set instance {}
+        foreach device $rated {
+            set name $prefix[dict get $device path]
+            if {![dict exists $found $name] || [lindex [dict get $found $name] 0] ne [dict get $device model]} {
+                set instance {}
+                break
+            }
+            lappend instance [dict merge $device [dict create path $name nodes [lindex [dict get $found $name] 1]]]
+        }
+        lappend devices {*}$instance
+    }
+    if {[llength $devices] == 0} {
+        fail "$path: no instance of the top cell $top"
+    }
+    return $devices
+}
+
+# The deck with the corner's header and netlists, its own includes made absolute, its expansion listed and, when
+# it is run, every node voltage written. Its .lib lines go, since the header loads the models, and so do its .save
+# lines, which would keep nodes out.
 # The control block ends in quit, since ngspice in batch mode would otherwise run the analysis a second time.
-proc rating_deck {options netlists bench} {
+proc rating_deck {options netlists bench run} {
     set folder [file dirname [dict get $bench path]]
     set given [concat $netlists [dict get $options include]]
     set lines [deck_head $options $netlists "pdcheck ratings of [file tail [dict get $bench path]]"]
@@ -379,7 +376,11 @@ proc rating_deck {options netlists bench} {
             lappend lines $raw
         }
     }
-    lappend lines ".control" "set num_threads=1" "run" "set filetype=binary" "write ratings.raw" "quit" ".endc" ".end"
+    lappend lines ".control" "set num_threads=1" "listing e > expansion.txt"
+    if {$run} {
+        lappend lines "run" "set filetype=binary" "write ratings.raw"
+    }
+    lappend lines "quit" ".endc" ".end"
     return $lines
 }
 
