@@ -107,10 +107,59 @@ proc figure {value} {
     return [format "%.${digits}f" $value]
 }
 
-# Every row simulates the extracted buffer_core with the other leaves as schematics, except these
+# DRAWN CELLS
+# The cells of a configuration that have a layout key, in [library] for all its cells or in a [[cell]] table
+proc drawn_cells {path} {
+    set section ""
+    set cells {}
+    set library_layout ""
+    set own {}
+    set name ""
+    foreach line [split [read_text $path] \n] {
+        set line [string trim [regsub {\s+#.*$} $line ""]]
+        if {[regexp {^\[\[?([a-z_.]+)\]?\]$} $line -> section]} {
+            set name ""
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            continue
+        }
+        if {$section eq "library" && $key eq "cells"} {
+            set cells [regexp -all -inline {[A-Za-z0-9_]+} $value]
+        } elseif {$section eq "library" && $key eq "layout"} {
+            set library_layout [string trim $value {"}]
+        } elseif {$section eq "cell" && $key eq "name"} {
+            set name [string trim $value {"}]
+        } elseif {$section eq "cell" && $key eq "layout" && $name ne ""} {
+            dict set own $name [string trim $value {"}]
+        }
+    }
+    set drawn {}
+    foreach cell $cells {
+        set layout [expr {[dict exists $own $cell] ? [dict get $own $cell] : $library_layout}]
+        if {$layout ne ""} {
+            lappend drawn $cell
+        }
+    }
+    return $drawn
+}
+
+proc view_text {drawn} {
+    if {[llength $drawn] == 0} {
+        return "schematic"
+    }
+    if {[llength $drawn] == 1} {
+        return "[lindex $drawn 0] extracted"
+    }
+    return "[join [lrange $drawn 0 end-1] {, }] and [lindex $drawn end] extracted"
+}
+
+# Every row simulates the configuration's drawn cells extracted and the other leaves as schematics, except
+# these, whose view names the extracted cells where it has them
 set views {
-    pd_pairs "schematic and extracted"
-    model_settling "model and extracted"
+    pd_pairs "schematic, and EXTRACTED"
+    device_ratings_powerdown "schematic, and EXTRACTED"
+    model_settling "model, and EXTRACTED"
     logic_bench "RTL and model"
     logic_reset "RTL"
     flow_setup "routed netlist"
@@ -136,10 +185,15 @@ set lines [list \
     "   * - Row" "     - Limit" "     - Min" "     - Typ (tt)" "     - Max" "     - Unit" "     - View" "     - Run"]
 foreach config $configs {
     set name [file rootname [file tail $config]]
-    set limits [file join [file dirname $config] $name.limits.toml]
     set values [read_values [file join build signoff $name spec values.csv]]
-    # the locked rows first, then the configuration's own
-    foreach row [concat [read_limits $limits] [read_limits $config 0]] {
+    set extracted [view_text [drawn_cells $config]]
+
+    # the included limits' rows first, then the configuration's own
+    set included {}
+    if {[regexp -line {^\s*include\s*=\s*"([^"]+)"} [read_text $config] -> limits]} {
+        set included [read_limits $limits]
+    }
+    foreach row [concat $included [read_limits $config 0]] {
         set row_name [dict get $row name]
         if {![dict exists $values $row_name]} {
             fail "no value of $row_name in build/signoff/$name/spec/values.csv: run signoff run $config first"
@@ -169,7 +223,7 @@ foreach config $configs {
             "     - [expr {$typical eq "" ? "" : [figure $typical]}]" \
             "     - [figure [tcl::mathfunc::max {*}$numbers]]" \
             "     - [dict get $row unit]" \
-            "     - [expr {[dict exists $views $row_name] ? [dict get $views $row_name] : "extracted"}]" \
+            "     - [string map [list EXTRACTED $extracted] [expr {[dict exists $views $row_name] ? [dict get $views $row_name] : $extracted}]]" \
             "     - ``signoff run $config``"
     }
 }
