@@ -50,17 +50,19 @@ Block diagram
      - T-switch: two series NMOS with small PMOS, and an NMOS shunt from the middle node to ``out``; four
        in ``mux4`` and a fifth from ``t_in``
    * - ``bias``
-     - series switch and 1:1 NMOS mirror from the bench reference ``ibias``
+     - series switch and a 4:5 NMOS mirror in common centroid, which sinks 2.5 uA from the buffer for the
+       2 uA of the bench reference ``ibias`` (drawn)
    * - ``buffer_core``
      - PMOS-input pair in common centroid, NMOS load mirror, PMOS mirror, power-down switches (drawn)
    * - ``buffer_out``
-     - NMOS common-source stage, Miller capacitor with its rppd zero resistor, feedback series switch
+     - NMOS common-source stage, Miller capacitor with its rppd zero resistor, feedback series switch,
+       output pull-down (drawn)
    * - ``ctrl``
      - decode of en, sel2, sel1 and sel0 into the switch drives, in SystemVerilog, through the stock
        OpenROAD flow; its SPICE view is generated from the routed netlist (19 kit cells)
 
-The leaf schematics are in ``doc/plots/`` as pictures (``schematic_*.png``), and the layout of
-``buffer_core`` is ``doc/buffer_core_layout.png``.
+The leaf schematics are in ``doc/plots/`` as pictures (``schematic_*.png``), and the layouts of the drawn
+leaves are ``doc/buffer_core_layout.png``, ``doc/buffer_out_layout.png`` and ``doc/bias_layout.png``.
 
 Pins
 ----
@@ -103,7 +105,7 @@ Active (en = 1)
    The channel that sel1 and sel0 select is connected to ``inp``. The buffer runs in unity gain, with its
    feedback from ``out`` through the closed series switch to ``fb``. The unselected channels' middle
    nodes are shunted to ``out``, so their inner switches see almost no voltage and leak almost nothing.
-   The supply current is 14.6 uA at tt including the 2 uA reference.
+   The supply current is 15.1 uA at tt including the 2 uA reference.
 
 Power-down (en = 0)
    Every channel switch opens. Switches pull both input-pair gates (``inp`` and ``fb``) and the PMOS
@@ -114,11 +116,12 @@ Power-down (en = 0)
    is a leakage current, 52 nA at ff_hot, most of it in ``ctrl``.
 
 Changing sel while active makes the new switch before the old one breaks. The charge that flows into the
-newly selected pin is printed by the settle testbench (about 0.025 pC at tt). After a switch away from a
-pin at vdd, ``inp`` falls from vdd to the new input, and 0.11 to 0.14 pC leaves the newly selected pin
-(``settle_rail``). At wake-up the selected pin gives up to 0.135 pC as ``inp`` falls from vdd, and the
-supply sees 0.32 to 0.87 mA for well under a microsecond; at entry to power-down the peak is 0.24 to
-0.63 mA and under 0.001 pC moves (wake and powerdown testbenches, every corner, extracted core).
+newly selected pin is printed by the settle testbench (0.024 to 0.029 pC). After a switch away from a
+pin at vdd, ``inp`` falls from vdd to the new input, and 0.12 to 0.15 pC leaves the newly selected pin
+(``settle_rail``). At wake-up the selected pin gives up to 0.136 pC as ``inp`` falls from vdd, and the
+supply sees 0.33 to 0.89 mA for well under a microsecond; at entry to power-down the peak is 0.29 to
+0.75 mA and under 0.002 pC moves (settle, settle_rail, wake and powerdown testbenches in the clean-clone
+CI run, every corner, ``buffer_core``, ``buffer_out`` and ``bias`` extracted).
 
 Electrical characteristics
 --------------------------
@@ -126,24 +129,27 @@ Electrical characteristics
 Conditions: vdd 1.08 to 1.32 V, 0 to 70 C, each pin driven through 10 kOhm, ``out`` loaded with 2 pF,
 2 uA into ``ibias`` while active. Min, typ and max are over the corners of each row: tt (1.2 V, 27 C),
 ss_cold (1.08 V, 0 C, slow passives) and ff_hot (1.32 V, 70 C, fast passives). A row that the
-specification states at one corner has one value. "Extracted" means the extracted ``buffer_core`` with
-the other leaves as schematics with estimated wire loads; signoff's own table words every row of a models
-configuration as "on the schematic", although the core there is the extracted one. The offset rows are
+specification states at one corner has one value. Every row of the models configuration simulates
+``buffer_core``, ``buffer_out`` and ``bias`` extracted, with ``esd_in``, ``esd_hv``, ``ediv``, ``lshv`` and
+``tsw`` as schematics with estimated wire loads. signoff's own table words every row of a models
+configuration as "on the schematic", although those three leaves are extracted there. The offset rows are
 the sigma of 30 fixed-seed mismatch samples. The table is generated from the last ``make check`` run.
 
 .. include:: datasheet_rows.rst
 
 The offset of the extracted core is judged twice: in ``signoff/buffer_core.toml``, which lists the drawn
 core alone and takes ``bias`` and ``buffer_out`` as schematics from its testbench, and in the models
-configuration. On the schematic, before drawing, the same sizing gave 0.820, 0.823 and 0.815 mV at tt,
+configuration with all three extracted. ``signoff/buffer_out.toml`` and ``signoff/bias.toml`` each hold one
+row on their block alone, the loop's phase margin with the core and bias as schematics, and the bias
+mirror's error against its 4:5 ratio. On the schematic, before drawing, the same sizing gave 0.820, 0.823 and 0.815 mV at tt,
 ss_cold and ff_hot (``doc/crossings.rst``).
 
 Beyond the specification
 ------------------------
 
-These figures are not locked. They come from ``benches/datasheet.toml`` outside CI, with the extracted
-core, one run a corner (``signoff sim benches/datasheet.toml BENCH --corner C``), last run with the
-electrode-bias channel in place.
+These figures are not locked. They come from ``benches/datasheet.toml`` outside CI (``make
+datasheet-figures``, one run a corner, ``signoff sim benches/datasheet.toml BENCH --corner C``), last run
+with ``buffer_core``, ``buffer_out`` and ``bias`` extracted and the electrode-bias channel in place.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +161,7 @@ electrode-bias channel in place.
      - Unit
      - Run
    * - Input-referred noise, 0.5 to 150 Hz
-     - 13.9
+     - 13.8
      - 14.1
      - 14.7
      - uV rms
@@ -173,13 +179,13 @@ electrode-bias channel in place.
      - nV/rtHz
      - noise
    * - Output noise, 1 Hz to 100 MHz
-     - 118
-     - 127
-     - 141
+     - 114
+     - 121
+     - 133
      - uV rms
      - noise
    * - Off-isolation, unselected channel to ``out``, 1 kHz
-     - 254
+     - 255
      - 228
      - 186
      - dB
@@ -187,7 +193,7 @@ electrode-bias channel in place.
    * - Off-isolation, unselected channel to ``out``, 1 MHz
      - 191
      - 195
-     - 158
+     - 157
      - dB
      - isolation
 
@@ -203,8 +209,8 @@ substrate coupling, which will set the isolation of a real chip far below these 
 Input pins
 ----------
 
-The pin figures below come from the resized ``esd_in`` schematic with the extracted core, with the
-electrode-bias channel in place.
+The pin figures below come from the resized ``esd_in`` schematic with ``buffer_core``, ``buffer_out`` and
+``bias`` extracted, with the electrode-bias channel in place.
 
 .. list-table::
    :header-rows: 1
@@ -219,8 +225,8 @@ electrode-bias channel in place.
      - 211 fF at tt, 212 fF at ff_hot
      - ``signoff sim benches/datasheet.toml pin_cap``
    * - Pin leakage, 30 fixed-seed mismatch samples of the worst pin states at ff_hot
-     - 1.96 to 2.76 nA, mean 2.21 nA, sigma 0.19 nA
-     - ``signoff sim signoff/lucamux.toml leak_mismatch --corner ff_hot --samples 30``
+     - 1.97 to 2.76 nA, mean 2.20 nA, sigma 0.19 nA
+     - ``signoff run signoff/lucamux.toml`` (clean-clone CI run)
 
 The selected figure includes the buffer input behind the closed switch, taken at 10 kHz, well inside
 the loop bandwidth. The kit's analog pad measures 293 fF in the same way. The mismatch row holds every
@@ -232,9 +238,9 @@ where the outer NMOS of the channel carries most of the current.
 A switch away from a pin pulled to a rail (an electrode that came off) settles more slowly than a switch
 inside the input range, because the buffer must first leave the rail and then slew about 1 V. The
 ``settle_rail`` rows hold both cases to 2 us at every corner, with the band of the settle rows. A switch
-away from a pin at vdd to a channel at 0.15 V is the slower, 1.48 to 1.78 us, with ss_cold the worst; a
-switch away from a pin at 0 V takes 0.51 to 0.57 us (``signoff sim signoff/lucamux.toml settle_rail``,
-each corner, extracted core).
+away from a pin at vdd to a channel at 0.15 V is the slower, 1.49 to 1.61 us, with ss_cold the worst; a
+switch away from a pin at 0 V takes 0.47 to 0.55 us (``settle_rail`` in the clean-clone CI run, each
+corner, ``buffer_core``, ``buffer_out`` and ``bias`` extracted).
 
 ESD
 ---
@@ -343,8 +349,8 @@ vdd down
    2.4 nA from vdd_bias at ff_hot with vdd up. With the channel selected, ``g4`` rose as vdd passed 0.75
    to 0.76 V and fell as it came down through 0.64 to 0.68 V (``bias_sequence``).
 
-Figures from the ``make check`` run of the table of electrical characteristics (extracted core with the
-channel's leaves as schematics):
+Figures from the ``make check`` run of the table of electrical characteristics (``buffer_core``,
+``buffer_out`` and ``bias`` extracted, the channel's leaves as schematics):
 
 .. list-table::
    :header-rows: 1
@@ -366,14 +372,14 @@ channel's leaves as schematics):
      -
    * - settling to 0.1%, channel 0 at 0.15 V to the bias channel
      - 2 us
+     - 0.58 us
      - 0.60 us
-     - 0.65 us
-     - 0.68 us
+     - 0.69 us
    * - settling to 0.1%, the bias channel to channel 0 at 0.15 V
      - 2 us
-     - 0.55 us
-     - 0.56 us
-     - 0.59 us
+     - 0.53 us
+     - 0.50 us
+     - 0.60 us
    * - ebias current, selected, line at 1.98 V
      - 2.5 uA
      -
@@ -501,23 +507,23 @@ bias channel's step, both ways:
      - ff_hot
    * - wc up / down
      - Mrad/s
-     - 12.7 / 12.6
-     - 11.5 / 11.5
-     - 13.2 / 12.9
+     - 13.1 / 12.9
+     - 12.5 / 12.5
+     - 12.9 / 12.7
    * - PM up / down
      - deg
-     - 70.4 / 70.8
-     - 73.4 / 74.0
-     - 65.4 / 66.1
+     - 70.8 / 71.2
+     - 74.6 / 75.3
+     - 65.4 / 66.0
    * - SR
      - V/us
-     - 0.89
-     - 0.74
-     - 1.03
+     - 0.92
+     - 0.82
+     - 1.01
    * - VOS
      - mV
-     - 0.00
-     - 0.26
+     - -0.01
+     - 0.24
      - -0.33
    * - R_SWITCH
      - kOhm
@@ -526,14 +532,14 @@ bias channel's step, both ways:
      - 4.3
    * - C_PUSH / E_PUSH
      - fF / mV
-     - 44.4 / 94
-     - 42.1 / 89
-     - 45.2 / 101
+     - 45.2 / 95
+     - 44.0 / 91
+     - 44.9 / 101
    * - SAG_RATE / TAU_SAG
      - mV/us / ns
-     - 68 / 35.9
-     - 39 / 44.0
-     - 70 / 30.3
+     - 78 / 35.1
+     - 59 / 41.6
+     - 68 / 30.8
    * - G_BIAS
      -
      - 0.2220
@@ -541,41 +547,41 @@ bias channel's step, both ways:
      - 0.2220
    * - R_BIAS / C_BIAS / C_TAP
      - kOhm / fF / fF
-     - 196 / 246 / 101
-     - 215 / 250 / 101
-     - 178 / 246 / 101
+     - 196 / 247 / 101
+     - 215 / 253 / 101
+     - 178 / 245 / 101
    * - channel switch up, model / transistors
      - us
-     - 0.545 / 0.560
-     - 0.484 / 0.509
-     - 0.512 / 0.512
+     - 0.526 / 0.543
+     - 0.463 / 0.470
+     - 0.521 / 0.521
    * - channel switch down, model / transistors
      - us
-     - 0.549 / 0.550
-     - 0.598 / 0.595
-     - 0.599 / 0.586
+     - 0.531 / 0.534
+     - 0.536 / 0.537
+     - 0.610 / 0.596
    * - bias channel selected, model / transistors
      - us
-     - 0.574 / 0.598
-     - 0.618 / 0.650
-     - 0.679 / 0.679
+     - 0.558 / 0.582
+     - 0.577 / 0.605
+     - 0.689 / 0.688
    * - bias channel left, model / transistors
      - us
-     - 0.549 / 0.550
-     - 0.547 / 0.557
-     - 0.598 / 0.586
+     - 0.531 / 0.534
+     - 0.483 / 0.504
+     - 0.609 / 0.596
    * - settle_err_pct
      - %
      - 4.0
-     - 4.9
-     - 2.2
+     - 4.5
+     - 2.4
 
 These figures come from the ``model`` bench in the same ``make check`` run as the table of the
 electrical characteristics. The model row holds at every corner. The model does not represent the fast
 kick at the start of a down step, when the pair's common source discharges into the mirror, so the
-transistors lead it by about 20 ns early in a down slew. At ff_hot the transistors' down steps end on a
-ring peak of 0.255 mV against a band of 0.250 mV, and the model's on one of 0.261 mV, so a small change
-there can move the down figure by about 12%.
+transistors lead it by about 20 ns early in a down slew. In the run before ``buffer_out`` and ``bias`` were drawn, the
+transistors' down steps at ff_hot ended on a ring peak of 0.255 mV against a band of 0.250 mV, so a small
+change there can move the down figure by about 12%.
 
 Logic
 -----
@@ -591,7 +597,8 @@ the power-down leakage of ``ctrl`` low. Its figures are in the table of the elec
 Curves
 ------
 
-The curves are made by ``make plots`` and come from the extracted core unless their title says otherwise.
+The curves are made by ``make plots`` and come from the netlist with ``buffer_core``, ``buffer_out`` and
+``bias`` extracted unless their title says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -608,17 +615,47 @@ The curves are made by ``make plots`` and come from the extracted core unless th
      - histogram of the 30 offset samples at tt
    * - ``plots/leakage.png``
      - pin current against pin voltage at ff_hot, selected, unselected and powered down
-   * - ``buffer_core_layout.png``
-     - the drawn core
+   * - ``buffer_core_layout.png``, ``buffer_out_layout.png``, ``bias_layout.png``
+     - the drawn leaves
    * - ``plots/schematic_*.png``
      - the leaf schematics
 
-Layout of buffer_core
----------------------
+Layout
+------
 
-``buffer_core`` is drawn by ``layout/buffer_core.tcl``, a Magic script that places the kit's device
-generators and draws straight wires. It is 30.9 by 55.9 um (1727 um2) and has 119 fF of extracted wiring
-capacitance. From the top:
+Three leaves are drawn, each by a short Magic script (``layout/buffer_core.tcl``, ``buffer_out.tcl`` and
+``bias.tcl``) that places the kit's device generators and draws straight wires with the procedures of
+``layout/common.tcl``. Each has its own analog configuration, in which drc finds no error in the kit's
+deck and lvs matches, and every bench of the models configuration simulates the three extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Size
+     - Area
+     - Extracted wiring
+     - Farthest N+ from a tie
+   * - ``buffer_core``
+     - 30.9 by 55.9 um
+     - 1727 um2
+     - 119 fF
+     - 6.1 um
+   * - ``buffer_out``
+     - 47.5 by 41.3 um
+     - 1960 um2
+     - 35.5 fF
+     - 2.3 um
+   * - ``bias``
+     - 24.3 by 13.5 um
+     - 328 um2
+     - 25.6 fF
+     - 5.9 um
+
+Our own check of LU.b and the wide-metal spacing rules (``make layout-rules``) finds no violation on any
+of the three GDS files. The pictures are ``doc/*_layout.png``.
+
+``buffer_core``, from the top:
 
 - The PMOS mirror row has the reference and the tail in the middle, the three CS-source units around them
   and the link switch beside the reference, in its own n-well with an n-well tie ring.
@@ -629,10 +666,20 @@ capacitance. From the top:
 - The NMOS load mirror is one row, A B B A with a dummy at each end, in a substrate-tie ring, with the
   pull-downs of ``o1`` and ``d2`` at the ends of their wires.
 
-drc finds no error in the kit's deck and lvs matches. Our own check of LU.b and the wide-metal spacing
-rules (``make layout-rules``) finds no violation, and the farthest N+ area lies 6.1 um from a substrate
-tie. Magic puts the diffusion area of the whole ``cs`` net on one dummy, which only moves junction
+Magic puts the diffusion area of the whole ``cs`` net on one dummy, which only moves junction
 capacitance within that net.
+
+``buffer_out`` is mostly its Miller capacitor, one 40 by 40 um cap_cmim on the west side with ``out`` on
+its Metal5 bottom plate and ``nz`` on its TopMetal1 top plate. A 6 um strip on the east side holds the
+rppd zero resistor above the two CS units, which stand side by side, the feedback switch beside the
+resistor and the ``out`` pull-down below the CS units, all in one substrate-tie ring. ``o1``, ``fb``,
+``fbs``, ``pd``, ``pd_b`` and ``vdd`` leave on Metal3 at the east edge, which faces ``buffer_core``.
+``vdd`` is a stub for the level above, since no device of the cell uses it.
+
+``bias`` is one row of 0.5/10 um NMOS units, L D L D L D L D L with a dummy at each end, where D are the
+four diode units and L the five output units, so both sides share the row's centre. The series switch
+and the ``nb`` pull-down sit at the west end, ``nb`` and ``iref`` run on Metal3 along the row, and a
+substrate-tie ring and a ``vdd`` strap surround it.
 
 Departures from the published amplifier
 ---------------------------------------
@@ -660,20 +707,24 @@ Section V.A. lucamux departs from it as follows.
   than the published violation report, since a node held only by leakage moves with mismatch, light and
   corner.
 - The checker takes node voltages from ngspice operating points of the whole circuit, over 5832 boundary
-  conditions a corner on the schematic and on the extracted core (eight select codes, six tied inputs),
-  in place of static voltage propagation.
+  conditions a corner on the schematic and on the netlist with the drawn leaves extracted (eight select
+  codes, six tied inputs), in place of static voltage propagation. It reads the circuit from ngspice's own
+  expansion of the netlist.
   It pushes 100 nA into every matched terminal's own net that no closed switch holds in the case's
   operating point, and reports the net as floating when it moves more than 200 mV.
 
 Verification
 ------------
 
-``make check`` runs the tool tests, the layout rules and ``signoff run`` on both configurations. Every
-row above is simulated at its corners there. The crossing corners of the ranges (sf and fs at 1.08 V,
-ss hot, ff at low supply, passives crossed against transistors) were run once outside CI on the
-schematic, and every row held there (``doc/crossings.rst``). The resized pad cell was run once more at
-ff_passives_slow, where the leak bench reads 1.93 nA. Five planted faults are caught: a miswired unit of
-the drawn pair (lvs), a missing ``fb`` pull-up (pd_pairs on both views), an enlarged Miller capacitor
+``make check`` runs the tool tests, the layout rules and ``signoff run`` on every configuration: the
+models configuration of lucamux and the analog configurations of ``buffer_core``, ``buffer_out`` and
+``bias``. Every row above is simulated at its corners there. The crossing corners of the ranges (sf and fs
+at 1.08 V, ss hot, ff at low supply, passives crossed against transistors) were run once outside CI on the
+schematic, before ``buffer_out`` and ``bias`` were drawn and before the bias mirror became 4:5, and every
+row held there (``doc/crossings.rst``). The resized pad cell was run once more at ff_passives_slow, where
+the leak bench reads 1.93 nA. Seven planted faults are caught: a miswired unit of the drawn pair (lvs of
+``buffer_core``), a miswired unit of the drawn bias mirror (lvs of ``bias``), a missing ``fb`` pull-up
+(pd_pairs on both views), a Miller capacitor of four times its area in the schematic and the layout
 (settling), swapped sel bits in the RTL (the logic bench), a pad cell without its ESD diodes (the pad
 peak of the negative zap against vss), and a level shifter without its vdd detector (``g4`` in the power
 sequence).
@@ -681,6 +732,6 @@ sequence).
 Not verified: the ESD strength of the pad cell beyond the comparison with the kit's analog pad (SPICE
 has no failure model), ageing itself (ngspice has no ageing model, so the power-down terminal difference
 stands in for it), a checker group for cascoded mirrors (a listed miss of the checker's tests; lucamux
-has no cascode), and the other crossing testbenches with the electrode-bias channel in place (only its
-gain testbench was run there). ``ediv``, ``lshv``, ``esd_hv``, ``buffer_out`` and ``bias`` are not
-drawn.
+has no cascode), and the crossing testbenches with the electrode-bias channel, the drawn ``buffer_out``
+and ``bias`` and the 4:5 bias mirror in place (only the channel's gain testbench was run there, before
+those two were drawn). ``ediv``, ``lshv``, ``esd_in``, ``esd_hv`` and ``tsw`` are not drawn.

@@ -15,7 +15,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MSW l=0.13u w=2u ng=1 m=1 model=
 T {ibias series switch; wide for a small drop at ss_cold,
 where its gate has only 0.6 V of drive} 100 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MPDN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gate pull-down, holds leakage only} 300 90 0 0 0.2 0.2 {}
+T {gate pull-down, holds leakage only} 120 160 0 0 0.2 0.2 {}
 T {NMOS BIAS MIRROR} 540 -250 0 0 0.4 0.4 {}
 T {4:5, so iref is 2.5 uA from 2 uA in, the current the buffer is sized for.
 0.5/10 um runs in strong enough inversion that DIBL between nb and iref moves the ratio
