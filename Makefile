@@ -53,7 +53,7 @@ rtl-sim:
 gate-sim: flow
 	tclsh tools/logic_bench.tcl --netlist build/flow/results/ihp-sg13g2/ctrl/base/6_final.v
 
-function: netlists
+function: netlists layout
 	signoff sim $(CONFIG) function --corner tt
 
 test-tools:
@@ -82,7 +82,7 @@ crossings: netlists
 	done
 
 # Device shares of the power-down current, schematic only, outside CI
-shares: netlists
+shares: netlists layout
 	@mkdir -p build/shares
 	for corner in tt ff_hot; do \
 	  signoff sim benches/datasheet.toml shares --corner $$corner --schematic | tee build/shares/$$corner.log; \
