@@ -276,12 +276,20 @@ proc parse_options {arguments} {
 # The ports of the top cell, and its devices from an expansion of their own in the folder given
 proc read_design {options netlists folder} {
     read_ports $options $netlists
-    set job [design_job $options $netlists $folder]
-    set problem [lindex [run_jobs $options [list $job] 1] 0]
+    run_and_load $options [design_job $options $netlists $folder]
+}
+
+# The expansion of a job that has run is read first, since its failure names ngspice's own reason, and then the
+# job's problem fails the check
+proc load_job {options job problem} {
     load_design $options $job
     if {$problem ne ""} {
         fail $problem
     }
+}
+
+proc run_and_load {options job} {
+    load_job $options $job [lindex [run_jobs $options [list $job] 1] 0]
 }
 
 # The bench pins of the top cell: its tied pins, select bits and supplies, and the level of each tie
@@ -357,12 +365,7 @@ proc study_view {options netlists folder {done 0}} {
     } elseif {!$done} {
         read_ports $options $netlists
         bench_setup $options
-        set job [active_job $options $netlists $folder]
-        set problem [lindex [run_jobs $options [list $job] 1] 0]
-        load_design $options $job
-        if {$problem ne ""} {
-            fail $problem
-        }
+        run_and_load $options [active_job $options $netlists $folder]
     }
     bench_setup $options
     if {[dict get $options active] ne ""} {
@@ -509,10 +512,7 @@ proc command_run {options} {
         set folder [dict get $views $name folder]
         set netlists [dict get $views $name netlists]
         read_ports $options $netlists
-        load_design $options [dict get $views $name job]
-        if {[dict get $views $name problem] ne ""} {
-            fail [dict get $views $name problem]
-        }
+        load_job $options [dict get $views $name job] [dict get $views $name problem]
         set plan [plan_view $options [study_view $options $netlists $folder 1]]
         set nodes [lmap net [dict get $plan printed] {spice_net $net}]
         set names [lmap node $nodes {format v(%s) $node}]
