@@ -48,7 +48,7 @@ let t_up_us = (tin_up - 5u) * 1e6
 let t_down_us = (tin_down - 10u) * 1e6
 print t_up_us t_down_us
 
-* CHARGE INTO THE NEWLY SELECTED PIN, make-before-break included
+* CHARGE INTO THE NEWLY SELECTED PIN, the switch-over included
 meas tran q_up integ i(vs1) from=5u to=5.5u
 meas tran q_down integ i(vs0) from=10u to=10.5u
 let qpin_up_pc = -q_up * 1e12

@@ -115,25 +115,40 @@ Power-down (en = 0)
    then has equal voltages at gate, drain, source and bulk for any state of the pins. The supply current
    is a leakage current, 52 nA at ff_hot, most of it in ``ctrl``.
 
-Changing sel while active makes the new switch before the old one breaks. The charge that flows into the
-newly selected pin is printed by the settle testbench (0.024 to 0.029 pC). After a switch away from a
-pin at vdd, ``inp`` falls from vdd to the new input, and 0.12 to 0.15 pC leaves the newly selected pin
-(``settle_rail``). At wake-up the selected pin gives up to 0.136 pC as ``inp`` falls from vdd, and the
-supply sees 0.33 to 0.89 mA for well under a microsecond; at entry to power-down the peak is 0.29 to
-0.75 mA and under 0.002 pC moves (settle, settle_rail, wake and powerdown testbenches in the clean-clone
-CI run, every corner, ``buffer_core``, ``buffer_out`` and ``bias`` extracted).
+A sel change while active is not make-before-break. Into the electrode-bias channel (000 to 100 and 011
+to 101), the old channel's switch opens and the new T-switch closes together, but the divider's tap switch
+closes only when the level shifter's slow hv PMOS pull-up has raised ``g4``, 4.1 to 6.1 ns after the old
+drive fell, and for that time ``inp`` is driven by no channel. From channel 0 to channel 1 the old switch
+opens 0.08 to 0.20 ns before the new one closes, since channel 1's decode of sel0 has one more inverter.
+The changes from 001 to 000 and from 100 to 011 make first, by 0.01 to 0.14 ns. These figures come from
+one run on the schematic at ss_cold, tt and ff_hot (``ctrl`` from its routed netlist, sel stepped through
+kit buffers, a switch taken as made or broken where its drive crosses half its own supply), from a deck
+that the project does not keep. No row asks for make-before-break, and every settling row holds.
+
+The charge that flows into the newly selected pin is printed by the settle testbench (0.024 to 0.029 pC).
+After a switch away from a pin at vdd, ``inp`` falls from vdd to the new input, and 0.12 to 0.15 pC
+leaves the newly selected pin (``settle_rail``). At wake-up the selected pin gives up to 0.136 pC as
+``inp`` falls from vdd, and the supply sees 0.33 to 0.89 mA for well under a microsecond; at entry to
+power-down the peak is 0.29 to 0.75 mA and under 0.002 pC moves (settle, settle_rail, wake and powerdown
+testbenches in the clean-clone CI run, every corner, ``buffer_core``, ``buffer_out`` and ``bias``
+extracted).
 
 Electrical characteristics
 --------------------------
 
 Conditions: vdd 1.08 to 1.32 V, 0 to 70 C, each pin driven through 10 kOhm, ``out`` loaded with 2 pF,
-2 uA into ``ibias`` while active. Min, typ and max are over the corners of each row: tt (1.2 V, 27 C),
-ss_cold (1.08 V, 0 C, slow passives) and ff_hot (1.32 V, 70 C, fast passives). A row that the
-specification states at one corner has one value. Every row of the models configuration simulates
-``buffer_core``, ``buffer_out`` and ``bias`` extracted, with ``esd_in``, ``esd_hv``, ``ediv``, ``lshv`` and
-``tsw`` as schematics with estimated wire loads. signoff's own table words every row of a models
-configuration as "on the schematic", although those three leaves are extracted there. The offset rows are
-the sigma of 30 fixed-seed mismatch samples. The table is generated from the last ``make check`` run.
+2 uA into ``ibias`` while active. The wake-up row holds with the reference stepped to 2 uA in 1 ns at the
+en edge, into a pin with no added capacitance, as the wake testbench drives it. Capacitance on ``ibias``
+that starts below the bias mirror's gate voltage adds the time that the reference takes to charge it
+there: on the schematic at ss_cold, 1 pF on ``ibias`` from 0 V took the wake-up from 0.70 to 0.90 us (the
+wake testbench with that capacitor added, in a run that the project does not keep). Min, typ and max are
+over the corners of each row: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow passives) and ff_hot (1.32 V,
+70 C, fast passives). A row that the specification states at one corner has one value. Every row of the
+models configuration simulates ``buffer_core``, ``buffer_out`` and ``bias`` extracted, with ``esd_in``,
+``esd_hv``, ``ediv``, ``lshv`` and ``tsw`` as schematics with estimated wire loads. signoff's own table
+words every row of a models configuration as "on the schematic", although those three leaves are
+extracted there. The offset rows are the sigma of 30 fixed-seed mismatch samples. The table is generated
+from the last ``make check`` run.
 
 .. include:: datasheet_rows.rst
 
