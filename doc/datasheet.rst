@@ -137,18 +137,18 @@ Electrical characteristics
 --------------------------
 
 Conditions: vdd 1.08 to 1.32 V, 0 to 70 C, each pin driven through 10 kOhm, ``out`` loaded with 2 pF,
-2 uA into ``ibias`` while active. The wake-up row holds with the reference stepped to 2 uA in 1 ns at the
-en edge, into a pin with no added capacitance, as the wake testbench drives it. Capacitance on ``ibias``
-that starts below the bias mirror's gate voltage adds the time that the reference takes to charge it
-there: on the schematic at ss_cold, 1 pF on ``ibias`` from 0 V took the wake-up from 0.70 to 0.90 us (the
-wake testbench with that capacitor added, in a run that the project does not keep). Min, typ and max are
-over the corners of each row: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow passives) and ff_hot (1.32 V,
-70 C, fast passives). A row that the specification states at one corner has one value. Every row of the
-models configuration simulates ``buffer_core``, ``buffer_out`` and ``bias`` extracted, with ``esd_in``,
-``esd_hv``, ``ediv``, ``lshv`` and ``tsw`` as schematics with estimated wire loads. signoff's own table
-words every row of a models configuration as "on the schematic", although those three leaves are
-extracted there. The offset rows are the sigma of 30 fixed-seed mismatch samples. The table is generated
-from the last ``make check`` run.
+2 uA into ``ibias`` while active. The wake-up figures hold with the reference stepped to 2 uA in 1 ns at
+the en edge, into a pin with no added capacitance, as the wake testbench drives it. Capacitance on
+``ibias`` that starts below the bias mirror's gate voltage adds the time that the reference takes to
+charge it there: on the schematic at ss_cold, 1 pF on ``ibias`` from 0 V took the wake-up from 0.70 to
+0.90 us (the wake testbench with that capacitor added, in a run that the project does not keep). Min, typ
+and max are over the corners of each row: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow passives) and
+ff_hot (1.32 V, 70 C, fast passives). A row that the specification states at one corner has one value.
+Every row of the models configuration simulates ``buffer_core``, ``buffer_out`` and ``bias`` extracted,
+with ``esd_in``, ``esd_hv``, ``ediv``, ``lshv`` and ``tsw`` as schematics with estimated wire loads.
+signoff's own table words every row of a models configuration as "on the schematic", although those three
+leaves are extracted there. The offset rows are the sigma of 30 fixed-seed mismatch samples. The table is
+generated from the last ``make check`` run.
 
 .. include:: datasheet_rows.rst
 

@@ -184,12 +184,11 @@ on the schematic netlists, "extracted" runs simulate the drawn ``buffer_core`` a
      - Row offset_sigma_stretch, and offset_sigma in ``signoff/buffer_core.toml`` on the extracted core.
    * - R26
      - A sel change is not make-before-break: into the electrode-bias channel ``inp`` is driven by no
-       channel for 4.1 to 6.1 ns until ``g4`` rises, and 000 to 001 breaks 0.08 to 0.20 ns first.
+       channel until ``g4`` rises (datasheet, Modes, for the times).
      - minor
      - Accepted: no row asks for make-before-break, and the 10 kOhm sources absorb the charge within the
        slew time.
-     - The settle bench prints the charge into the newly selected pin; every settling row. The break
-       times come from a schematic run whose deck is not kept (datasheet, Modes).
+     - The settle bench prints the charge into the newly selected pin; every settling row.
    * - R27
      - Under local mismatch the leak row fails: 30 fixed-seed samples of the worst pin states at ff_hot
        ranged from 3.21 to 5.62 nA, since a single 0.15/0.13 um secondary NMOS spreads its off-current over
